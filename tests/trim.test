@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------
+# trim.test    Trim code search
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set auto_path [linsert $auto_path 0 \
+    [file join [file dirname [file dirname [file normalize [info script]]]] tcl]]
+package require tonic
+
+# ------------------------------------------------------------------------
+# Tables (uS, index = code)
+# ------------------------------------------------------------------------
+
+# Rising law 12 + 1.2*code. For 20 uS, code 7 gives 20.4 and code 6 gives
+# 19.2, so code 7 is nearest.
+set rising {
+    12.0 13.2 14.4 15.6 16.8 18.0 19.2 20.4
+    21.6 22.8 24.0 25.2 26.4 27.6 28.8 30.0
+}
+
+# Falling law 31 - 1.1*code. Code 10 hits 20 uS exactly. A search that
+# reads this table backwards would pick code 5.
+set falling {
+    31.0 29.9 28.8 27.7 26.6 25.5 24.4 23.3
+    22.2 21.1 20.0 18.9 17.8 16.7 15.6 14.5
+}
+
+# Folded law. Nearest to 20 uS is 19.5 at code 6, ahead of 20.6 at code 12.
+set folded {
+    10 14 18 22 26 21 19.5 17
+    25 29 13 11 20.6 16 15 12
+}
+
+# 19 at code 3 and 21 at code 9 are equally far from 20 uS.
+set tied {
+    10 12 14 19 30 29 28 27
+    26 21 25 24 23 22 11 13
+}
+
+# ------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------
+
+test trim-1.1 {rising law} -body {
+    tonic::trim::pick $rising 20
+} -result 7
+
+test trim-1.2 {falling law} -body {
+    tonic::trim::pick $falling 20
+} -result 10
+
+test trim-1.3 {folded law} -body {
+    tonic::trim::pick $folded 20
+} -result 6
+
+test trim-1.4 {a tie goes to the lowest code} -body {
+    tonic::trim::pick $tied 20
+} -result 3
+
+test trim-1.5 {targets beyond the window pick the end codes} -body {
+    list [tonic::trim::pick $rising 5] [tonic::trim::pick $rising 50] \
+        [tonic::trim::pick $falling 5] [tonic::trim::pick $falling 50]
+} -result {0 15 15 0}
+
+# ------------------------------------------------------------------------
+# Window
+# ------------------------------------------------------------------------
+
+test trim-2.1 {window of a rising law} -body {
+    tonic::trim::window $rising
+} -result {12.0 30.0}
+
+test trim-2.2 {window of a folded law} -body {
+    tonic::trim::window $folded
+} -result {10 29}
+
+# ------------------------------------------------------------------------
+# Bad tables
+# ------------------------------------------------------------------------
+
+test trim-3.1 {a garbled value fails} -body {
+    tonic::trim::pick [lreplace $rising 4 4 16.8x] 20
+} -returnCodes error -match glob -result {*not a number*}
+
+test trim-3.2 {15 values fail} -body {
+    tonic::trim::pick [lrange $rising 0 14] 20
+} -returnCodes error -match glob -result {*exactly 16*}
+
+test trim-3.3 {17 values fail} -body {
+    tonic::trim::pick [concat $rising 31.2] 20
+} -returnCodes error -match glob -result {*exactly 16*}
+
+test trim-3.4 {an empty table fails} -body {
+    tonic::trim::window {}
+} -returnCodes error -match glob -result {*exactly 16*}
+
+test trim-3.5 {NaN in the table fails} -body {
+    tonic::trim::window [lreplace $falling 0 0 NaN]
+} -returnCodes error -match glob -result {*not a number*}
+
+test trim-3.6 {a garbled target fails} -body {
+    tonic::trim::pick $rising 20u
+} -returnCodes error -match glob -result {*not a number*}
+
+test trim-3.7 {a table that is not a list fails} -body {
+    tonic::trim::pick "\{12.0 13.2" 20
+} -returnCodes error -match glob -result {*exactly 16*}
+
+cleanupTests
