@@ -89,7 +89,7 @@ test spice-1.3 {expected names are matched without case} -body {
 # ------------------------------------------------------------------------
 
 test spice-2.1 {meas trailers, print and echo forms} -body {
-    set figures [tonic::spice::parse [readCase spice_good.log]]
+    set figures [tonic::spice::parse [readCase spice_good.out]]
     list [lsort [dict keys $figures]] \
         [near [dict get $figures vmax] 0.9957562] \
         [near [dict get $figures rise] 2.361323e-09] \
@@ -98,51 +98,51 @@ test spice-2.1 {meas trailers, print and echo forms} -body {
 } -result {{-i(vd) error idd rise vavg vcross vmax} 1 1 1 1}
 
 test spice-2.2 {a garbled value fails} -body {
-    tonic::spice::parse [readCase spice_garbled.log]
+    tonic::spice::parse [readCase spice_garbled.out]
 } -returnCodes error -match glob -result {*garbled value for gm*}
 
 test spice-2.3 {a figure printed twice with different values fails} -body {
-    tonic::spice::parse [readCase spice_twice.log]
+    tonic::spice::parse [readCase spice_twice.out]
 } -returnCodes error -match glob -result {*gm printed twice*}
 
 test spice-2.4 {a repeated figure is returned as a list} -body {
-    tonic::spice::parse [readCase spice_twice.log] -repeat gm
+    tonic::spice::parse [readCase spice_twice.out] -repeat gm
 } -result {gm {2e-5 2.2e-5}}
 
 test spice-2.5 {a failed measure fails} -body {
-    tonic::spice::parse [readCase spice_failed.log]
+    tonic::spice::parse [readCase spice_failed.out]
 } -returnCodes error -match glob -result {*measure tlate failed*}
 
 test spice-2.6 {a failed measure in -mayfail is left out} -body {
-    dict keys [tonic::spice::parse [readCase spice_failed.log] -mayfail tlate]
+    dict keys [tonic::spice::parse [readCase spice_failed.out] -mayfail tlate]
 } -result vmax
 
 test spice-2.7 {a param measure printed as failed fails} -body {
-    tonic::spice::parse [readCase spice_param.log]
+    tonic::spice::parse [readCase spice_param.out]
 } -returnCodes error -match glob -result {*measure double failed*}
 
 test spice-2.8 {NaN in a meas trailer fails} -body {
-    tonic::spice::parse [readCase spice_nan.log]
+    tonic::spice::parse [readCase spice_nan.out]
 } -returnCodes error -match glob -result {*garbled value for charge*}
 
 test spice-2.9 {a measure on a missing vector fails even in -mayfail} -body {
-    tonic::spice::parse [readCase spice_vector.log] -mayfail vnone
+    tonic::spice::parse [readCase spice_vector.out] -mayfail vnone
 } -returnCodes error -match glob -result {*measure vnone: max(TRIG) : no such vector*}
 
 test spice-2.10 {an aborted analysis fails despite its figures} -body {
-    tonic::spice::parse [readCase spice_timestep.log]
+    tonic::spice::parse [readCase spice_timestep.out]
 } -returnCodes error -match glob -result {*Timestep too small*}
 
 test spice-2.11 {output without figures fails} -body {
-    tonic::spice::parse [readCase spice_empty.log]
+    tonic::spice::parse [readCase spice_empty.out]
 } -returnCodes error -match glob -result {*no figure printed*}
 
 test spice-2.12 {a missing expected figure fails} -body {
-    tonic::spice::parse [readCase spice_good.log] -expect {vmax gm}
+    tonic::spice::parse [readCase spice_good.out] -expect {vmax gm}
 } -returnCodes error -match glob -result {*expected figure gm is missing*}
 
 test spice-2.13 {an unknown option fails} -body {
-    tonic::spice::parse [readCase spice_good.log] -expected vmax
+    tonic::spice::parse [readCase spice_good.out] -expected vmax
 } -returnCodes error -match glob -result {*unknown option "-expected"*}
 
 # ------------------------------------------------------------------------

@@ -107,4 +107,32 @@ test trim-3.7 {a table that is not a list fails} -body {
     tonic::trim::pick "\{12.0 13.2" 20
 } -returnCodes error -match glob -result {*exactly 16*}
 
+# ------------------------------------------------------------------------
+# Worst of several figures
+# ------------------------------------------------------------------------
+
+test trim-4.1 {the error farthest from zero, low one first} -body {
+    tonic::farthest 0 {-2.5 1.0 2.4}
+} -result -2.5
+
+test trim-4.2 {the error farthest from zero, high one first} -body {
+    tonic::farthest 0 {2.6 -2.5 1.0}
+} -result 2.6
+
+test trim-4.3 {start-up ratios farthest from 100 in both orders} -body {
+    list [tonic::farthest 100 {99.9 103.0 96.5}] [tonic::farthest 100 {96.5 103.0 99.9}]
+} -result {96.5 96.5}
+
+test trim-4.4 {a dead bias beats a small overshoot} -body {
+    tonic::farthest 100 {100.2 -0.06 100.0}
+} -result -0.06
+
+test trim-4.5 {an empty list fails} -body {
+    tonic::farthest 0 {}
+} -returnCodes error -result {no values to compare}
+
+test trim-4.6 {a garbled value fails} -body {
+    tonic::farthest 0 {1.0 nan 2.0}
+} -returnCodes error -match glob -result {*"nan" is not a number}
+
 cleanupTests

@@ -32,6 +32,22 @@ proc ::tonic::numbers {what args} {
     }
 }
 
+# The value farthest from REFERENCE, the first of them on a tie.
+proc ::tonic::farthest {reference values} {
+    numbers "reference" $reference
+    if {[catch {llength $values} count] || $count == 0} {
+        return -code error -errorcode {TONIC NUMBER} "no values to compare"
+    }
+    numbers "values" {*}$values
+    set worst [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {abs($value - $reference) > abs($worst - $reference)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # ------------------------------------------------------------------------
 # Parts
 # ------------------------------------------------------------------------
@@ -40,5 +56,9 @@ source [file join $::tonic::here kit.tcl]
 source [file join $::tonic::here spice.tcl]
 source [file join $::tonic::here trim.tcl]
 source [file join $::tonic::here hand.tcl]
+source [file join $::tonic::here sizes.tcl]
+source [file join $::tonic::here emit.tcl]
+source [file join $::tonic::here corners.tcl]
+source [file join $::tonic::here extracted.tcl]
 
 package provide tonic 0.1

@@ -1,0 +1,421 @@
+# ------------------------------------------------------------------------
+# sizing.tcl    SKY130 VCT headroom and current budget report
+# ------------------------------------------------------------------------
+
+# tclsh benches/sizing.tcl NETLIST REPORT
+#
+# NETLIST is the extracted cell from `signoff extract`, REPORT the .rst
+# file written. Every corner of the locked limits file is run.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require tonic
+tonic::kit sky130A
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh benches/sizing.tcl NETLIST REPORT"
+    exit 1
+}
+lassign $argv netlist report
+set netlist [file normalize $netlist]
+
+set target   20e-6
+set vcm      0.65
+set vcmrange {0.60 0.70}
+set outputs  {0.2 0.4 0.6}
+set margin   0.05
+set columns  {M1 M2 MC1 MC2 M3 M4 M5 M6}
+
+# Supply groups, by the devices whose channel ends on vdd
+set groups {
+    columns  {M3 M4}
+    bias     {MP1 MP2}
+    replica  {MPR}
+    startup  {MS1}
+    logic    {MPE MIP MTP*}
+}
+
+proc readText {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc fail {message} {
+    puts stderr "sizing: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------
+
+if {![file readable $netlist]} {
+    fail "netlist $netlist not found"
+}
+set sizes [tonic::sizes::read [tonic::sizes::path vct]]
+proc sizes {key} {tonic::sizes::of $::sizes $key}
+source [file join $root xschem sky130A vct.net.tcl]
+
+set units 0
+foreach count [sizes string] {
+    incr units $count
+}
+
+if {[catch {
+    set drawn [tonic::extracted::match \
+        [tonic::extracted::devices [readText $netlist] vct] $devices]
+} message]} {
+    fail $message
+}
+
+set table {}
+foreach device $devices {
+    dict set table [lindex $device 0] $device
+}
+
+# ngspice name of an extracted transistor inside Xdut. Figure names
+# come back in lower case, so they are made in lower case.
+proc probe {instance name} {
+    set model sky130_fd_pr__[lindex [dict get $::table $name] 1]
+    return "@m.xdut.[string tolower $instance].m$model"
+}
+
+# Every device with its channel on vdd must be in one supply group.
+set budget {}
+foreach device $devices {
+    lassign $device name symbol pins
+    if {![string match *fet_* $symbol]} {
+        continue
+    }
+    if {[dict get $pins D] ne "vdd" && [dict get $pins S] ne "vdd"} {
+        continue
+    }
+    set group ""
+    dict for {key patterns} $groups {
+        foreach pattern $patterns {
+            if {[string match $pattern $name]} {
+                set group $key
+            }
+        }
+    }
+    if {$group eq ""} {
+        fail "$name draws from vdd and is in no supply group"
+    }
+    dict lappend budget $group $name
+}
+
+# ------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------
+
+proc circuit {header} {
+    string map [list \
+        @HEADER@  $header \
+        @NETLIST@ $::netlist \
+        @VCM@     $::vcm \
+        @RUNIT_W@ [sizes runit_w] \
+        @RUNIT_L@ [sizes runit_l]] [readText [file join $::here vct.cir]]
+}
+
+proc bits {code vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter V$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
+    }
+    join $lines \n
+}
+
+proc gmLines {name} {
+    return "dc Vid -5m 5m 10m\nlet $name = (i(vo)\[1\] - i(vo)\[0\]) / 10m\nprint $name"
+}
+
+# Operating point and Gm at the trimmed code, then the top code at each
+# output voltage.
+proc pointControl {code vdd} {
+    set lines [list .control {set num_threads=1} {option noacct} [bits $code $vdd] op]
+    lappend lines "let idd = -i(vdd)"
+    lappend lines "let runit = 0.1 / -i(vru)"
+    lappend lines "let istring = (v(xdut.vc2r) - v(xdut.sbot)) / ($::units * runit)"
+    lappend lines "print idd istring"
+    set k 0
+    dict for {group names} $::budget {
+        foreach name $names {
+            foreach pair [dict get $::drawn $name] {
+                lappend lines "let i_[incr k] = abs([probe [lindex $pair 0] $name]\[id\])"
+                lappend lines "print i_$k"
+                lappend ::supply($group) i_$k
+            }
+        }
+    }
+    foreach name {M1 M3} {
+        set k 0
+        foreach pair [dict get $::drawn $name] {
+            incr k
+            foreach parameter {gm gmbs gds} {
+                lappend lines "let [string tolower $name]_${parameter}_$k = [probe [lindex $pair 0] $name]\[$parameter\]"
+                lappend lines "print [string tolower $name]_${parameter}_$k"
+            }
+        }
+    }
+    lappend lines [gmLines gm]
+    foreach value $::vcmrange index {lo hi} {
+        lappend lines "alter Vcm dc = $value" [gmLines gm_cm$index]
+    }
+    lappend lines "alter Vcm dc = $::vcm" [bits 15 $vdd]
+
+    foreach vout $::outputs index {1 2 3} {
+        lappend lines "alter Vo dc = $vout" op
+        foreach name $::columns {
+            set instance [lindex [dict get $::drawn $name] 0 0]
+            set pins [lindex [dict get $::table $name] 2]
+            set vds "v(xdut.[dict get $pins D]) - v(xdut.[dict get $pins S])"
+            set vds [string map {v(xdut.vdd) v(vdd) v(xdut.vss) 0 v(xdut.out) v(out)} $vds]
+            lappend lines "let vds_[string tolower $name]_$index = abs([probe $instance $name]\[vds\])"
+            lappend lines "let vdsat_[string tolower $name]_$index = abs([probe $instance $name]\[vdsat\])"
+            lappend lines "let nodes_[string tolower $name]_$index = abs($vds)"
+            lappend lines "print vds_[string tolower $name]_$index vdsat_[string tolower $name]_$index nodes_[string tolower $name]_$index"
+        }
+        lappend lines [gmLines gm_top_$index]
+    }
+    lappend lines .endc .end
+    join $lines \n
+}
+
+proc tableControl {vdd} {
+    string map [list @VDD@ $vdd] [readText [file join $::here vct_table.ctl]]
+}
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+
+set corners [tonic::corners::read [file join $root signoff vct_sky130.limits.toml]]
+set runs [file join $root build sizing]
+file delete -force $runs
+
+set results {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set vdd  [dict get $corner vdd]
+    set dir  [file join $runs $name]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [tonic::corners::header $corner]
+    close $channel
+
+    if {[catch {
+        set figures [tonic::spice::run "[circuit $header]\n[tableControl $vdd]" \
+            -dir [file join $dir table] -expect gm -repeat gm]
+        set gms [dict get $figures gm]
+        set code [tonic::trim::pick $gms $target]
+        array unset ::supply
+        set point [tonic::spice::run "[circuit $header]\n[pointControl $code $vdd]" \
+            -dir [file join $dir point]]
+    } message]} {
+        fail "$name: $message"
+    }
+
+    # The two readings of VDS must agree, to catch a device mapped to
+    # the wrong terminals.
+    foreach name $columns {
+        foreach index {1 2 3} {
+            set model [dict get $point vds_[string tolower $name]_$index]
+            set nodes [dict get $point nodes_[string tolower $name]_$index]
+            if {abs($model - $nodes) > 2e-3} {
+                fail "[dict get $corner name] $name: VDS $model from the model, $nodes from the nodes"
+            }
+        }
+    }
+
+    # Gm of one column from the small-signal parameters of M1 and M3 at
+    # the operating point, as a second reading of the DC slope. M3's bulk
+    # is tied to its source, so its gmb term is left out.
+    foreach name {M1 M3} {
+        foreach parameter {gm gmbs gds} {
+            set sum 0.0
+            set k 0
+            foreach pair [dict get $drawn $name] {
+                set key [string tolower $name]_${parameter}_[incr k]
+                set sum [expr {$sum + abs([dict get $point $key])}]
+            }
+            set small($name,$parameter) $sum
+        }
+    }
+    set hand [tonic::hand::gm $small(M3,gm) 0 $small(M3,gds) \
+        $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
+    set slope [dict get $point gm]
+    if {abs($hand - $slope) > 0.1 * $slope} {
+        fail "[dict get $corner name]: Gm $slope from the DC slope, $hand from the operating point"
+    }
+    dict set point gm_hand $hand
+
+    # The groups must add up to the supply current.
+    set sums {}
+    set total 0.0
+    dict for {group names} $budget {
+        set sum 0.0
+        foreach key $::supply($group) {
+            set sum [expr {$sum + [dict get $point $key]}]
+        }
+        dict set sums $group $sum
+        set total [expr {$total + $sum}]
+    }
+    set idd [dict get $point idd]
+    if {abs($total - $idd) > 0.01 * $idd} {
+        fail "[dict get $corner name]: supply groups add to $total, the supply gives $idd"
+    }
+    dict set results [dict get $corner name] [dict create \
+        corner $corner code $code gms $gms point $point sums $sums]
+}
+
+# ------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------
+
+proc us {value} {format %.2f [expr {$value * 1e6}]}
+proc ua {value} {format %.2f [expr {$value * 1e6}]}
+proc mv {value} {format %.0f [expr {$value * 1e3}]}
+
+proc rstTable {widths header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    join $lines \n
+}
+
+proc digest {path} {
+    lindex [exec sha1sum $path] 0
+}
+
+set commit unknown
+catch {set commit [exec git -C $root rev-parse --short HEAD]}
+set dirty ""
+catch {
+    if {[exec git -C $root status --porcelain] ne ""} {
+        set dirty " with uncommitted changes"
+    }
+}
+
+set text {}
+lappend text "==========================" "SKY130 VCT sizing report" "==========================" ""
+lappend text "This file is generated by benches/sizing.tcl (make report) and is not" \
+    "edited by hand." ""
+
+lappend text "1 Run" "=====" ""
+lappend text "The figures below come from one run of benches/sizing.tcl on the" \
+    "netlist that ``signoff extract`` wrote from the drawn layout. Each corner" \
+    "has its own model header, written from the sections of the kit's" \
+    "combined library named by the corner's process, resistor and capacitor" \
+    "corner. The run is identified in the following table." ""
+lappend text [rstTable "20 60" {Item Value} [list \
+    [list Commit "$commit$dirty"] \
+    [list "Extracted netlist" "[file tail $netlist], sha1 [digest $netlist]"] \
+    [list Sizes "designs/sky130A/vct.sizes, sha1 [digest [tonic::sizes::path vct]]"] \
+    [list "Run folders" "build/sizing/CORNER/table and point"] \
+    [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
+
+lappend text "2 Trimmed Gm" "============" ""
+lappend text "The code is chosen from the 16-code table at an input common mode of" \
+    "$vcm V with the output at 0.4 V. Gm at the same code is also given at" \
+    "both ends of the input common-mode range, which no row judges. Gm by" \
+    "hand is g = gm3 gmb1 / g1 with g1 = gm3 + gds3 + gm1 + gmb1 + gds1," \
+    "taken from the operating-point parameters of M1 and M3 of one column." \
+    "The run fails where it differs from the DC slope by more than 10 %." ""
+set rows {}
+dict for {name result} $results {
+    set point [dict get $result point]
+    lassign [tonic::trim::window [dict get $result gms]] low high
+    lappend rows [list $name [dict get $result code] [us [dict get $point gm]] [us [dict get $point gm_hand]] \
+        [us [dict get $point gm_cmlo]] [us [dict get $point gm_cmhi]] [us $low] [us $high]]
+}
+lappend text [rstTable "14 8 12 12 12 12 10 10" [list Corner Code "Gm (uS)" "Gm by hand (uS)" \
+    "Gm at [lindex $vcmrange 0] V (uS)" "Gm at [lindex $vcmrange 1] V (uS)" \
+    "Lowest (uS)" "Highest (uS)"] $rows] ""
+
+lappend text "3 Headroom at the top code" "==========================" ""
+lappend text "At code 15 both references are at their widest, which is where the" \
+    "folded column runs out of supply at ss_cold. Each device of both" \
+    "columns is counted as saturated when its drain-source voltage exceeds" \
+    "the model's VDSAT by [mv $margin] mV or more. The following table gives" \
+    "Gm at the top code and the smallest margin of each device over the" \
+    "output voltages [join $outputs {, }] V." ""
+set rows {}
+set header [list Corner "Gm at 0.4 V (uS)"]
+foreach name $columns {
+    lappend header "$name (mV)"
+}
+dict for {name result} $results {
+    set point [dict get $result point]
+    set row [list $name [us [dict get $point gm_top_2]]]
+    foreach device $columns {
+        set least 1e9
+        foreach index {1 2 3} {
+            set value [expr {[dict get $point vds_[string tolower $device]_$index] - [dict get $point vdsat_[string tolower $device]_$index]}]
+            set least [expr {min($least, $value)}]
+        }
+        set cell [mv $least]
+        if {$least < $margin} {
+            append cell " (not saturated)"
+        }
+        lappend row $cell
+    }
+    lappend rows $row
+}
+lappend text [rstTable "12 10 [string repeat {9 } [llength $columns]]" $header $rows] ""
+
+set point [dict get $results ss_cold point]
+lappend text "The devices at ss_cold are given in full in the following table, with" \
+    "VDS and VDSAT in mV at each output voltage." ""
+set rows {}
+foreach device $columns {
+    set row [list $device]
+    foreach index {1 2 3} {
+        lappend row "[mv [dict get $point vds_[string tolower $device]_$index]] / [mv [dict get $point vdsat_[string tolower $device]_$index]]"
+    }
+    lappend rows $row
+}
+set header [list Device]
+foreach vout $outputs {
+    lappend header "out $vout V"
+}
+lappend text [rstTable "12 20 20 20" $header $rows] ""
+lappend text "Gm at code 15 at ss_cold is [us [dict get $point gm_top_1]]," \
+    "[us [dict get $point gm_top_2]] and [us [dict get $point gm_top_3]] uS at" \
+    "the three output voltages." ""
+
+lappend text "4 Current budget" "================" ""
+lappend text "The supply current at the trimmed code is split by the devices whose" \
+    "channel ends on vdd. The replica group is MPR, which feeds the replica" \
+    "column and the trim string. The string current is taken out of the" \
+    "supply-current row and is listed on its own. The groups add up to the" \
+    "supply current within 1 % at every corner, or the run fails. The" \
+    "currents are given in uA in the following table." ""
+set rows {}
+dict for {name result} $results {
+    set point [dict get $result point]
+    set sums [dict get $result sums]
+    set istring [dict get $point istring]
+    set idd [dict get $point idd]
+    lappend rows [list $name [ua [dict get $sums columns]] [ua [dict get $sums bias]] \
+        [ua [expr {[dict get $sums replica] - $istring}]] [ua $istring] \
+        [ua [dict get $sums startup]] [ua [dict get $sums logic]] \
+        [ua $idd] [ua [expr {$idd - $istring}]]]
+}
+lappend text [rstTable "12 10 10 10 10 10 10 10 12" [list Corner "Columns (M3, M4)" \
+    "Bias (MP1, MP2)" "Replica" "String" "Start-up (MS1)" "Enable and trim logic" \
+    "Supply" "Supply less string"] $rows] ""
+lappend text "The supply-current row allows 15 uA without the string." ""
+
+set channel [open $report w]
+puts -nonewline $channel [join $text \n]
+close $channel
+puts "sizing: wrote $report"

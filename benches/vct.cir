@@ -1,0 +1,32 @@
+* vct.cir    VCT open-loop testbench circuit
+.include @HEADER@
+.include @NETLIST@
+
+.param vcm=@VCM@ vout=0.4 tramp=1u
+.param ten={tramp + 40u} tdis=10u
+
+* supply ramps from zero in tran; DC analyses take the dc value
+Vdd  vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Ven  en  0 dc {vdd} pwl(0 0 {tramp} {vdd} {ten} {vdd} {ten + 1n} 0 {ten + tdis} 0 {ten + tdis + 1n} {vdd})
+
+* inputs and held output
+Vcm  cm  0 {vcm}
+Vid  id  0 0
+Ep   inp cm id 0 0.5
+En   inn cm id 0 -0.5
+Vo   out 0 {vout}
+
+* trim code, set by alter
+V3   b3 0 0
+V2   b2 0 0
+V1   b1 0 0
+V0   b0 0 0
+
+Xdut vdd 0 inp inn out b3 b2 b1 b0 en vct
+
+* one resistor unit of the trim string, to take its current out of idd
+Vru  ru 0 0.1
+Xru  ru 0 0 sky130_fd_pr__res_generic_nd W=@RUNIT_W@ L=@RUNIT_L@
+
+* the DC operating point can otherwise settle on a state with the bias dead
+.nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9 v(xdut.n1)=0.6 v(xdut.s1)=0.9 v(xdut.s2)=0.9 v(xdut.sr)=0.9

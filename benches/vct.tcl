@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------
+# vct.tcl    VCT open-loop bench run by signoff
+# ------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require tonic
+tonic::kit sky130A
+
+set target 20e-6
+
+# input common mode, nominal and the ends of its range
+set vcm     0.65
+set vcmlist {0.60 0.70}
+
+# ------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "vct bench: $name is not set"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+tonic::numbers "SIGNOFF_VDD" $vdd
+
+set sizes [tonic::sizes::read [tonic::sizes::path vct]]
+set units 0
+foreach count [tonic::sizes::of $sizes string] {
+    incr units $count
+}
+
+proc template {name} {
+    set channel [open [file join $::here $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set circuit [string map [list \
+    @HEADER@  $env(SIGNOFF_HEADER) \
+    @VCM@     $vcm \
+    @NETLIST@ $env(SIGNOFF_NETLIST) \
+    @RUNIT_W@ [tonic::sizes::of $sizes runit_w] \
+    @RUNIT_L@ [tonic::sizes::of $sizes runit_l]] [template vct.cir]]
+
+# ------------------------------------------------------------------------
+# Trim table and search
+# ------------------------------------------------------------------------
+
+# Both decks hold the same circuit text, so a mismatch sample draws the
+# same device values in both.
+set deck "$circuit\n[string map [list @VDD@ $vdd] [template vct_table.ctl]]"
+set table [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) table] \
+    -expect gm -repeat gm]
+set gms [dict get $table gm]
+
+set code [tonic::trim::pick $gms $target]
+lassign [tonic::trim::window $gms] gmlo gmhi
+
+# ------------------------------------------------------------------------
+# Trimmed code
+# ------------------------------------------------------------------------
+
+set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1]]
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend map @BIT$bit@ [expr {(($code >> $bit) & 1) * $vdd}]
+}
+set deck "$circuit\n[string map $map [template vct_point.ctl]]"
+set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
+    -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}]
+
+set gm [dict get $point gm]
+set chosen [lindex $gms $code]
+if {abs($gm - $chosen) > 1e-3 * abs($chosen)} {
+    puts stderr "vct bench: Gm at code $code was $chosen in the table and $gm at the point"
+    exit 1
+}
+
+set idd     [dict get $point idd]
+set istring [dict get $point istring]
+if {$idd <= 0 || $istring < 0} {
+    puts stderr "vct bench: supply current $idd and string current $istring at the operating point"
+    exit 1
+}
+
+# Start-up is judged by the case farthest from the operating point.
+set bias [dict get $point bias]
+if {$bias <= 0} {
+    puts stderr "vct bench: bias resistor voltage $bias at the operating point"
+    exit 1
+}
+set ratios {}
+foreach name {bias_fast bias_enable bias_slow} {
+    lappend ratios [expr {100.0 * [dict get $point $name] / $bias}]
+}
+set startup [tonic::farthest 100 $ratios]
+
+# The code is trimmed and judged at the nominal common mode. Gm at both
+# ends of the input range is printed beside it and judged by no row.
+set error [expr {100.0 * ($gm - $target) / $target}]
+
+# ------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------
+
+puts "code = $code"
+puts [format "gm_err_pct = %.4f" $error]
+puts [format "gm_cm_lo_us = %.4f" [expr {[dict get $point gm_cmlo] * 1e6}]]
+puts [format "gm_cm_hi_us = %.4f" [expr {[dict get $point gm_cmhi] * 1e6}]]
+puts [format "gm_lo_us = %.4f" [expr {$gmlo * 1e6}]]
+puts [format "gm_hi_us = %.4f" [expr {$gmhi * 1e6}]]
+puts [format "idd_ua = %.4f" [expr {($idd - $istring) * 1e6}]]
+puts [format "istring_ua = %.4f" [expr {$istring * 1e6}]]
+puts [format "startup_pct = %.3f" $startup]

@@ -1,0 +1,21 @@
+* Gm at each of the 16 trim codes
+.control
+set num_threads=1
+option noacct
+let code = 0
+while code < 16
+  let bit0 = code % 2
+  let bit1 = floor(code / 2) % 2
+  let bit2 = floor(code / 4) % 2
+  let bit3 = floor(code / 8)
+  alter V0 dc = $&bit0 * @VDD@
+  alter V1 dc = $&bit1 * @VDD@
+  alter V2 dc = $&bit2 * @VDD@
+  alter V3 dc = $&bit3 * @VDD@
+  dc Vid -5m 5m 10m
+  let gm = (i(vo)[1] - i(vo)[0]) / 10m
+  print gm
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,553 @@
+# ------------------------------------------------------------------------
+# lib.tcl    Device placement and channel routing for Magic
+# ------------------------------------------------------------------------
+
+namespace eval layout {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # routing pitches and clearances, um
+    variable device_gap    1.5
+    variable channel_gap   1.0
+    variable channel_edge  0.6
+    variable track_pitch   0.7
+    variable track_half    0.17
+    variable spine_pitch   0.8
+    variable spine_half    0.17
+    variable drop_half     0.14
+    variable guard_grow    0.6
+    variable dnwell_grow   1.6
+    variable dnwell_halo   4.6
+
+    variable probes {}
+}
+
+# ------------------------------------------------------------------------
+# Geometry primitives
+# ------------------------------------------------------------------------
+
+proc layout::snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc layout::setbox {x1 y1 x2 y2} {
+    set corners {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend corners [format %.3fum [snap $value]]
+    }
+    box values {*}$corners
+}
+
+proc layout::fill {layer x1 y1 x2 y2} {
+    setbox [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]
+    paint $layer
+}
+
+# Contacts are drawn by the kit's own helpers on a minimum box.
+proc layout::contact {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    setbox [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+    switch $kind {
+        mcon {sky130::mcon_draw vert}
+        via1 {sky130::via1_draw}
+        via2 {sky130::via2_draw}
+        via3 {sky130::via3_draw}
+    }
+}
+
+proc layout::grow {rect amount} {
+    lassign $rect x1 y1 x2 y2
+    list [- $x1 $amount] [- $y1 $amount] [+ $x2 $amount] [+ $y2 $amount]
+}
+
+proc layout::union {a b} {
+    if {$a eq ""} {return $b}
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    list [min $ax1 $bx1] [min $ay1 $by1] [max $ax2 $bx2] [max $ay2 $by2]
+}
+
+proc layout::shift {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    list [+ $x1 $dx] [+ $y1 $dy] [+ $x2 $dx] [+ $y2 $dy]
+}
+
+# ------------------------------------------------------------------------
+# Probing kit devices
+# ------------------------------------------------------------------------
+
+# A device is drawn once into a scratch cell and read back from its .mag,
+# so that terminal positions come from the generator and not from copies
+# of its rules.
+proc layout::read_mag {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set shapes {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[lindex $line 0] eq "rect"} {
+            set rect {}
+            foreach value [lrange $line 1 4] {
+                lappend rect [/ $value 200.0]
+            }
+            dict lappend shapes $layer $rect
+        }
+    }
+    return $shapes
+}
+
+proc layout::cell_name {model parameters} {
+    set name [string map {sky130_fd_pr__ ""} $model]
+    foreach key {w l nf} {
+        if {[dict exists $parameters $key]} {
+            append name _$key[string map {. p} [format %.2f [dict get $parameters $key]]]
+        }
+    }
+    return $name
+}
+
+# Each device size is drawn once into its own cell in the output folder.
+proc layout::probe {model parameters output} {
+    variable probes
+    set cell [cell_name $model $parameters]
+    if {[dict exists $probes $cell]} {
+        return [list $cell [dict get $probes $cell]]
+    }
+    load $cell
+    box values 0 0 0 0
+    sky130::${model}_draw $parameters
+    set path [file join $output $cell.mag]
+    save $path
+    set shapes [read_mag $path]
+    dict set probes $cell $shapes
+    return [list $cell $shapes]
+}
+
+proc layout::layer_rects {shapes layers} {
+    set rects {}
+    foreach layer $layers {
+        if {[dict exists $shapes $layer]} {
+            lappend rects {*}[dict get $shapes $layer]
+        }
+    }
+    return $rects
+}
+
+proc layout::extent {shapes} {
+    set bounds ""
+    foreach layer [dict keys $shapes] {
+        if {$layer eq "checkpaint"} {continue}
+        foreach rect [dict get $shapes $layer] {
+            set bounds [union $bounds $rect]
+        }
+    }
+    return $bounds
+}
+
+# Guard ring centre line from its contact strips (0.17 um wide).
+proc layout::ring_line {shapes} {
+    set bounds ""
+    foreach rect [layer_rects $shapes {nsubdiffcont psubdiffcont}] {
+        set bounds [union $bounds $rect]
+    }
+    if {$bounds eq ""} {
+        error "device has no guard ring"
+    }
+    grow $bounds -0.085
+}
+
+# ------------------------------------------------------------------------
+# Device plans
+# ------------------------------------------------------------------------
+
+# A plan holds what one device adds to the layout in its own coordinates:
+#   cell       the generated device cell
+#   ops        paint, contact and ring operations
+#   pads       pin, net, direction (up or down), x and y of each via1 pad
+#   footprint  keep-out box used by the placer
+
+proc layout::mos_parameters {model width length fingers} {
+    set finger [expr {round($width / $fingers * 100.0) / 100.0}]
+    dict merge [sky130::${model}_defaults] \
+        [dict create w $finger l $length nf $fingers topc 1 botc 0 guard 1]
+}
+
+proc layout::mos_plan {item scratch} {
+    variable guard_grow
+    variable dnwell_grow
+    variable dnwell_halo
+    set model  [dict get $item model]
+    set nets   [dict get $item nets]
+    lassign [dict get $item size] width length fingers
+    set mirror [dict get $item mirror]
+    if {$mirror && $fingers % 2} {
+        error "[dict get $item name]: a mirrored device needs an even finger count"
+    }
+    set parameters [mos_parameters $model $width $length $fingers]
+    lassign [probe $model $parameters $scratch] cell shapes
+    set sign [expr {$mirror ? -1 : 1}]
+
+    set stripes {}
+    foreach rect [layer_rects $shapes {pdiffc ndiffc}] {
+        lassign $rect x1 y1 x2 y2
+        lappend stripes [list [/ [+ $x1 $x2] 2.0] $y1 $y2]
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    if {[llength $stripes] != $fingers + 1} {
+        error "[dict get $item name]: found [llength $stripes] diffusion contacts for nf $fingers"
+    }
+    set ops {}
+    set pads {}
+
+    # drain and source straps
+    if {$fingers == 1} {
+        # The pads sit outward of their stripes, because at L 0.15 two
+        # via1 pads on the stripe centres are closer than met1.2 allows.
+        foreach {pin stripe dir shift} [list D [lindex $stripes 0] up -0.05 S [lindex $stripes 1] down 0.05] {
+            lassign $stripe x y1 y2
+            set x [snap [+ $x $shift]]
+            set y [snap [/ [+ $y1 $y2] 2.0]]
+            lappend ops [list contact via1 $x $y]
+            lappend pads [list $pin [dict get $nets $pin] $dir $x $y]
+        }
+    } else {
+        lassign [lindex $stripes 0] - y1 y2
+        if {$y2 - $y1 < 1.0} {
+            error "[dict get $item name]: fingers too narrow for two straps"
+        }
+        foreach {pin first y dir} [list D 0 [snap [- $y2 0.2]] up S 1 [snap [+ $y1 0.2]] down] {
+            set xs {}
+            for {set k $first} {$k <= $fingers} {incr k 2} {
+                set x [lindex $stripes $k 0]
+                lappend xs $x
+                lappend ops [list contact via1 $x $y]
+            }
+            lappend ops [list fill m2 [- [lindex $xs 0] 0.13] [- $y 0.18] \
+                [+ [lindex $xs end] 0.13] [+ $y 0.18]]
+            lappend pads [list $pin [dict get $nets $pin] $dir [lindex $xs 0] $y]
+        }
+    }
+
+    # bulk tap on the lower left of the generator's ring
+    set body [extent $shapes]
+    set ring [ring_line $shapes]
+    set outer $body
+    set x [lindex $ring 0]
+    set y [snap [+ [lindex $ring 1] 0.4]]
+    lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
+    lappend pads [list B [dict get $nets B] down $x $y]
+
+    # p+ guard ring closing the well
+    if {[dict get $item guard]} {
+        set line [grow $body $guard_grow]
+        lappend ops [list ring guard $line]
+        lassign $line x y
+        set y [snap [+ $y 0.4]]
+        lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
+        lappend pads [list R vss down $x $y]
+        set outer [grow $line 0.3]
+    }
+
+    # isolated p-well in deep n-well, n-well ring to vdd
+    set halo ""
+    if {[dict get $item isolate]} {
+        set well [grow $body $dnwell_grow]
+        lappend ops [list ring dnwell $well]
+        set x [snap [- [lindex $well 0] 0.03]]
+        set y [snap [+ [lindex $well 1] 0.45]]
+        lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
+        lappend pads [list W vdd down $x $y]
+        set outer [grow $well 0.5]
+        set halo [grow $well $dnwell_halo]
+    }
+
+    # gate bar over the top poly contacts, out to a pad beyond the rings
+    set gates [layer_rects $shapes polycont]
+    set gx1 1e9
+    set gy1 1e9
+    set gy2 -1e9
+    foreach rect $gates {
+        lassign $rect x1 y1 x2 y2
+        set gx1 [min $gx1 $x1]
+        set gy1 [min $gy1 $y1]
+        set gy2 [max $gy2 $y2]
+    }
+    set xg [snap [+ [lindex $outer 2] 0.45]]
+    set yg [snap [/ [+ $gy1 $gy2] 2.0]]
+    lappend ops [list fill m1 [- $gx1 0.06] [- $gy1 0.03] [+ $xg 0.18] [+ $gy2 0.03]]
+    lappend ops [list contact via1 $xg $yg]
+    lappend pads [list G [dict get $nets G] up $xg $yg]
+    set footprint [union $outer [list [- $xg 0.2] $yg [+ $xg 0.25] $yg]]
+    if {$halo ne ""} {
+        set footprint [union $footprint $halo]
+    }
+
+    # mirror what was added; the device itself is symmetric
+    if {$mirror} {
+        set ops [mirror_ops $ops]
+        set flipped {}
+        foreach pad $pads {
+            lset pad 3 [- [lindex $pad 3]]
+            lappend flipped $pad
+        }
+        set pads $flipped
+        lassign $footprint x1 y1 x2 y2
+        set footprint [list [- $x2] $y1 [- $x1] $y2]
+    }
+    dict create cell $cell ops $ops pads $pads footprint $footprint
+}
+
+proc layout::mirror_ops {ops} {
+    set result {}
+    foreach op $ops {
+        switch [lindex $op 0] {
+            contact {
+                lassign $op - kind x y
+                lappend result [list contact $kind [- $x] $y]
+            }
+            fill {
+                lassign $op - layer x1 y1 x2 y2
+                lappend result [list fill $layer [- $x2] $y1 [- $x1] $y2]
+            }
+            ring {
+                lassign $op - kind rect
+                lassign $rect x1 y1 x2 y2
+                lappend result [list ring $kind [list [- $x2] $y1 [- $x1] $y2]]
+            }
+        }
+    }
+    return $result
+}
+
+# Resistor units are drawn upright. Swapped units put M at the top, so a
+# chain can alternate and join neighbours in one channel.
+proc layout::res_plan {item scratch} {
+    set model [dict get $item model]
+    set nets  [dict get $item nets]
+    lassign [dict get $item size] width length
+    set parameters [dict merge [sky130::${model}_defaults] \
+        [dict create w $width l $length guard 1]]
+    lassign [probe $model $parameters $scratch] cell shapes
+    set ends [lsort -real -index 1 [layer_rects $shapes {ndiffc xpolycontact}]]
+    if {[llength $ends] != 2} {
+        error "[dict get $item name]: expected two resistor end contacts"
+    }
+    set pins {M P}
+    if {[dict get $item swap]} {
+        set pins {P M}
+    }
+    set ops {}
+    set pads {}
+    foreach rect $ends pin $pins dir {down up} {
+        lassign $rect x1 y1 x2 y2
+        set x [snap [/ [+ $x1 $x2] 2.0]]
+        set y [snap [/ [+ $y1 $y2] 2.0]]
+        lappend ops [list contact via1 $x $y]
+        lappend pads [list $pin [dict get $nets $pin] $dir $x $y]
+    }
+    set ring [ring_line $shapes]
+    set x [lindex $ring 0]
+    set y [snap [+ [lindex $ring 1] 0.4]]
+    lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
+    lappend pads [list B [dict get $nets B] down $x $y]
+    dict create cell $cell ops $ops pads $pads \
+        footprint [extent $shapes]
+}
+
+# ------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------
+
+proc layout::emit {plan dx dy} {
+    setbox $dx $dy $dx $dy
+    set use [getcell [dict get $plan cell] child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]]
+    if {$use eq ""} {
+        error "cell [dict get $plan cell] could not be placed"
+    }
+    foreach op [dict get $plan ops] {
+        switch [lindex $op 0] {
+            contact {
+                lassign $op - kind x y
+                contact $kind [+ $x $dx] [+ $y $dy]
+            }
+            fill {
+                lassign $op - layer x1 y1 x2 y2
+                fill $layer [+ $x1 $dx] [+ $y1 $dy] [+ $x2 $dx] [+ $y2 $dy]
+            }
+            ring {
+                lassign $op - kind rect
+                setbox {*}[shift $rect $dx $dy]
+                switch $kind {
+                    guard  {sky130::subconn_guard_draw}
+                    dnwell {sky130::deep_nwell_draw}
+                }
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------
+# Placement and routing
+# ------------------------------------------------------------------------
+
+# Rows are placed bottom up. Each row has a channel below it for the pins
+# that point down and one above for those that point up, so no two rows
+# share a channel. Every channel gives a net one metal3 track; nets found
+# in more than one channel are joined by a metal4 spine right of the rows.
+proc layout::place_and_route {rows} {
+    variable device_gap
+    variable channel_gap
+    variable channel_edge
+    variable track_pitch
+    variable track_half
+    variable spine_pitch
+    variable spine_half
+    variable drop_half
+
+    # rows in x, and the nets of each channel
+    set placed {}
+    set right 0
+    foreach row $rows {
+        set x 0
+        set height 0
+        set members {}
+        foreach plan $row {
+            lassign [dict get $plan footprint] x1 y1 x2 y2
+            lappend members [list $plan [- $x $x1] [- $y1]]
+            set x [+ $x [- $x2 $x1] $device_gap]
+            set height [max $height [- $y2 $y1]]
+        }
+        set right [max $right $x]
+        lappend placed [list $members $height]
+    }
+
+    set tracks {}
+    set y 0
+    set drops {}
+    set channel 0
+    foreach entry $placed {
+        lassign $entry members height
+        set down [+ $channel 0]
+        set up   [+ $channel 1]
+        foreach dir {down up} index [list $down $up] {
+            set nets($index) {}
+        }
+        foreach member $members {
+            lassign $member plan dx -
+            foreach pad [dict get $plan pads] {
+                lassign $pad - net dir x
+                set index [expr {$dir eq "down" ? $down : $up}]
+                if {$net ni $nets($index)} {
+                    lappend nets($index) $net
+                }
+            }
+        }
+
+        # channel below, row, channel above
+        set base($down) $y
+        set y [+ $y [* 2 $channel_edge] [* [llength $nets($down)] $track_pitch]]
+        set y [+ $y $channel_gap]
+        set rowbase [snap $y]
+        set y [+ $y $height $channel_gap]
+        set base($up) $y
+        set y [+ $y [* 2 $channel_edge] [* [llength $nets($up)] $track_pitch] $channel_gap]
+
+        foreach index [list $down $up] {
+            set k 0
+            foreach net $nets($index) {
+                dict set tracks $index $net \
+                    [snap [+ $base($index) $channel_edge [* $k $track_pitch] [/ $track_pitch 2.0]]]
+                incr k
+            }
+        }
+        foreach member $members {
+            lassign $member plan dx dy
+            set dx [snap $dx]
+            set dy [snap [+ $dy $rowbase]]
+            emit $plan $dx $dy
+            foreach pad [dict get $plan pads] {
+                lassign $pad - net dir x py
+                set index [expr {$dir eq "down" ? $down : $up}]
+                lappend drops [list $index $net [+ $x $dx] [+ $py $dy]]
+            }
+        }
+        incr channel 2
+    }
+
+    # metal2 drops into the channels
+    set reach {}
+    foreach drop $drops {
+        lassign $drop index net x py
+        set ty [dict get $tracks $index $net]
+        fill m2 [- $x $drop_half] $py [+ $x $drop_half] $ty
+        contact via2 $x $ty
+        set key [list $index $net]
+        if {[dict exists $reach $key]} {
+            lassign [dict get $reach $key] low high
+            dict set reach $key [list [min $low $x] [max $high $x]]
+        } else {
+            dict set reach $key [list $x $x]
+        }
+    }
+
+    # spines for nets in more than one channel
+    set channels {}
+    dict for {key span} $reach {
+        lassign $key index net
+        dict lappend channels $net $index
+    }
+    set spines {}
+    set x [snap [+ $right 2.0]]
+    foreach net [lsort [dict keys $channels]] {
+        if {[llength [dict get $channels $net]] > 1} {
+            dict set spines $net $x
+            set x [snap [+ $x $spine_pitch]]
+        }
+    }
+
+    # metal3 tracks
+    set labels {}
+    dict for {key span} $reach {
+        lassign $key index net
+        lassign $span low high
+        set ty [dict get $tracks $index $net]
+        if {[dict exists $spines $net]} {
+            set high [dict get $spines $net]
+            contact via3 $high $ty
+            set end [+ $high 0.21]
+        } else {
+            set end [+ $high 0.19]
+        }
+        fill m3 [- $low 0.19] [- $ty $track_half] $end [+ $ty $track_half]
+        if {![dict exists $labels $net]} {
+            dict set labels $net [list [- $low 0.19] [- $ty $track_half] [+ $low 0.19] [+ $ty $track_half]]
+        }
+    }
+
+    # metal4 spines
+    dict for {net sx} $spines {
+        set ys {}
+        foreach index [dict get $channels $net] {
+            lappend ys [dict get $tracks $index $net]
+        }
+        set ys [lsort -real $ys]
+        fill m4 [- $sx $spine_half] [- [lindex $ys 0] $spine_half] \
+            [+ $sx $spine_half] [+ [lindex $ys end] $spine_half]
+    }
+    return $labels
+}
+
+# Port labels go on metal3, on the first track found for each port net.
+proc layout::label_ports {labels ports} {
+    foreach net $ports {
+        if {![dict exists $labels $net]} {
+            error "port $net has no wiring"
+        }
+        setbox {*}[dict get $labels $net]
+        label $net c metal3
+        port make
+    }
+}

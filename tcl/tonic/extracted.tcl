@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------
+# extracted.tcl    Extracted devices matched to the net table
+# ------------------------------------------------------------------------
+
+namespace eval ::tonic::extracted {}
+
+# Devices of one subcircuit as {instance model nets}, continuation lines
+# joined. Only X lines of kit transistors and resistors are taken, and
+# parasitic capacitors are passed over.
+proc ::tonic::extracted::devices {text cell} {
+    regsub -all {\n\+} $text { } text
+    set devices {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && $name eq $cell} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {![regexp -nocase {^x} $line]} {
+            if {[regexp -nocase {^[mrqd]} $line]} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "$cell: device outside the kit's subcircuits: $line"
+            }
+            continue
+        }
+        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
+        set model [lindex $words end]
+        set nets  [lrange $words 1 end-1]
+        set kind  [Kind $model]
+        set count [dict get {mos 4 res 3} $kind]
+        if {[llength $nets] != $count} {
+            return -code error -errorcode {TONIC EXTRACTED} \
+                "$cell: expected $count nets on [lindex $words 0]: $line"
+        }
+        lappend devices [list [lindex $words 0] $model $nets]
+    }
+    if {!$found} {
+        return -code error -errorcode {TONIC EXTRACTED} "no subcircuit $cell in the netlist"
+    }
+    if {$inside} {
+        return -code error -errorcode {TONIC EXTRACTED} "subcircuit $cell is not closed"
+    }
+    return $devices
+}
+
+proc ::tonic::extracted::Kind {model} {
+    if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+        return mos
+    }
+    if {[regexp {^sky130_fd_pr__res_} $model]} {
+        return res
+    }
+    return -code error -errorcode {TONIC EXTRACTED} "unknown device model $model"
+}
+
+# ------------------------------------------------------------------------
+# Matching
+# ------------------------------------------------------------------------
+
+# Every extracted transistor is given to the one net-table transistor
+# with its model, gate, bulk and channel nets (drain and source in either
+# order). The result maps each table name to its extracted instances,
+# each with its drain net. A transistor that matches none or two fails,
+# and so does a table transistor that is not drawn.
+proc ::tonic::extracted::match {devices table} {
+    set result {}
+    foreach entry $table {
+        lassign $entry name symbol pins
+        if {[string match *fet_* $symbol]} {
+            dict set result $name {}
+        }
+    }
+    foreach device $devices {
+        lassign $device instance model nets
+        if {[Kind $model] ne "mos"} {
+            continue
+        }
+        lassign $nets drain gate source bulk
+        set owners {}
+        foreach entry $table {
+            lassign $entry name symbol pins
+            if {"sky130_fd_pr__$symbol" ne $model} {
+                continue
+            }
+            if {[dict get $pins G] ne $gate || [dict get $pins B] ne $bulk} {
+                continue
+            }
+            if {[lsort [list [dict get $pins D] [dict get $pins S]]] ne [lsort [list $drain $source]]} {
+                continue
+            }
+            lappend owners $name
+        }
+        if {[llength $owners] != 1} {
+            return -code error -errorcode {TONIC EXTRACTED} \
+                "$instance ($model $nets) matches [llength $owners] devices of the net table: $owners"
+        }
+        dict lappend result [lindex $owners 0] [list $instance $drain]
+    }
+    dict for {name instances} $result {
+        if {![llength $instances]} {
+            return -code error -errorcode {TONIC EXTRACTED} "$name is not in the extracted netlist"
+        }
+    }
+    return $result
+}

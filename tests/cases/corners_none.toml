@@ -1,0 +1,2 @@
+# a limits file without corners
+kind = "analog"

@@ -1,0 +1,5 @@
+* hand-made extracted netlist holding an ideal resistor
+.subckt cell vdd vss a b
+X0 d1 g s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+R1 a b 1k
+.ends

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------
+# corners.test    Corner reader, model headers and extracted devices
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set auto_path [linsert $auto_path 0 [file join $root tcl]]
+package require tonic
+
+set cases [file join $root tests cases]
+proc caseFile {name} {
+    file join $::cases $name
+}
+proc readCase {name} {
+    set channel [open [caseFile $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------
+
+test corners-1.1 {corners are read with typical resistor and capacitor by default} -body {
+    set corners [tonic::corners::read [caseFile corners_good.toml]]
+    list [llength $corners] \
+        [dict get [lindex $corners 0] res] [dict get [lindex $corners 0] cap] \
+        [dict get [lindex $corners 1] res] [dict get [lindex $corners 1] temp]
+} -result {2 typical typical high -40}
+
+test corners-1.2 {a value that is neither text nor number fails} -body {
+    tonic::corners::read [caseFile corners_garbled.toml]
+} -returnCodes error -match glob -result {*corners_garbled.toml:5: cannot read corner line: vdd     = 1.8V}
+
+test corners-1.3 {a corner without its temperature fails} -body {
+    tonic::corners::read [caseFile corners_short.toml]
+} -returnCodes error -match glob -result {*corner tt has no temp}
+
+test corners-1.4 {an unknown resistor corner fails} -body {
+    tonic::corners::read [caseFile corners_badres.toml]
+} -returnCodes error -match glob -result {*corner tt has res "nominal"}
+
+test corners-1.5 {a file without corners fails} -body {
+    tonic::corners::read [caseFile corners_none.toml]
+} -returnCodes error -match glob -result {*holds no corner}
+
+test corners-1.6 {a missing file fails} -body {
+    tonic::corners::read [caseFile corners_absent.toml]
+} -returnCodes error -match glob -result {limits file * not found}
+
+test corners-1.7 {the locked limits file gives the five sign-off corners} -body {
+    set corners [tonic::corners::read [file join $root signoff vct_sky130.limits.toml]]
+    lmap corner $corners {dict get $corner name}
+} -result {tt ss_cold ff_hot sf_hot fs_cold}
+
+# ------------------------------------------------------------------------
+# Model headers
+# ------------------------------------------------------------------------
+
+test corners-2.1 {ss_cold takes the slow devices and the high resistor and capacitor} -body {
+    tonic::kit sky130A
+    set corner [tonic::corners::find [tonic::corners::read [caseFile corners_good.toml]] ss_cold]
+    set text [tonic::corners::header $corner]
+    list [regexp {parameters_fet_ss\.spice} $text] [regexp {parameters_res_high\.spice} $text] \
+        [regexp {res_high__cap_high\.spice} $text] [regexp {corners/ss\.spice} $text] \
+        [regexp {\.temp -40} $text] [regexp {\.param vdd=1\.71} $text]
+} -result {1 1 1 1 1 1}
+
+test corners-2.2 {a typical corner takes the nominal parameter files} -body {
+    tonic::kit sky130A
+    set corner [tonic::corners::find [tonic::corners::read [caseFile corners_good.toml]] tt]
+    set text [tonic::corners::header $corner]
+    list [regexp {parameters_res_nom\.spice} $text] [regexp {res_typical__cap_typical\.spice} $text]
+} -result {1 1}
+
+test corners-2.3 {an unknown process fails} -body {
+    tonic::kit sky130A
+    tonic::corners::header {name odd process xx vdd 1.8 temp 27 res typical cap typical}
+} -returnCodes error -match glob -result {no model corner xx in *}
+
+test corners-2.4 {an unknown corner name fails} -body {
+    tonic::corners::find [tonic::corners::read [caseFile corners_good.toml]] ff_hot
+} -returnCodes error -result {no corner named ff_hot}
+
+# ------------------------------------------------------------------------
+# Extracted devices
+# ------------------------------------------------------------------------
+
+set netTable {
+    {MA pfet_01v8 {D d1 G g S s1 B vdd}}
+    {MB nfet_01v8 {D d1 G g S vss B vss}}
+    {RA res_generic_nd {P a M b B vss}}
+}
+
+test corners-3.1 {fingers in either orientation go to one device} -body {
+    set devices [tonic::extracted::devices [readCase extracted_good.spice] cell]
+    tonic::extracted::match $devices $::netTable
+} -result {MA {{X0 d1} {X1 s1}} MB {{X2 d1}}}
+
+test corners-3.2 {a transistor with the wrong bulk matches nothing} -body {
+    set devices [tonic::extracted::devices [readCase extracted_good.spice] cell]
+    tonic::extracted::match $devices {
+        {MA pfet_01v8 {D d1 G g S s1 B inp}}
+        {MB nfet_01v8 {D d1 G g S vss B vss}}
+    }
+} -returnCodes error -match glob -result {X0 (sky130_fd_pr__pfet_01v8 d1 g s1 vdd) matches 0 devices*}
+
+test corners-3.3 {two table devices on the same nets are refused} -body {
+    set devices [tonic::extracted::devices [readCase extracted_good.spice] cell]
+    tonic::extracted::match $devices [linsert $::netTable end {MC nfet_01v8 {D vss G g S d1 B vss}}]
+} -returnCodes error -match glob -result {X2 * matches 2 devices of the net table: MB MC}
+
+test corners-3.4 {a table device that is not drawn fails} -body {
+    set devices [tonic::extracted::devices [readCase extracted_good.spice] cell]
+    tonic::extracted::match $devices [linsert $::netTable end {MD nfet_01v8 {D a G b S vss B vss}}]
+} -returnCodes error -result {MD is not in the extracted netlist}
+
+test corners-3.5 {an unclosed subcircuit fails} -body {
+    tonic::extracted::devices [readCase extracted_open.spice] cell
+} -returnCodes error -result {subcircuit cell is not closed}
+
+test corners-3.6 {an ideal resistor fails} -body {
+    tonic::extracted::devices [readCase extracted_ideal.spice] cell
+} -returnCodes error -match glob -result {cell: device outside the kit's subcircuits: R1 a b 1k}
+
+test corners-3.7 {a transistor with three nets fails} -body {
+    tonic::extracted::devices [readCase extracted_short.spice] cell
+} -returnCodes error -match glob -result {cell: expected 4 nets on X0*}
+
+test corners-3.8 {a missing subcircuit fails} -body {
+    tonic::extracted::devices [readCase extracted_good.spice] other
+} -returnCodes error -result {no subcircuit other in the netlist}
+
+cleanupTests

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------
+# vct.net.tcl    VCT connectivity for the schematic generator
+# ------------------------------------------------------------------------
+
+# Each device is: instance, kit symbol, then its pins as pin net pairs.
+# Sizes are not held here but in designs/sky130A/vct.sizes, by instance.
+# Resistor chains (RB, RS) and the tap tree are typed out by loops below
+# because they are regular.
+
+set ports {vdd vss inp inn out trim3 trim2 trim1 trim0 ibias_en}
+
+set devices {}
+proc dev {name symbol args} {
+    lappend ::devices [list $name $symbol $args]
+}
+
+# main columns
+dev M3   nfet_01v8_lvt D vdd G vc2m S s1  B s1
+dev M4   nfet_01v8_lvt D vdd G vc2m S s2  B s2
+dev M1   pfet_01v8     D d1  G nr   S s1  B inp
+dev M2   pfet_01v8     D d2  G nr   S s2  B inn
+dev MC1  pfet_01v8_lvt D e1  G vcas S d1  B d1
+dev MC2  pfet_01v8_lvt D out G vcas S d2  B d2
+dev M5   nfet_01v8_lvt D e1  G e1   S vss B vss
+dev M6   nfet_01v8_lvt D out G e1   S vss B vss
+
+# constant-gm bias
+dev MP1  pfet_01v8     D p1  G p1   S vdd B vdd
+dev MP2  pfet_01v8     D n1  G p1   S vdd B vdd
+dev MN1  nfet_01v8     D n1  G n1   S vss B vss
+dev MN2  nfet_01v8     D p1  G n1   S nr  B vss
+
+# enable and start-up
+dev MIP  pfet_01v8     D enb G ibias_en S vdd B vdd
+dev MIN  nfet_01v8     D enb G ibias_en S vss B vss
+dev MPE  pfet_01v8     D p1  G ibias_en S vdd B vdd
+dev MNE  nfet_01v8     D n1  G enb  S vss B vss
+dev MS1  pfet_01v8     D xm  G n1   S vdd B vdd
+dev MS2  pfet_01v8     D x   G n1   S xm  B vdd
+dev MS4  nfet_01v8     D x   G n1   S vss B vss
+dev MS5  nfet_01v8     D x   G enb  S vss B vss
+dev MS3  nfet_01v8     D p1  G x    S vss B vss
+
+# replica at the input common mode, and the cascode bias
+dev MPR  pfet_01v8     D vc2r G p1  S vdd B vdd
+dev M3R  nfet_01v8_lvt D vc2r G vc2r S sr B sr
+dev M1RA pfet_01v8     D pc  G nr   S sr  B inp
+dev M1RB pfet_01v8     D pc  G nr   S sr  B inn
+dev MCB  pfet_01v8_lvt D vcas G vcas S pc B pc
+dev MNC  nfet_01v8     D vcas G n1  S vss B vss
+dev RX   res_xhigh_po_0p35 P pc M er B vss
+dev M5R  nfet_01v8_lvt D er  G er   S vss B vss
+dev MNT  nfet_01v8     D sbot G n1  S vss B vss
+
+# bias resistor and trim string, in unit segments of one type
+set rbnodes [list nr]
+for {set i 1} {$i < [sizes rb_units]} {incr i} {
+    lappend rbnodes rb$i
+}
+lappend rbnodes vss
+for {set i 0} {$i < [sizes rb_units]} {incr i} {
+    dev RB[expr {$i + 1}] res_generic_nd P [lindex $rbnodes $i] M [lindex $rbnodes $i+1] B vss
+}
+
+set unit 0
+set segments [sizes string]
+for {set tap 0} {$tap < [llength $segments]} {incr tap} {
+    set count [lindex $segments $tap]
+    set top t$tap
+    if {$tap == 0} {set top vc2r}
+    for {set k 1} {$k <= $count} {incr k} {
+        set bottom t[expr {$tap + 1}]u$k
+        if {$k == $count} {set bottom t[expr {$tap + 1}]}
+        if {$tap + 1 == [llength $segments] && $k == $count} {set bottom sbot}
+        dev RS[incr unit] res_generic_nd P $top M $bottom B vss
+        set top $bottom
+    }
+}
+
+# tap tree, trim0 first; a set bit passes the even input
+for {set bit 0} {$bit < 4} {incr bit} {
+    dev MTP$bit pfet_01v8 D trimb$bit G trim$bit S vdd B vdd
+    dev MTN$bit nfet_01v8 D trimb$bit G trim$bit S vss B vss
+}
+set taps {}
+for {set j 0} {$j < 16} {incr j} {
+    lappend taps [expr {$j == 0 ? "vc2r" : ($j == 15 ? "sbot" : "t$j")}]
+}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set next {}
+    for {set k 0} {$k < [llength $taps] / 2} {incr k} {
+        set even [lindex $taps [expr {2 * $k}]]
+        set odd  [lindex $taps [expr {2 * $k + 1}]]
+        set node [expr {$bit == 3 ? "vc2m" : "a${bit}_$k"}]
+        dev MGN${bit}_${k}e nfet_01v8 D $node G trim$bit  S $even B vss
+        dev MGP${bit}_${k}e pfet_01v8 D $node G trimb$bit S $even B vdd
+        dev MGN${bit}_${k}o nfet_01v8 D $node G trimb$bit S $odd  B vss
+        dev MGP${bit}_${k}o pfet_01v8 D $node G trim$bit  S $odd  B vdd
+        lappend next $node
+    }
+    set taps $next
+}

@@ -1,0 +1,70 @@
+# TONIC
+
+    make          # builds the SKY130 VCT from source and signs it off
+    make test     # runs the package's tests
+
+Both commands start from a fresh checkout on a machine that has the tools
+below. `.ci/run` does the same in CI and installs the Debian packages it
+needs first.
+
+TONIC is a Tcl package that sizes, lays out, characterises and trims a
+low-voltage bulk-driven transconductor (VCT) on SKY130 and SG13G2. This
+release holds the SKY130 VCT cell with its constant-gm bias, start-up,
+replica and 4-bit trim string, drawn in Magic and run through sign-off.
+
+## 1 Tools
+
+The flow needs the following programs on PATH and the process kits under
+`$PDK_ROOT`.
+
+| tool     | used for                                                  |
+|----------|-----------------------------------------------------------|
+| tclsh    | the package, benches and tests (Tcl 8.6 with tcltest)     |
+| ngspice  | every simulation                                          |
+| xschem   | schematic netlists                                        |
+| magic    | layout, with the kit's device generators                  |
+| netgen   | layout against schematic, run by `signoff`                |
+| signoff  | the project's sign-off                                    |
+
+`signoff` is the machine's sign-off command, and the project needs it.
+`make` ends with `signoff run signoff/vct_sky130.toml`, and only its last
+line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that
+every failing item is on the open list in `signoff/pending`, which CI
+prints. The project fetches no package from any registry.
+
+## 2 Use
+
+A session in tclsh, xschem's console or Magic's console loads the package
+and chooses a kit.
+
+    lappend auto_path tcl
+    package require tonic
+    tonic::kit sky130A
+    tonic::emit xschem vct
+
+The commands of this release are listed below.
+
+| command                 | reads                                  | writes                         |
+|-------------------------|----------------------------------------|--------------------------------|
+| `tonic::kit NAME`       | `kits/NAME.tcl`                        | the kit in force               |
+| `tonic::emit xschem vct`| `designs/KIT/vct.sizes`, `xschem/KIT/vct.sch` | `build/xschem/vct.sch` and `vct.spice` |
+| `tonic::spice::run`     | an ngspice deck                        | a run folder under `build/runs/` |
+| `tonic::trim::pick`     | a table of Gm over the 16 codes        | the trimmed code               |
+
+## 3 Repository
+
+The folders are listed below.
+
+| folder          | holds                                                    |
+|-----------------|----------------------------------------------------------|
+| `tcl/tonic/`    | the package                                              |
+| `kits/`         | one file of facts a kit                                  |
+| `designs/KIT/`  | sizes files                                              |
+| `xschem/KIT/`   | schematics, the net table and the schematic generator    |
+| `layout/`       | Magic Tcl generators                                     |
+| `benches/`      | ngspice decks and the Tcl drivers that `signoff` runs    |
+| `signoff/`      | configurations, the locked limits copies and `pending`   |
+| `tests/`        | tcltest suites, `cases/`, `fixtures/` and `faults/`      |
+| `doc/`          | the sizing report and the design review table            |
+
+Build output goes to `build/`, which is not committed.
