@@ -272,6 +272,42 @@ foreach corner $corners {
         corner $corner code $code gms $gms point $point sums $sums]
 }
 
+# Trim steps over temperature at tt, from the Gm table alone
+set nominal [tonic::corners::find $corners tt]
+set steps {}
+foreach temp {-40 27 85} {
+    set corner [dict replace $nominal name tt_$temp temp $temp]
+    set dir [file join $runs steps_$temp]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [tonic::corners::header $corner]
+    close $channel
+    if {[catch {
+        set figures [tonic::spice::run "[circuit $header]\n[tableControl [dict get $corner vdd]]" \
+            -dir [file join $dir table] -expect gm -repeat gm]
+    } message]} {
+        fail "tt at $temp C: $message"
+    }
+    dict set steps $temp [dict get $figures gm]
+}
+
+# The 27 C run repeats the tt corner, so its table must agree.
+foreach first [dict get $results tt gms] second [dict get $steps 27] {
+    if {abs($first - $second) > 1e-3 * abs($first)} {
+        fail "tt table differs between runs: $first and $second"
+    }
+}
+
+# fine and coarse segments
+set fine {}
+set coarse {}
+set k 0
+foreach count [sizes string] {
+    if {$count == 1} {lappend fine $k} else {lappend coarse $k}
+    incr k
+}
+
 # ------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------
@@ -414,6 +450,22 @@ lappend text [rstTable "12 10 10 10 10 10 10 10 12" [list Corner "Columns (M3, M
     "Bias (MP1, MP2)" "Replica" "String" "Start-up (MS1)" "Enable and trim logic" \
     "Supply" "Supply less string"] $rows] ""
 lappend text "The supply-current row allows 15 uA without the string." ""
+
+lappend text "5 Trim steps over temperature" "=============================" ""
+lappend text "The bias resistor and the trim string are made of one resistor unit," \
+    "so each step, which follows the ratio of the string's resistance to the" \
+    "bias resistor's, should hold over temperature. The following table gives" \
+    "the largest fine and coarse step and the window at the tt process and" \
+    "[dict get $nominal vdd] V. The run at 27 C repeats the tt table of" \
+    "section 2 and fails where the two differ by more than 0.1 %." ""
+set rows {}
+dict for {temp gms} $steps {
+    lassign [tonic::trim::window $gms] low high
+    lappend rows [list "$temp C" [format %.2f [tonic::trim::largestStep $gms $fine]] \
+        [format %.2f [tonic::trim::largestStep $gms $coarse]] [us $low] [us $high]]
+}
+lappend text [rstTable "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
+    "Largest coarse step (%)" "Lowest (uS)" "Highest (uS)"] $rows] ""
 
 set channel [open $report w]
 puts -nonewline $channel [join $text \n]

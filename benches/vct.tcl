@@ -98,9 +98,14 @@ foreach name {bias_fast bias_enable bias_slow} {
 }
 set startup [tonic::farthest 100 $ratios]
 
-# The code is trimmed and judged at the nominal common mode. Gm at both
-# ends of the input range is printed beside it and judged by no row.
+# The code is trimmed at the nominal common mode. Gm at both ends of the
+# input range is judged by the project's own stretch row.
 set error [expr {100.0 * ($gm - $target) / $target}]
+set errors {}
+foreach name {gm_cmlo gm_cmhi} {
+    lappend errors [expr {100.0 * ([dict get $point $name] - $target) / $target}]
+}
+set cmerror [tonic::farthest 0 $errors]
 
 # ------------------------------------------------------------------------
 # Figures
@@ -110,6 +115,7 @@ puts "code = $code"
 puts [format "gm_err_pct = %.4f" $error]
 puts [format "gm_cm_lo_us = %.4f" [expr {[dict get $point gm_cmlo] * 1e6}]]
 puts [format "gm_cm_hi_us = %.4f" [expr {[dict get $point gm_cmhi] * 1e6}]]
+puts [format "gm_cm_err_pct = %.4f" $cmerror]
 puts [format "gm_lo_us = %.4f" [expr {$gmlo * 1e6}]]
 puts [format "gm_hi_us = %.4f" [expr {$gmhi * 1e6}]]
 puts [format "idd_ua = %.4f" [expr {($idd - $istring) * 1e6}]]

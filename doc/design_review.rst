@@ -34,9 +34,11 @@ The findings are listed in the following table.
      - M3, M4 and the replica's M3R are nfet_01v8_lvt, each in an isolated
        p-well with bulk tied to source. M1 and M2 are 160/1 with 16
        fingers. The input common mode is 0.65 V.
-     - The vct bench at ss_cold (gm_hi_us, gm_err_pct), and the headroom
-       case of the sizing report (Gm at the top code and the saturation
-       margin of every column device at ss_cold).
+     - The vct bench at ss_cold (window_high 32.10 uS in the sign-off run
+       named in section 3), and section 3 of the SKY130 VCT sizing report
+       on the extracted netlist. There, at ss_cold and code 15, Gm is
+       32.10 uS and every device of both columns stays at least 148 mV
+       above VDSAT with the output at 0.2, 0.4 and 0.6 V.
    * - 2
      - high
      - A replica that sees the trimmed reference moves its other reference
@@ -51,11 +53,11 @@ The findings are listed in the following table.
        drops the temperature coefficient of res_xhigh_po, so silicon
        spreads further than simulation shows.
      - The bias resistor and the trim string are both n+ diffusion
-       (res_generic_nd), whose coefficient ngspice keeps. The measured
-       spread of Gm at one code is 1.17 over the five corners (code 15:
-       29.2 to 34.7 uS). The law has 3 coarse steps (about 9.6 %), 7 fine
-       steps (about 4.7 %) and 5 coarse steps. `tonic::size` and its
-       spread table are not built yet.
+       (res_generic_nd), whose coefficient ngspice keeps. On the extracted
+       netlist Gm at code 15 spreads from 30.15 to 34.25 uS over the five
+       corners, a ratio of 1.14. The law has 3 coarse steps (about 10 %),
+       7 fine steps (4.6 to 4.9 %) and 5 coarse steps. `tonic::size` and
+       its spread table are not built yet.
      - gm_trimmed and the window rows at every corner. The spread table
        and the hand coefficient test are not covered yet.
    * - 4
@@ -74,17 +76,22 @@ The findings are listed in the following table.
        p1 low while n1 is dead) and ibias_en. The vct bench ramps the
        supply in 1 us and 1 ms and pulses ibias_en, and reads the bias
        current as the voltage on the bias resistor.
-     - spec startup at every corner, and fault no_startup.
+     - spec startup at every corner (99.999 to 100 %), and fault
+       no_startup, which the sign-off run catches (startup between
+       -0.06 and 0 % at the five corners).
    * - 6
      - high
      - At sf_hot the two columns drew 14.3 uA at 20 uS, leaving almost
        nothing for the rest, and the quoted hand equation was 13 %
        optimistic because g1 left out gmb1 and gds1.
      - The corrected g1 is in `tonic::hand::g1`. The replica is 1/16 of a
-       column. The columns still need about 2.6 uS/uA a branch at sf_hot,
-       so supply_current is not met at ff_hot and sf_hot.
-     - spec supply_current at every corner (open), the current budget of
-       the sizing report, and the hand calculation test of g1.
+       column. The columns alone draw 15.79 uA at ff_hot and 15.05 uA at
+       sf_hot at 20 uS, so supply_current is not met there (17.81 and
+       17.00 uA against 15 uA). Section 4 gives the three attempts.
+     - spec supply_current at every corner (open), section 4 of the
+       sizing report (budget at every corner), and the hand calculation
+       test of g1. Gm by hand from the operating point agrees with the
+       DC slope within 2.1 % at every corner in the same report.
    * - 7
      - medium
      - With the output on M2's drain and M1's drain at the mirror diode,
@@ -129,11 +136,14 @@ The findings are listed in the following table.
 =================================
 
 The cases of the second review are listed in the following table, each
-with the shortest run that was made for it.
+with the shortest run that was made for it. The sign-off figures come
+from ``signoff run signoff/vct_sky130.toml`` on the extracted netlist
+(signoff 1.6c, 2026-12-24), and the sizing figures from the SKY130 VCT
+sizing report, whose section 1 names its run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 36 26
+   :widths: 4 30 42 24
 
    * - No.
      - Case
@@ -144,32 +154,87 @@ with the shortest run that was made for it.
        bias resistor's, so two resistor types with opposite temperature
        coefficients change the step over temperature, unseen in ngspice.
      - Held for the plan. The string and the bias resistor are now the
-       same unit of res_generic_nd. At tt the fine step from code 6 to 7
-       is 4.9 % at -40 C, 4.8 % at 27 C and 4.5 % at 85 C.
+       same unit of res_generic_nd. At tt the largest fine step is 4.93 %
+       at -40 C, 4.81 % at 27 C and 4.63 % at 85 C, and the largest coarse
+       step 10.36, 10.08 and 9.89 % (sizing report, section 5).
      - fixed
    * - 2
      - The replica needs the input common mode, which the cell cannot
        know, so Gm moves when the user's common mode differs from the
        one designed in.
-     - The replica's input device is split in two halves with their bulks
-       on inp and inn, so the replica sits at the applied common mode. At
-       tt and code 8, Gm is 20.9 uS at 0.60 V, 20.2 uS at 0.65 V and
-       19.6 uS at 0.70 V, because the forward bias still changes gmb/gm.
-       The vct bench runs at 0.65 V only.
-     - still open (listed)
+     - Held for the plan, and only partly fixed. The replica's input
+       device is split in two halves with their bulks on inp and inn, so
+       the replica's current follows the applied common mode. Gm still
+       moves, because the forward bias of M1 and M2 sets gmb/gm. At the
+       code trimmed at 0.65 V, Gm at 0.60 and 0.70 V is off 20 uS by
+       -7.22 % at ss_cold (18.56 uS at 0.70 V) and up to +4.19 % at tt.
+       The bench prints it as gm_cm_err_pct, judged by the project's own
+       row gm_common_mode. That row is a stretch row because the locked
+       open list cannot carry a project's own row, and it is missed at 4
+       of 5 corners. A fix must move M1's gate with the input common mode.
+     - still open (own row gm_common_mode, missed)
    * - 3
      - An unloaded gyrator can ring or oscillate while its .ac figure
        still passes.
      - The gyrator is not built. Its bench must kick the unloaded port
        with a current pulse at every corner and print no l_err_pct when
-       the ringing does not decay.
+       the ringing does not decay. The rule is in the open row
+       tonic:cell:gyrator_sky130.
      - not built yet (listed)
    * - 4
      - With standard-threshold PMOS cascodes, M1 and M2 have no
        drain-source voltage left at ss_cold at the top code.
      - Held for the plan. The cascodes are pfet_01v8_lvt in source-tied
-       wells. At ss_cold and code 15, with the output held from 0.2 to
-       0.6 V, M1 and M2 keep at least 0.16 V of drain-source voltage
-       above VDSAT and MC2 at least 0.18 V. At ff_hot MC2's margin falls
-       to 0.02 V at 0.6 V.
+       wells. At ss_cold and code 15, with the output held at 0.2, 0.4
+       and 0.6 V, M1 and M2 keep at least 153 mV above VDSAT and MC2 at
+       least 191 mV (sizing report, section 3). At ff_hot MC2 keeps only
+       28 mV at 0.6 V, which is the open weakness of section 4.
      - fixed
+
+4 Open weaknesses and attempts
+==============================
+
+The supply-current row is missed at the hot corners. The two columns
+alone need more than 15 uA at 20 uS at 85 C, because Gm per unit of
+column current is about 3.1 uS/uA a branch at 27 C and falls as the
+thermal voltage rises. The following attempts were run on the schematic
+netlist with benches/sizing.tcl, each with one change to the sizes file
+of the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - No.
+     - Change
+     - Result
+     - Kept
+   * - 1
+     - Bias resistor doubled to 66 units, to halve the bias current.
+     - The untrimmed spread of Gm over the five corners rose to 1.35,
+       too wide for the trim law. Run in an earlier session, whose report
+       was not kept.
+     - no
+   * - 2
+     - M1, M2, M3, M4 and the replica's M1RA, M1RB and M3R twice as
+       wide, for deeper weak inversion.
+     - Gm at code 8 at tt rose from 20.21 to 20.34 uS. Supply less
+       string 14.85 uA at tt, 17.50 uA at ff_hot and 16.79 uA at sf_hot
+       (release on the same netlist 14.82, 17.35 and 16.83 uA).
+     - no
+   * - 3
+     - M1, M2 and the replica halves at L 0.5 um, and at L 2 um.
+     - At L 0.5 um supply less string 19.16 uA at ff_hot, and at
+       L 2 um 18.49 uA. Both worse than L 1 um.
+     - no
+
+The row stays open with its best figure, 17.81 uA at ff_hot on the
+extracted netlist. Meeting it needs a column with more Gm per unit of
+current, which is a change to the architecture.
+
+The second weakness is the headroom of MC2 at ff_hot. At code 15 and an
+output of 0.6 V, M2 and MC2 share about 100 mV above their VDSAT. A
+wider MCB (5/0.5, two fingers) raised vcas and gave MC2 54 mV, but left
+M1 and M2 below 50 mV at sf_hot, so the release keeps MCB at 2.5/0.5.
+The CMRR row that would show the cost is not measured yet.
+

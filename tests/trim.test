@@ -135,4 +135,43 @@ test trim-4.6 {a garbled value fails} -body {
     tonic::farthest 0 {1.0 nan 2.0}
 } -returnCodes error -match glob -result {*"nan" is not a number}
 
+# ------------------------------------------------------------------------
+# Steps of the string
+# ------------------------------------------------------------------------
+
+# On the rising law, segment 0 lies between codes 15 and 14 (30.0 and
+# 28.8 uS, 4.1667 %) and segment 14 between codes 1 and 0 (13.2 and
+# 12.0 uS, 10 %).
+test trim-5.1 {segment 0 is the top step} -body {
+    format %.4f [tonic::trim::largestStep $rising {0}]
+} -result 4.1667
+
+test trim-5.2 {largest step, small one first} -body {
+    format %.4f [tonic::trim::largestStep $rising {0 14}]
+} -result 10.0000
+
+test trim-5.3 {largest step, large one first} -body {
+    format %.4f [tonic::trim::largestStep $rising {14 0}]
+} -result 10.0000
+
+test trim-5.4 {a falling step counts by its size} -body {
+    format %.4f [tonic::trim::largestStep $falling {14}]
+} -result 3.5484
+
+test trim-5.5 {a segment past the string fails} -body {
+    tonic::trim::largestStep $rising {15}
+} -returnCodes error -result {segment "15" is not one of 0 to 14}
+
+test trim-5.6 {a garbled segment fails} -body {
+    tonic::trim::largestStep $rising {0 x}
+} -returnCodes error -result {segment "x" is not one of 0 to 14}
+
+test trim-5.7 {no segments fails} -body {
+    tonic::trim::largestStep $rising {}
+} -returnCodes error -result {no segments to compare}
+
+test trim-5.8 {a short table fails} -body {
+    tonic::trim::largestStep {20 21} {0}
+} -returnCodes error -match glob -result {trim table must hold exactly 16*}
+
 cleanupTests

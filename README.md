@@ -50,6 +50,20 @@ The commands of this release are listed below.
 | `tonic::emit xschem vct`| `designs/KIT/vct.sizes`, `xschem/KIT/vct.sch` | `build/xschem/vct.sch` and `vct.spice` |
 | `tonic::spice::run`     | an ngspice deck                        | a run folder under `build/runs/` |
 | `tonic::trim::pick`     | a table of Gm over the 16 codes        | the trimmed code               |
+| `tonic::corners::header`| a corner of the limits file            | the model header of that corner |
+| `tonic::extracted::devices` | an extracted netlist               | its devices with their nets    |
+
+`make report` extracts the drawn cell with `signoff extract` and runs
+benches/sizing.tcl on it at the five corners. It writes
+doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
+the headroom at the top code, the current budget and the trim steps over
+temperature.
+
+Besides the locked rows, signoff/vct_sky130.toml holds one row of the
+project's own, gm_common_mode, which judges Gm at both ends of the input
+common-mode range. It is a stretch row, printed but not gating, because
+the locked open list cannot carry a project's own row. It is missed in
+this release (see doc/design_review.rst, section 3).
 
 ## 3 Repository
 
