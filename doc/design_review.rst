@@ -54,9 +54,9 @@ The findings are listed in the following table.
        spreads further than simulation shows.
      - The bias resistor and the trim string are both n+ diffusion
        (res_generic_nd), whose coefficient ngspice keeps. On the extracted
-       netlist Gm at code 15 spreads from 30.15 to 34.25 uS over the five
+       netlist Gm at code 15 spreads from 30.17 to 34.29 uS over the five
        corners, a ratio of 1.14. The law has 3 coarse steps (about 10 %),
-       7 fine steps (4.6 to 4.9 %) and 5 coarse steps. `tonic::size` and
+       7 fine steps (4.6 to 4.9 % at tt from -40 to 85 C) and 5 coarse steps. `tonic::size` and
        its spread table are not built yet.
      - gm_trimmed and the window rows at every corner. The spread table
        and the hand coefficient test are not covered yet.
@@ -78,16 +78,16 @@ The findings are listed in the following table.
        current as the voltage on the bias resistor.
      - spec startup at every corner (99.999 to 100 %), and fault
        no_startup, which the sign-off run catches (startup between
-       -0.06 and 0 % at the five corners).
+       -0.062 and -0.002 % at the five corners).
    * - 6
      - high
      - At sf_hot the two columns drew 14.3 uA at 20 uS, leaving almost
        nothing for the rest, and the quoted hand equation was 13 %
        optimistic because g1 left out gmb1 and gds1.
      - The corrected g1 is in `tonic::hand::g1`. The replica is 1/16 of a
-       column. The columns alone draw 15.79 uA at ff_hot and 15.05 uA at
-       sf_hot at 20 uS, so supply_current is not met there (17.81 and
-       17.00 uA against 15 uA). Section 4 gives the three attempts.
+       column. The columns alone draw 15.80 uA at ff_hot and 15.07 uA at
+       sf_hot at 20 uS, so supply_current is not met there (17.82 and
+       17.02 uA against 15 uA). Section 4 gives the three attempts.
      - spec supply_current at every corner (open), section 4 of the
        sizing report (budget at every corner), and the hand calculation
        test of g1. Gm by hand from the operating point agrees with the
@@ -155,19 +155,20 @@ sizing report, whose section 1 names its run.
        coefficients change the step over temperature, unseen in ngspice.
      - Held for the plan. The string and the bias resistor are now the
        same unit of res_generic_nd. At tt the largest fine step is 4.93 %
-       at -40 C, 4.81 % at 27 C and 4.63 % at 85 C, and the largest coarse
-       step 10.36, 10.08 and 9.89 % (sizing report, section 5).
+       at -40 C, 4.78 % at 27 C and 4.63 % at 85 C, and the largest coarse
+       step 10.36, 10.00 and 9.86 % (sizing report, section 5).
      - fixed
    * - 2
      - The replica needs the input common mode, which the cell cannot
        know, so Gm moves when the user's common mode differs from the
        one designed in.
      - Held for the plan, and only partly fixed. The replica's input
-       device is split in two halves with their bulks on inp and inn, so
-       the replica's current follows the applied common mode. Gm still
+       device M1R takes its bulk from the port vcm, which the block that
+       drives the inputs ties to their common mode, so the replica's
+       current follows the applied common mode (section 6). Gm still
        moves, because the forward bias of M1 and M2 sets gmb/gm. At the
        code trimmed at 0.65 V, Gm at 0.60 and 0.70 V is off 20 uS by
-       -7.22 % at ss_cold (18.56 uS at 0.70 V) and up to +4.19 % at tt.
+       -7.21 % at ss_cold (18.56 uS at 0.70 V) and up to +4.18 % at tt.
        The bench prints it as gm_cm_err_pct, judged by the project's own
        row gm_common_mode. That row is a stretch row because the locked
        open list cannot carry a project's own row, and it is missed at 4
@@ -228,13 +229,105 @@ of the release.
        L 2 um 18.49 uA. Both worse than L 1 um.
      - no
 
-The row stays open with its best figure, 17.81 uA at ff_hot on the
+The row stays open with its best figure, 17.82 uA at ff_hot on the
 extracted netlist. Meeting it needs a column with more Gm per unit of
 current, which is a change to the architecture.
 
 The second weakness is the headroom of MC2 at ff_hot. At code 15 and an
 output of 0.6 V, M2 and MC2 share about 100 mV above their VDSAT. A
-wider MCB (5/0.5, two fingers) raised vcas and gave MC2 54 mV, but left
-M1 and M2 below 50 mV at sf_hot, so the release keeps MCB at 2.5/0.5.
-The CMRR row that would show the cost is not measured yet.
+wider MCB (5/0.5, two fingers) raised vcas and gave MC2 54 mV, and RX
+lengthened from 60 to 73 um gave MC2 59 mV. Both left M1 and M2 below
+50 mV at sf_hot at the top code, so the release keeps MCB at 2.5/0.5
+and RX at 60 um. The CMRR row that would show the cost is not measured
+yet.
 
+5 Review of the bias, replica and cascode change
+================================================
+
+The change that answered the second review (one resistor unit for the
+bias resistor and the string, replica input halves with their bulks on
+inp and inn, lvt cascodes in source-tied wells, and the start-up branch
+with ibias_en) was reviewed again by a reviewer who had only the
+specification, the change and the schematic netlist. Each case was run
+in ngspice on the schematic netlist at the corners named. The findings
+are listed in the following table with what the design does about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 32 18
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Status
+   * - 1
+     - low
+     - The start-up branch starts the bias at every corner after 1 us
+       and 1 ms ramps and after an ibias_en pulse, and with MS3 removed
+       the bias stays dead. Once running, MS1 and MS2 draw 0.2 uA at
+       ff_hot, 43 % of the core current.
+     - None. Longer MS1 and MS2 would save at most 0.2 uA of a row that
+       is missed by 2.8 uA.
+     - holds
+   * - 2
+     - medium
+     - The fine step stays at 4.4 to 5.3 % over temperature and process,
+       but the coarse steps reach 11.1 %, so a part whose target falls
+       in codes 0 to 5 or 12 to 15 cannot be trimmed to 3 %. sf_hot
+       trims to code 5, next to the coarse region.
+     - The law belongs to `tonic::size` (tonic:tool:size). gm_trimmed_mc
+       passes its 40 samples at tt.
+     - open (tonic:tool:size)
+   * - 3
+     - high
+     - Supply current 17.35 uA at ff_hot and 16.83 uA at sf_hot on the
+       schematic netlist. The M3 follower costs a factor of about 1.95 in
+       Gm per unit of current.
+     - Three attempts in section 4 did not lower it. A lower-impedance
+       drive of s1 and s2 is a change to the architecture.
+     - open (supply_current)
+   * - 4
+     - high
+     - Gm falls by about 0.6 % per 10 mV of input common mode at a fixed
+       code, -5.3 % at ss_cold and 0.70 V. At ss_cold MPR keeps only
+       19 mV above VDSAT (6 mV at 0.70 V).
+     - Judged by the own row gm_common_mode. Four times wider MP1, MP2
+       and MPR were tried on the schematic netlist and moved the worst
+       error at ss_cold only from -5.3 to -4.7 %, so they were not taken.
+     - open (gm_common_mode)
+   * - 5
+     - medium
+     - At ff_hot, code 0 and an output of 0.6 V, MC2 is 8 mV short of
+       saturation.
+     - RX lengthened from 60 to 73 um and a wider MCB both raise vcas,
+       but either leaves M1 and M2 under 50 mV above VDSAT at sf_hot at
+       the top code, so neither was taken (section 4).
+     - open
+   * - 6
+     - high
+     - With the replica's bulks split on inp and inn, the half on the
+       lower input sees the whole single-ended swing, and its junction
+       current reaches 1.65 % of its drain current at sf_hot for 0.1 V
+       differential (with xschem's default diffusion areas). The
+       schematic netlist carries no diffusion areas, so a junction check
+       on it would test nothing.
+     - The replica's input device M1R now takes its bulk from the new
+       port vcm (section 6). The junction row is judged on the
+       extracted netlist, which carries the drawn areas.
+     - fixed in the circuit, row not printed yet (junction)
+   * - 7
+     - high
+     - The split replica makes the output compress with the square of
+       the input, so the linearity error is 3.47 % at ss_cold and 1.97 %
+       at fs_cold against 1 %. With the replica's bulk on the common mode
+       it is 0.45 % and 0.54 %.
+     - Replica bulk on the port vcm (section 6).
+     - fixed in the circuit, row not printed yet (linearity)
+   * - 8
+     - low
+     - Each source-tied cascode well adds about 20.6 fF and under 1 pA of
+       leakage at 85 C, and the MC2 drain stays at least 79 mV below its
+       well.
+     - None.
+     - holds

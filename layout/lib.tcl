@@ -521,7 +521,16 @@ proc layout::place_and_route {rows} {
         } else {
             set end [+ $high 0.19]
         }
-        fill m3 [- $low 0.19] [- $ty $track_half] $end [+ $ty $track_half]
+        set start [- $low 0.19]
+
+        # A net with one drop in its channel would leave a metal3 piece
+        # under the minimum area (met3.6), so it is stretched to 0.8 um.
+        if {$end - $start < 0.8} {
+            set middle [/ [+ $start $end] 2.0]
+            set start [snap [- $middle 0.4]]
+            set end   [snap [+ $middle 0.4]]
+        }
+        fill m3 $start [- $ty $track_half] $end [+ $ty $track_half]
         if {![dict exists $labels $net]} {
             dict set labels $net [list [- $low 0.19] [- $ty $track_half] [+ $low 0.19] [+ $ty $track_half]]
         }

@@ -7,7 +7,7 @@
 # Resistor chains (RB, RS) and the tap tree are typed out by loops below
 # because they are regular.
 
-set ports {vdd vss inp inn out trim3 trim2 trim1 trim0 ibias_en}
+set ports {vdd vss inp inn vcm out trim3 trim2 trim1 trim0 ibias_en}
 
 set devices {}
 proc dev {name symbol args} {
@@ -44,8 +44,7 @@ dev MS3  nfet_01v8     D p1  G x    S vss B vss
 # replica at the input common mode, and the cascode bias
 dev MPR  pfet_01v8     D vc2r G p1  S vdd B vdd
 dev M3R  nfet_01v8_lvt D vc2r G vc2r S sr B sr
-dev M1RA pfet_01v8     D pc  G nr   S sr  B inp
-dev M1RB pfet_01v8     D pc  G nr   S sr  B inn
+dev M1R  pfet_01v8     D pc  G nr   S sr  B vcm
 dev MCB  pfet_01v8_lvt D vcas G vcas S pc B pc
 dev MNC  nfet_01v8     D vcas G n1  S vss B vss
 dev RX   res_xhigh_po_0p35 P pc M er B vss

@@ -34,6 +34,22 @@ prints. The project fetches no package from any registry.
 
 ## 2 Use
 
+The cell `vct` has the ports listed below, in the order of its
+subcircuit.
+
+| port       | direction | function                                            |
+|------------|-----------|-----------------------------------------------------|
+| vdd, vss   | supply    | 1.8 V supply and ground                             |
+| inp, inn   | input     | differential input on the bulks of M1 and M2        |
+| vcm        | input     | input common mode (0.60 to 0.70 V), for the replica |
+| out        | output    | output current, Gm (inp - inn)                      |
+| trim3..0   | input     | 4-bit trim code, trim3 the most significant         |
+| ibias_en   | input     | bias enable, high active                            |
+
+The block that drives the inputs must also drive vcm from the node that
+sets the inputs' common mode. The replica follows vcm and so holds the
+columns' current, while the differential signal stays off its bulks.
+
 A session in tclsh, xschem's console or Magic's console loads the package
 and chooses a kit.
 
