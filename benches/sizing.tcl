@@ -196,21 +196,31 @@ set corners [tonic::corners::read [file join $root signoff vct_sky130.limits.tom
 set runs [file join $root build sizing]
 file delete -force $runs
 
-set results {}
-foreach corner $corners {
-    set name [dict get $corner name]
-    set vdd  [dict get $corner vdd]
-    set dir  [file join $runs $name]
+# model header of a corner in its run folder
+proc headerFile {corner dir} {
     file mkdir $dir
     set header [file join $dir header.spice]
     set channel [open $header w]
     puts $channel [tonic::corners::header $corner]
     close $channel
+    return $header
+}
+
+proc gmTable {corner header dir} {
+    set figures [tonic::spice::run "[circuit $header]\n[tableControl [dict get $corner vdd]]" \
+        -dir [file join $dir table] -expect gm -repeat gm]
+    return [dict get $figures gm]
+}
+
+set results {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set vdd  [dict get $corner vdd]
+    set dir  [file join $runs $name]
+    set header [headerFile $corner $dir]
 
     if {[catch {
-        set figures [tonic::spice::run "[circuit $header]\n[tableControl $vdd]" \
-            -dir [file join $dir table] -expect gm -repeat gm]
-        set gms [dict get $figures gm]
+        set gms [gmTable $corner $header $dir]
         set code [tonic::trim::pick $gms $target]
         array unset ::supply
         set point [tonic::spice::run "[circuit $header]\n[pointControl $code $vdd]" \
@@ -278,18 +288,10 @@ set steps {}
 foreach temp {-40 27 85} {
     set corner [dict replace $nominal name tt_$temp temp $temp]
     set dir [file join $runs steps_$temp]
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    set channel [open $header w]
-    puts $channel [tonic::corners::header $corner]
-    close $channel
-    if {[catch {
-        set figures [tonic::spice::run "[circuit $header]\n[tableControl [dict get $corner vdd]]" \
-            -dir [file join $dir table] -expect gm -repeat gm]
-    } message]} {
+    set header [headerFile $corner $dir]
+    if {[catch {dict set steps $temp [gmTable $corner $header $dir]} message]} {
         fail "tt at $temp C: $message"
     }
-    dict set steps $temp [dict get $figures gm]
 }
 
 # The 27 C run repeats the tt corner, so its table must agree.
