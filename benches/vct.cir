@@ -22,7 +22,7 @@ V2   b2 0 0
 V1   b1 0 0
 V0   b0 0 0
 
-Xdut vdd 0 inp inn cm out b3 b2 b1 b0 en vct
+Xdut vdd 0 inp inn out b3 b2 b1 b0 en vct
 
 * one resistor unit of the trim string, to take its current out of idd
 Vru  ru 0 0.1

@@ -54,7 +54,7 @@ The findings are listed in the following table.
        spreads further than simulation shows.
      - The bias resistor and the trim string are both n+ diffusion
        (res_generic_nd), whose coefficient ngspice keeps. On the extracted
-       netlist Gm at code 15 spreads from 30.17 to 34.29 uS over the five
+       netlist Gm at code 15 spreads from 30.17 to 34.30 uS over the five
        corners, a ratio of 1.14. The law has 3 coarse steps (about 10 %),
        7 fine steps (4.6 to 4.9 % at tt from -40 to 85 C) and 5 coarse steps. `tonic::size` and
        its spread table are not built yet.
@@ -163,9 +163,9 @@ sizing report, whose section 1 names its run.
        know, so Gm moves when the user's common mode differs from the
        one designed in.
      - Held for the plan, and only partly fixed. The replica's input
-       device M1R takes its bulk from the port vcm, which the block that
-       drives the inputs ties to their common mode, so the replica's
-       current follows the applied common mode (section 6). Gm still
+       device M1R takes its bulk from node cm, the midpoint of two
+       resistor chains from inp and inn, so the replica's current follows
+       the applied common mode (sections 6 and 7). Gm still
        moves, because the forward bias of M1 and M2 sets gmb/gm. At the
        code trimmed at 0.65 V, Gm at 0.60 and 0.70 V is off 20 uS by
        -7.21 % at ss_cold (18.56 uS at 0.70 V) and up to +4.18 % at tt.
@@ -312,9 +312,10 @@ are listed in the following table with what the design does about them.
        differential (with xschem's default diffusion areas). The
        schematic netlist carries no diffusion areas, so a junction check
        on it would test nothing.
-     - The replica's input device M1R now takes its bulk from the new
-       port vcm (section 6). The junction row is judged on the
-       extracted netlist, which carries the drawn areas.
+     - The replica's input device M1R now takes its bulk from the
+       sensed common mode, which carries no signal swing (section 6).
+       The junction row is judged on the extracted netlist, which
+       carries the drawn areas.
      - fixed in the circuit, row not printed yet (junction)
    * - 7
      - high
@@ -322,7 +323,7 @@ are listed in the following table with what the design does about them.
        the input, so the linearity error is 3.47 % at ss_cold and 1.97 %
        at fs_cold against 1 %. With the replica's bulk on the common mode
        it is 0.45 % and 0.54 %.
-     - Replica bulk on the port vcm (section 6).
+     - Replica bulk on the sensed common mode (section 6).
      - fixed in the circuit, row not printed yet (linearity)
    * - 8
      - low
@@ -331,3 +332,95 @@ are listed in the following table with what the design does about them.
        well.
      - None.
      - holds
+
+6 Common mode for the replica
+=============================
+
+The replica's input device needs the input common mode on its bulk.
+Three ways were tried, and the following table gives the linearity
+error over +-100 mV and the CMRR at 1 kHz with the output at 0.65 V.
+Every run used the schematic netlist at the five corners and the codes
+trimmed for the vcm version (tt 7, ss_cold 7, ff_hot 9, sf_hot 5,
+fs_cold 10). The first two rows come from the reviewer's runs and the
+third from the same decks run on the sensed version. The decks were not
+kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Replica bulk
+     - Linearity error (%)
+     - CMRR (dB)
+     - Kept
+   * - Two halves on inp and inn
+     - 0.48 to 2.99
+     - 42.2 to 88.9
+     - no
+   * - Input port vcm, held while the inputs' common mode moves
+     - 0.24 to 0.31
+     - 28.6 to 37.3
+     - no
+   * - Node cm, the midpoint of two chains of three res_xhigh_po units
+       (L 60 um) from inp and inn
+     - 0.24 to 0.31
+     - 42.2 to 58.8
+     - yes
+
+The vcm port was reviewed by a reviewer who had only the specification,
+the change and the schematic netlist. Its findings are listed below with
+what the design did about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Status
+   * - 1
+     - low
+     - With balanced drive the linearity error is 0.24 to 0.31 % at the
+       five corners.
+     - Kept by the sensed common mode.
+     - holds
+   * - 2
+     - high
+     - With one input tied to the common mode, the error is 10.1 to
+       15.0 %, and even an ideal common-mode sense leaves 1.4 to 2.3 %,
+       because Gm moves with the common mode.
+     - A block must drive both inputs in antiphase. The rule is in the
+       README and in the open row of the gyrator.
+     - open (gyrator not built)
+   * - 3
+     - high
+     - CMRR with vcm held is 28.6 to 37.3 dB against 40 dB.
+     - The port was removed for the sensed common mode.
+     - fixed
+   * - 4
+     - high
+     - Gm moves 0.24 to 0.40 % per mV of difference between vcm and the
+       true input common mode.
+     - No vcm port is left to differ. The offset of node cm comes only
+       from M1R's bulk current through the chains (section 7).
+     - fixed
+   * - 5
+     - medium
+     - A vcm driver of 10 Mohm shifts vcm by 16.9 mV at sf_hot.
+     - No vcm port.
+     - fixed
+   * - 6
+     - medium
+     - The schematic netlist has no diffusion areas, and the model then
+       gives a junction current that falls with temperature, 6.15 % of
+       the replica current at ss_cold.
+     - The junction row is judged on the extracted netlist.
+     - open (junction not printed yet)
+   * - 7
+     - low
+     - Start-up and ibias_en recover within about 1 us of vcm arriving.
+     - None.
+     - holds
+

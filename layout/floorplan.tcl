@@ -11,7 +11,7 @@ set floorplan::rows {
     {MTP* MGP*}
     {MN1 MN2 MIN MNE MS4 MS5 MS3 MNC MNT M5R M5 M6}
     {MP1 MP2 MIP MPE MS1 MS2 MPR MCB M1R MC1 MC2}
-    {M3 M4 M3R RX}
+    {M3 M4 M3R RX RCA* RCB*}
     {M1 M2}
 }
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval ::tonic::emit {
-    variable parameters {runit_w runit_l rb_units string}
+    variable parameters {runit_w runit_l rb_units sense_units string}
     variable units      {RB* RS*}
 }
 
@@ -130,7 +130,7 @@ proc ::tonic::emit::Resize {text sizes source} {
 
     set lines {}
     set names {}
-    set counts {RB 0 RS 0}
+    set counts {RB 0 RS 0 RCA 0 RCB 0}
     foreach record [Records $text] {
         if {![regexp {^C \{([^\}]*)\} (\S+ \S+ \S+ \S+) \{(.*)\}\s*$} $record \
                 -> symbol place attributes]} {
@@ -151,7 +151,7 @@ proc ::tonic::emit::Resize {text sizes source} {
             set attributes [SetAttribute $attributes $key $value]
         }
         lappend names $name
-        foreach prefix {RB RS} {
+        foreach prefix {RB RS RCA RCB} {
             if {[regexp "^$prefix\\d+$" $name]} {
                 dict incr counts $prefix
             }
@@ -174,6 +174,10 @@ proc ::tonic::emit::Resize {text sizes source} {
     set expected [dict create]
     if {[dict exists $sizes rb_units]} {
         dict set expected RB [dict get $sizes rb_units]
+    }
+    if {[dict exists $sizes sense_units]} {
+        dict set expected RCA [dict get $sizes sense_units]
+        dict set expected RCB [dict get $sizes sense_units]
     }
     if {[dict exists $sizes string]} {
         dict set expected RS [::tcl::mathop::+ {*}[::tonic::sizes::of $sizes string]]

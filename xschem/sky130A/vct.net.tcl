@@ -7,7 +7,7 @@
 # Resistor chains (RB, RS) and the tap tree are typed out by loops below
 # because they are regular.
 
-set ports {vdd vss inp inn vcm out trim3 trim2 trim1 trim0 ibias_en}
+set ports {vdd vss inp inn out trim3 trim2 trim1 trim0 ibias_en}
 
 set devices {}
 proc dev {name symbol args} {
@@ -44,12 +44,23 @@ dev MS3  nfet_01v8     D p1  G x    S vss B vss
 # replica at the input common mode, and the cascode bias
 dev MPR  pfet_01v8     D vc2r G p1  S vdd B vdd
 dev M3R  nfet_01v8_lvt D vc2r G vc2r S sr B sr
-dev M1R  pfet_01v8     D pc  G nr   S sr  B vcm
+dev M1R  pfet_01v8     D pc  G nr   S sr  B cm
 dev MCB  pfet_01v8_lvt D vcas G vcas S pc B pc
 dev MNC  nfet_01v8     D vcas G n1  S vss B vss
 dev RX   res_xhigh_po_0p35 P pc M er B vss
 dev M5R  nfet_01v8_lvt D er  G er   S vss B vss
 dev MNT  nfet_01v8     D sbot G n1  S vss B vss
+
+# Input common-mode sense for the replica's bulk. A resistive average is
+# linear in the differential input, where two bulks on inp and inn are not.
+foreach {side input} {A inp B inn} {
+    set top $input
+    for {set k 1} {$k <= [sizes sense_units]} {incr k} {
+        set bottom [expr {$k == [sizes sense_units] ? "cm" : "c[string tolower $side]$k"}]
+        dev RC$side$k res_xhigh_po_0p35 P $top M $bottom B vss
+        set top $bottom
+    }
+}
 
 # bias resistor and trim string, in unit segments of one type
 set rbnodes [list nr]

@@ -41,14 +41,15 @@ subcircuit.
 |------------|-----------|-----------------------------------------------------|
 | vdd, vss   | supply    | 1.8 V supply and ground                             |
 | inp, inn   | input     | differential input on the bulks of M1 and M2        |
-| vcm        | input     | input common mode (0.60 to 0.70 V), for the replica |
 | out        | output    | output current, Gm (inp - inn)                      |
 | trim3..0   | input     | 4-bit trim code, trim3 the most significant         |
 | ibias_en   | input     | bias enable, high active                            |
 
-The block that drives the inputs must also drive vcm from the node that
-sets the inputs' common mode. The replica follows vcm and so holds the
-columns' current, while the differential signal stays off its bulks.
+The inputs must sit at a common mode of 0.60 to 0.70 V. Two chains of
+about 1 Mohm each, from inp and from inn, give the replica their average,
+so the cell loads a driving source with about 2 Mohm between the inputs.
+Gm moves with the common mode by about 0.6 % per 10 mV, so a block
+should drive both inputs in antiphase about a fixed common mode.
 
 A session in tclsh, xschem's console or Magic's console loads the package
 and chooses a kit.
