@@ -46,8 +46,9 @@ subcircuit.
 | ibias_en   | input     | bias enable, high active                            |
 
 The inputs must sit at a common mode of 0.60 to 0.70 V. Two chains of
-about 1 Mohm each, from inp and from inn, give the replica their average,
-so the cell loads a driving source with about 2 Mohm between the inputs.
+1.33 Mohm each at tt, from inp and from inn, give the replica their
+average, so the cell loads a driving source with 2.65 Mohm between the
+inputs.
 Gm moves with the common mode by about 0.6 % per 10 mV, so a block
 should drive both inputs in antiphase about a fixed common mode.
 
