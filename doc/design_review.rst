@@ -6,11 +6,13 @@ TONIC design review
 =======
 
 The plan was reviewed before design work started, and the findings were
-folded into the plan. This table restates each finding for the SKY130 VCT
+folded into the plan. Section 2 restates each finding for the SKY130 VCT
 as it is now built, with the failing case, its severity, what the design
 does about it and the run or test that covers it. A finding whose part is
-not built yet is marked as not covered yet. The SG13G2 cell, the gyrator
-and the ramp are not built in this release.
+not built yet is marked as not covered yet. Section 3 answers the cases
+of a second review of the plan, section 4 gives the open weaknesses, and
+sections 5 to 7 give the reviews of the changes made since. The SG13G2
+cell, the gyrator and the ramp are not built in this release.
 
 2 Findings of the plan review
 =============================
@@ -34,10 +36,10 @@ The findings are listed in the following table.
      - M3, M4 and the replica's M3R are nfet_01v8_lvt, each in an isolated
        p-well with bulk tied to source. M1 and M2 are 160/1 with 16
        fingers. The input common mode is 0.65 V.
-     - The vct bench at ss_cold (window_high 32.10 uS in the sign-off run
+     - The vct bench at ss_cold (window_high 32.59 uS in the sign-off run
        named in section 3), and section 3 of the SKY130 VCT sizing report
        on the extracted netlist. There, at ss_cold and code 15, Gm is
-       32.10 uS and every device of both columns stays at least 148 mV
+       32.59 uS and every device of both columns stays at least 148 mV
        above VDSAT with the output at 0.2, 0.4 and 0.6 V.
    * - 2
      - high
@@ -54,9 +56,9 @@ The findings are listed in the following table.
        spreads further than simulation shows.
      - The bias resistor and the trim string are both n+ diffusion
        (res_generic_nd), whose coefficient ngspice keeps. On the extracted
-       netlist Gm at code 15 spreads from 30.17 to 34.30 uS over the five
-       corners, a ratio of 1.14. The law has 3 coarse steps (about 10 %),
-       7 fine steps (4.6 to 4.9 % at tt from -40 to 85 C) and 5 coarse steps. `tonic::size` and
+       netlist Gm at code 15 spreads from 29.58 to 33.93 uS over the five
+       corners, a ratio of 1.15. The law has 3 coarse steps (about 10 %),
+       7 fine steps (4.7 to 5.0 % at tt from -40 to 85 C) and 5 coarse steps. `tonic::size` and
        its spread table are not built yet.
      - gm_trimmed and the window rows at every corner. The spread table
        and the hand coefficient test are not covered yet.
@@ -78,20 +80,20 @@ The findings are listed in the following table.
        current as the voltage on the bias resistor.
      - spec startup at every corner (99.999 to 100 %), and fault
        no_startup, which the sign-off run catches (startup between
-       -0.062 and -0.002 % at the five corners).
+       -0.052 and -0.001 % at the five corners).
    * - 6
      - high
      - At sf_hot the two columns drew 14.3 uA at 20 uS, leaving almost
        nothing for the rest, and the quoted hand equation was 13 %
        optimistic because g1 left out gmb1 and gds1.
      - The corrected g1 is in `tonic::hand::g1`. The replica is 1/16 of a
-       column. The columns alone draw 15.80 uA at ff_hot and 15.07 uA at
-       sf_hot at 20 uS, so supply_current is not met there (17.82 and
-       17.02 uA against 15 uA). Section 4 gives the three attempts.
+       column. The columns alone draw 15.51 uA at ff_hot and 14.80 uA at
+       sf_hot at 20 uS, so supply_current is not met there (17.52 and
+       16.75 uA against 15 uA). Section 4 gives the three attempts.
      - spec supply_current at every corner (open), section 4 of the
        sizing report (budget at every corner), and the hand calculation
        test of g1. Gm by hand from the operating point agrees with the
-       DC slope within 2.1 % at every corner in the same report.
+       DC slope within 1.9 % at every corner in the same report.
    * - 7
      - medium
      - With the output on M2's drain and M1's drain at the mirror diode,
@@ -99,6 +101,8 @@ The findings are listed in the following table.
      - PMOS cascodes MC1 and MC2 (pfet_01v8_lvt, bulk to own source) hold
        both input drains, and their gate vcas tracks the replica's drain.
      - Not covered yet: the cmrr figure is not printed by the bench.
+       A run outside the bench gave at least 42.2 dB over the output
+       range at every corner (section 7).
    * - 8
      - medium
      - Measured inside the loop, C/(g1 g2) equals Zin/jw term for term.
@@ -154,9 +158,9 @@ sizing report, whose section 1 names its run.
        bias resistor's, so two resistor types with opposite temperature
        coefficients change the step over temperature, unseen in ngspice.
      - Held for the plan. The string and the bias resistor are now the
-       same unit of res_generic_nd. At tt the largest fine step is 4.93 %
-       at -40 C, 4.78 % at 27 C and 4.63 % at 85 C, and the largest coarse
-       step 10.36, 10.00 and 9.86 % (sizing report, section 5).
+       same unit of res_generic_nd. At tt the largest fine step is 4.99 %
+       at -40 C, 4.90 % at 27 C and 4.72 % at 85 C, and the largest coarse
+       step 10.44, 10.09 and 10.00 % (sizing report, section 5).
      - fixed
    * - 2
      - The replica needs the input common mode, which the cell cannot
@@ -168,11 +172,12 @@ sizing report, whose section 1 names its run.
        the applied common mode (sections 6 and 7). Gm still
        moves, because the forward bias of M1 and M2 sets gmb/gm. At the
        code trimmed at 0.65 V, Gm at 0.60 and 0.70 V is off 20 uS by
-       -7.21 % at ss_cold (18.56 uS at 0.70 V) and up to +4.18 % at tt.
+       +5.15 % at ss_cold (21.03 uS at 0.60 V) and -4.46 % at tt
+       (19.11 uS at 0.70 V).
        The bench prints it as gm_cm_err_pct, judged by the project's own
        row gm_common_mode. That row is a stretch row because the locked
-       open list cannot carry a project's own row, and it is missed at 4
-       of 5 corners. A fix must move M1's gate with the input common mode.
+       open list cannot carry a project's own row, and it is missed at
+       every corner. A fix must move M1's gate with the input common mode.
      - still open (own row gm_common_mode, missed)
    * - 3
      - An unloaded gyrator can ring or oscillate while its .ac figure
@@ -187,9 +192,9 @@ sizing report, whose section 1 names its run.
        drain-source voltage left at ss_cold at the top code.
      - Held for the plan. The cascodes are pfet_01v8_lvt in source-tied
        wells. At ss_cold and code 15, with the output held at 0.2, 0.4
-       and 0.6 V, M1 and M2 keep at least 153 mV above VDSAT and MC2 at
-       least 191 mV (sizing report, section 3). At ff_hot MC2 keeps only
-       28 mV at 0.6 V, which is the open weakness of section 4.
+       and 0.6 V, M1 and M2 keep at least 149 mV above VDSAT and MC2 at
+       least 194 mV (sizing report, section 3). At ff_hot MC2 keeps only
+       22 mV at 0.6 V, which is the open weakness of section 4.
      - fixed
 
 4 Open weaknesses and attempts
@@ -221,7 +226,8 @@ of the release.
        wide, for deeper weak inversion.
      - Gm at code 8 at tt rose from 20.21 to 20.34 uS. Supply less
        string 14.85 uA at tt, 17.50 uA at ff_hot and 16.79 uA at sf_hot
-       (release on the same netlist 14.82, 17.35 and 16.83 uA).
+       (sizes of commit f77802c on the same netlist 14.82, 17.35 and
+       16.83 uA).
      - no
    * - 3
      - M1, M2 and the replica halves at L 0.5 um, and at L 2 um.
@@ -229,7 +235,7 @@ of the release.
        L 2 um 18.49 uA. Both worse than L 1 um.
      - no
 
-The row stays open with its best figure, 17.82 uA at ff_hot on the
+The row stays open with its best figure, 17.52 uA at ff_hot on the
 extracted netlist. Meeting it needs a column with more Gm per unit of
 current, which is a change to the architecture.
 
@@ -293,8 +299,9 @@ are listed in the following table with what the design does about them.
        code, -5.3 % at ss_cold and 0.70 V. At ss_cold MPR keeps only
        19 mV above VDSAT (6 mV at 0.70 V).
      - Judged by the own row gm_common_mode. Four times wider MP1, MP2
-       and MPR were tried on the schematic netlist and moved the worst
-       error at ss_cold only from -5.3 to -4.7 %, so they were not taken.
+       and MPR moved the worst error at ss_cold on the schematic netlist
+       only from -5.3 to -4.7 %. They were taken later for CMRR
+       (section 7).
      - open (gm_common_mode)
    * - 5
      - medium
@@ -424,3 +431,82 @@ what the design did about them.
      - None.
      - holds
 
+
+7 Review of the common-mode sense
+=================================
+
+The sensed common mode was reviewed by a reviewer who had only the
+specification, the change and the schematic netlist. The reviewer ran
+each case in ngspice on the schematic netlist and on a copy with
+diffusion areas added to every transistor. Its findings are listed in
+the following table with what the design did about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Status
+   * - 1
+     - low
+     - The linearity error over +-100 mV is at most 0.64 % (ss_cold,
+       input common mode 0.60 V), and node cm moves by less than 1 uV
+       over the sweep.
+     - None.
+     - holds
+   * - 2
+     - high
+     - CMRR at 1 kHz at ss_cold with the output at 0.2 V is 29.1 dB on
+       the schematic netlist and 33.9 dB with areas. vc2r rises by
+       0.237 V per volt of common mode and leaves MPR 0.147 V against
+       the 0.130 V it needs, so the replica current falls with the
+       common mode, and M6 at 0.2 V copies only 0.874 of M5's current.
+     - MP1, MP2 and MPR are four times wider (8/4 with 4 fingers, and
+       25.6/4 with 12), which lowers MPR's saturation voltage. On the
+       extracted netlist at the trimmed codes the worst CMRR over 0.2,
+       0.4 and 0.6 V is 42.2 dB at ss_cold (34.8 dB before), and at
+       least 48.2 dB at the other corners. Longer M5 and M6 (40/2) gave
+       45.9 dB but add delay at the mirror, which the gyrator's
+       stability cannot spare (second review, case 3), so they were not
+       taken. The runs used the reviewer's CMRR deck and were not kept.
+     - fixed in the circuit, row not printed yet (cmrr)
+   * - 3
+     - medium
+     - With areas, M1R's bulk current moves cm by at most 1.23 mV
+       (sf_hot), worth 0.31 % of Gm. The schematic netlist without areas
+       gives 9.5 mV at ss_cold and a replica junction current of 2.4 %.
+     - Rows are judged on the extracted netlist, which carries the
+       drawn areas.
+     - holds on the extracted netlist
+   * - 4
+     - medium
+     - The chains load each input with 0.33 to 0.51 uS. By hand, a
+       5 pF node gets a pole at 11 to 15.5 kHz, and a 5 pF, 20 uS
+       gyrator's Q at 200 kHz is limited to 13 to 18. The inductance
+       taken from Im(Z) is not changed.
+     - Longer chains cost area (about 1360 um of res_xhigh_po a side
+       for 10 Mohm). Left for the gyrator and ramp, whose benches are to
+       report Q and droop beside L.
+     - open (gyrator and ramp not built)
+   * - 5
+     - low
+     - A 1 % longer chain on one side raises the linearity error from
+       0.600 to 0.655 % at ss_cold and moves CMRR by at most 0.1 dB.
+     - None.
+     - holds
+   * - 6
+     - low
+     - The chains put about 100 nV/rtHz on cm, which adds at most
+       43 nV/rtHz at the input against 521 to 1756 nV/rtHz in all.
+     - None.
+     - holds
+   * - 7
+     - low
+     - After 1 us and 1 ms supply ramps and an ibias_en pulse, the bias
+       settles to 100.00 % at every corner. Node cm is kicked to 0.71 to
+       0.95 V and recovers in about 45 ns.
+     - None.
+     - holds
