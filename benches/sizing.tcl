@@ -364,7 +364,8 @@ lappend text [rstTable "20 60" {Item Value} [list \
 lappend text "2 Trimmed Gm" "============" ""
 lappend text "The code is chosen from the 16-code table at an input common mode of" \
     "$vcm V with the output at 0.4 V. Gm at the same code is also given at" \
-    "both ends of the input common-mode range, which no row judges. Gm by" \
+    "both ends of the input common-mode range, which the project's own" \
+    "stretch row gm_common_mode judges. Gm by" \
     "hand is g = gm3 gmb1 / g1 with g1 = gm3 + gds3 + gm1 + gmb1 + gds1," \
     "taken from the operating-point parameters of M1 and M3 of one column." \
     "The run fails where it differs from the DC slope by more than 10 %." ""
