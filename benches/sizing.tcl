@@ -12,6 +12,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root tcl]
 package require tonic
 tonic::kit sky130A
+source [file join $here deck.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh benches/sizing.tcl NETLIST REPORT"
@@ -59,10 +60,7 @@ set sizes [tonic::sizes::read [tonic::sizes::path vct]]
 proc sizes {key} {tonic::sizes::of $::sizes $key}
 source [file join $root xschem sky130A vct.net.tcl]
 
-set units 0
-foreach count [sizes string] {
-    incr units $count
-}
+set units [deck::units $sizes]
 
 if {[catch {
     set drawn [tonic::extracted::match \
@@ -112,12 +110,7 @@ foreach device $devices {
 # ------------------------------------------------------------------------
 
 proc circuit {header} {
-    string map [list \
-        @HEADER@  $header \
-        @NETLIST@ $::netlist \
-        @VCM@     $::vcm \
-        @RUNIT_W@ [sizes runit_w] \
-        @RUNIT_L@ [sizes runit_l]] [readText [file join $::here vct.cir]]
+    deck::circuit $header $::netlist $::vcm $::sizes
 }
 
 proc bits {code vdd} {
@@ -185,7 +178,7 @@ proc pointControl {code vdd} {
 }
 
 proc tableControl {vdd} {
-    string map [list @VDD@ $vdd] [readText [file join $::here vct_table.ctl]]
+    string map [list @VDD@ $vdd] [deck::read vct_table.ctl]
 }
 
 # ------------------------------------------------------------------------

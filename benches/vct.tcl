@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require tonic
 tonic::kit sky130A
+source [file join $here deck.tcl]
 
 set target 20e-6
 
@@ -27,24 +28,8 @@ set vdd $env(SIGNOFF_VDD)
 tonic::numbers "SIGNOFF_VDD" $vdd
 
 set sizes [tonic::sizes::read [tonic::sizes::path vct]]
-set units 0
-foreach count [tonic::sizes::of $sizes string] {
-    incr units $count
-}
-
-proc template {name} {
-    set channel [open [file join $::here $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set circuit [string map [list \
-    @HEADER@  $env(SIGNOFF_HEADER) \
-    @VCM@     $vcm \
-    @NETLIST@ $env(SIGNOFF_NETLIST) \
-    @RUNIT_W@ [tonic::sizes::of $sizes runit_w] \
-    @RUNIT_L@ [tonic::sizes::of $sizes runit_l]] [template vct.cir]]
+set units [deck::units $sizes]
+set circuit [deck::circuit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vcm $sizes]
 
 # ------------------------------------------------------------------------
 # Trim table and search
@@ -52,7 +37,7 @@ set circuit [string map [list \
 
 # Both decks hold the same circuit text, so a mismatch sample draws the
 # same device values in both.
-set deck "$circuit\n[string map [list @VDD@ $vdd] [template vct_table.ctl]]"
+set deck "$circuit\n[string map [list @VDD@ $vdd] [deck::read vct_table.ctl]]"
 set table [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) table] \
     -expect gm -repeat gm]
 set gms [dict get $table gm]
@@ -68,7 +53,7 @@ set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lin
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend map @BIT$bit@ [expr {(($code >> $bit) & 1) * $vdd}]
 }
-set deck "$circuit\n[string map $map [template vct_point.ctl]]"
+set deck "$circuit\n[string map $map [deck::read vct_point.ctl]]"
 set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
     -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}]
 
