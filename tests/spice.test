@@ -145,6 +145,22 @@ test spice-2.13 {an unknown option fails} -body {
     tonic::spice::parse [readCase spice_good.out] -expected vmax
 } -returnCodes error -match glob -result {*unknown option "-expected"*}
 
+test spice-2.14 {a note cut into a value line of a merged log fails} -body {
+    tonic::spice::parse [readCase spice_note_merged.out]
+} -returnCodes error -match glob -result {*garbled value for vds_m1_2: vds_m1_2 =Note: ven:*}
+
+test spice-2.15 {a fault on standard error fails} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr "Note: ven: dc value used for op\nError: no such vector v(x)\n"
+} -returnCodes error -match glob -result {*Error: no such vector v(x)*}
+
+test spice-2.16 {a figure on standard error is not taken} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr "idd = 1e-6\n" -expect idd
+} -returnCodes error -match glob -result {*expected figure idd is missing*}
+
+test spice-2.17 {a failed measure on standard error fails} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr "Error: measure  tlate  (WHEN) : out of interval\n"
+} -returnCodes error -match glob -result {*measure tlate failed*}
+
 # ------------------------------------------------------------------------
 # Faults in real runs
 # ------------------------------------------------------------------------
@@ -188,6 +204,17 @@ test spice-3.8 {a missing ngspice fails} -setup {
     set env(PATH) $path
 } -returnCodes error -result {ngspice not found on PATH}
 
+# The stand-in writes the note between the two halves of a figure line.
+test spice-3.9 {a note on standard error leaves the figure on standard output whole} -setup {
+    set path $env(PATH)
+    set env(PATH) [file join [tonic::root] tests cases ngspice_note]:$path
+} -body {
+    set figures [tonic::spice::run $batchDeck -expect vds_m1_2]
+    list $figures [string match {Note: ven:*} [readFile [file join [tonic::spice::folder] deck.err]]]
+} -cleanup {
+    set env(PATH) $path
+} -result {{vds_m1_2 0.15} 1}
+
 # ------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------
@@ -202,8 +229,8 @@ test spice-4.1 {each run gets its own folder with num_threads=1} -body {
         [lmap dir [list $first $second] {
             expr {"set num_threads=1" in [split [readFile [file join $dir .spiceinit]] \n]}
         }] \
-        [lmap name {deck.spice deck.log} {file isfile [file join $second $name]}]
-} -result [list 1 [file join [tonic::root] build runs] {1 1} {1 1}]
+        [lmap name {deck.spice deck.out deck.err} {file isfile [file join $second $name]}]
+} -result [list 1 [file join [tonic::root] build runs] {1 1} {1 1 1}]
 
 test spice-4.2 {-dir places the run} -setup {
     set dir [file join [tonic::root] build tests spice-4.2]
@@ -212,7 +239,7 @@ test spice-4.2 {-dir places the run} -setup {
     tonic::spice::run $batchDeck -dir $dir
     list [expr {[tonic::spice::folder] eq [file normalize $dir]}] \
         [string match *num_threads=1* [readFile [file join $dir .spiceinit]]] \
-        [file isfile [file join $dir deck.log]]
+        [file isfile [file join $dir deck.out]]
 } -cleanup {
     file delete -force $dir
 } -result {1 1 1}

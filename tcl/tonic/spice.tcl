@@ -65,6 +65,11 @@ proc ::tonic::spice::Options {command arguments allowed} {
 # printed as "name = value". Names are in lower case, as ngspice prints
 # them. Any fault raises an error that names the log. The options are
 # those of parse. The folder of the latest run is given by folder.
+#
+# Figures are read from standard output alone. ngspice writes its notes
+# to standard error, and where both streams share one file a note can
+# land inside a figure line, so standard error goes to deck.err and is
+# only searched for faults.
 proc ::tonic::spice::run {deck args} {
     variable last
 
@@ -83,24 +88,21 @@ proc ::tonic::spice::run {deck args} {
     set dir [file normalize $dir]
     set last $dir
     Write [file join $dir .spiceinit] [join $init \n]
-    set log [file join $dir deck.log]
-    file delete $log
+    set out [file join $dir deck.out]
+    set err [file join $dir deck.err]
+    file delete $out $err
 
     # ngspice reads .spiceinit from its working folder.
     set home [pwd]
     cd $dir
     try {
-        set status [catch {exec $ngspice -b deck.spice << "" >& deck.log} message detail]
+        set status [catch {exec $ngspice -b deck.spice << "" > deck.out 2> deck.err} message detail]
     } finally {
         cd $home
     }
 
-    set text ""
-    if {[file readable $log]} {
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
-    }
+    set text   [ReadLog $out]
+    set errors [ReadLog $err]
 
     if {$status} {
         set cause $message
@@ -109,21 +111,31 @@ proc ::tonic::spice::run {deck args} {
             set cause "exit status [lindex $code 2]"
         }
         set lines {}
-        foreach line [split $text \n] {
+        foreach line [split "$text\n$errors" \n] {
             if {[Fault $line]} {
                 lappend lines [string trim $line]
             }
         }
         return -code error -errorcode {TONIC SPICE} \
-            [join [list "ngspice failed ($cause), see $log" {*}$lines] "\n  "]
+            [join [list "ngspice failed ($cause), see $out and $err" {*}$lines] "\n  "]
     }
 
     try {
-        set figures [parse $text {*}[dict remove $options -dir]]
+        set figures [parse $text -stderr $errors {*}[dict remove $options -dir]]
     } trap {TONIC SPICE} message {
-        return -code error -errorcode {TONIC SPICE} "$message\nsee $log"
+        return -code error -errorcode {TONIC SPICE} "$message\nsee $out and $err"
     }
     return $figures
+}
+
+proc ::tonic::spice::ReadLog {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # PATH is searched on every run because auto_execok keeps its first answer.
@@ -205,6 +217,28 @@ proc ::tonic::spice::InitLines {} {
 # Parse
 # ------------------------------------------------------------------------
 
+# Failed measures
+# A measure is allowed to fail only by missing its event. Any other
+# reason, such as a missing vector, is a fault in the deck. Returns 1
+# where LINE reports a measure.
+proc ::tonic::spice::Measure {line failedVar problemsVar} {
+    upvar 1 $failedVar failed $problemsVar problems
+    if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)\s*(.*)$} $line -> name reason]} {
+        set name [string tolower $name]
+        if {[regexp -nocase {out of interval} $reason]} {
+            lappend failed $name
+        } else {
+            lappend problems "measure $name: [string trim $reason]"
+        }
+        return 1
+    }
+    if {[regexp -nocase {^\s*\.?meas\w*\s+\S+\s+(\S+)\s.*failed!$} $line -> name]} {
+        lappend failed [string tolower $name]
+        return 1
+    }
+    return 0
+}
+
 proc ::tonic::spice::Fault {line} {
     variable faults
     foreach pattern $faults {
@@ -215,8 +249,10 @@ proc ::tonic::spice::Fault {line} {
     return 0
 }
 
-# parse TEXT ?-expect NAMES? ?-mayfail NAMES? ?-repeat NAMES?
+# parse TEXT ?-stderr TEXT? ?-expect NAMES? ?-mayfail NAMES? ?-repeat NAMES?
 #
+# -stderr   what ngspice wrote to standard error, searched for faults and
+#           failed measures but never for figures
 # -expect   names that must be printed
 # -mayfail  measures allowed to fail by "out of interval", left out of
 #           the result
@@ -225,7 +261,7 @@ proc ::tonic::spice::Fault {line} {
 proc ::tonic::spice::parse {text args} {
     variable agree
 
-    set options [Options tonic::spice::parse $args {-expect -mayfail -repeat}]
+    set options [Options tonic::spice::parse $args {-stderr -expect -mayfail -repeat}]
     set mayfail [dict get $options -mayfail]
     set repeat  [dict get $options -repeat]
 
@@ -234,23 +270,20 @@ proc ::tonic::spice::parse {text args} {
     set problems {}
     set trailer  0
 
-    foreach line [split $text \n] {
+    # standard error
+    foreach line [split [dict get $options -stderr] \n] {
         set line [string trimright $line]
-
-        # Failed measures
-        # A measure is allowed to fail only by missing its event. Any
-        # other reason, such as a missing vector, is a fault in the deck.
-        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)\s*(.*)$} $line -> name reason]} {
-            set name [string tolower $name]
-            if {[regexp -nocase {out of interval} $reason]} {
-                lappend failed $name
-            } else {
-                lappend problems "measure $name: [string trim $reason]"
-            }
+        if {[Measure $line failed problems]} {
             continue
         }
-        if {[regexp -nocase {^\s*\.?meas\w*\s+\S+\s+(\S+)\s.*failed!$} $line -> name]} {
-            lappend failed [string tolower $name]
+        if {[Fault $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[Measure $line failed problems]} {
             continue
         }
 
