@@ -4,12 +4,81 @@
 
 namespace eval ::tonic::extracted {}
 
-# Devices of one subcircuit as {instance model nets}, continuation lines
-# joined. Only X lines of kit transistors and resistors are taken, and
-# parasitic capacitors are passed over.
+# Devices of one subcircuit as {instance model nets nodes}, continuation
+# lines joined. Only X lines of kit transistors and resistors are taken,
+# and parasitic capacitors are passed over, as are wire resistors, which
+# join two pieces of one net. Nets are the whole-net names, and nodes the
+# pieces that the device touches.
 proc ::tonic::extracted::devices {text cell} {
-    regsub -all {\n\+} $text { } text
     set devices {}
+    foreach line [Lines $text $cell] {
+        if {![regexp -nocase {^x} $line]} {
+            if {[regexp -nocase {^r\S*\s+(\S+)\s+(\S+)} $line -> one two] \
+                    && [Base $one] eq [Base $two]} {
+                continue
+            }
+            if {[regexp -nocase {^[mrqd]} $line]} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "$cell: device outside the kit's subcircuits: $line"
+            }
+            continue
+        }
+        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
+        set model [lindex $words end]
+        set nodes [lrange $words 1 end-1]
+        set nets  [lmap node $nodes {Base $node}]
+        set kind  [Kind $model]
+        set count [dict get {mos 4 res 3} $kind]
+        if {[llength $nets] != $count} {
+            return -code error -errorcode {TONIC EXTRACTED} \
+                "$cell: expected $count nets on [lindex $words 0]: $line"
+        }
+        lappend devices [list [lindex $words 0] $model $nets $nodes]
+    }
+    return $devices
+}
+
+# Every node inside the subcircuit, pieces of wired nets included, and
+# its ports, each once in the order first met.
+proc ::tonic::extracted::nets {text cell} {
+    set nets {}
+    foreach line [Lines $text $cell] {
+        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
+        switch -regexp -- [string tolower [lindex $words 0]] {
+            {^x} {set nodes [lrange $words 1 end-1]}
+            {^[rc]} {set nodes [lrange $words 1 2]}
+            default {continue}
+        }
+        foreach node $nodes {
+            dict set nets $node {}
+        }
+    }
+    return [dict keys $nets]
+}
+
+proc ::tonic::extracted::ports {text cell} {
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name ports] && $name eq $cell} {
+            return [lmap word $ports {expr {[string match *=* $word] ? [continue] : $word}}]
+        }
+    }
+    return -code error -errorcode {TONIC EXTRACTED} "no subcircuit $cell in the netlist"
+}
+
+# Magic names the pieces of a net split by wire resistance NET__PLACE.
+proc ::tonic::extracted::Base {net} {
+    set at [string first __ $net]
+    if {$at > 0} {
+        return [string range $net 0 $at-1]
+    }
+    return $net
+}
+
+# Lines inside the subcircuit, continuation lines joined.
+proc ::tonic::extracted::Lines {text cell} {
+    regsub -all {\n\+} $text { } text
+    set lines {}
     set inside 0
     set found 0
     foreach line [split $text \n] {
@@ -26,23 +95,9 @@ proc ::tonic::extracted::devices {text cell} {
             set inside 0
             continue
         }
-        if {![regexp -nocase {^x} $line]} {
-            if {[regexp -nocase {^[mrqd]} $line]} {
-                return -code error -errorcode {TONIC EXTRACTED} \
-                    "$cell: device outside the kit's subcircuits: $line"
-            }
-            continue
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
         }
-        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
-        set model [lindex $words end]
-        set nets  [lrange $words 1 end-1]
-        set kind  [Kind $model]
-        set count [dict get {mos 4 res 3} $kind]
-        if {[llength $nets] != $count} {
-            return -code error -errorcode {TONIC EXTRACTED} \
-                "$cell: expected $count nets on [lindex $words 0]: $line"
-        }
-        lappend devices [list [lindex $words 0] $model $nets]
     }
     if {!$found} {
         return -code error -errorcode {TONIC EXTRACTED} "no subcircuit $cell in the netlist"
@@ -50,7 +105,7 @@ proc ::tonic::extracted::devices {text cell} {
     if {$inside} {
         return -code error -errorcode {TONIC EXTRACTED} "subcircuit $cell is not closed"
     }
-    return $devices
+    return $lines
 }
 
 proc ::tonic::extracted::Kind {model} {
