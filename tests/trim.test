@@ -136,6 +136,63 @@ test trim-4.6 {a garbled value fails} -body {
 } -returnCodes error -match glob -result {*"nan" is not a number}
 
 # ------------------------------------------------------------------------
+# Walk from one code
+# ------------------------------------------------------------------------
+
+# Walks on the rising law from code 8 (21.6 uS) or code 4 (16.8 uS).
+test trim-6.1 {a walk down picks the code past the target} -body {
+    tonic::trim::walk {8 7 6} {21.6 20.4 19.2} 20
+} -result 7
+
+test trim-6.2 {a walk up picks the code before the target} -body {
+    tonic::trim::walk {4 5 6 7} {16.8 18.0 19.2 20.4} 19.7
+} -result 6
+
+test trim-6.3 {the last code wins when it lies nearer} -body {
+    tonic::trim::walk {4 5 6 7} {16.8 18.0 19.2 20.4} 19.9
+} -result 7
+
+test trim-6.4 {a tie goes to the lower code in either direction} -body {
+    list [tonic::trim::walk {6 7} {19.5 20.5} 20] [tonic::trim::walk {7 6} {20.5 19.5} 20]
+} -result {6 6}
+
+test trim-6.5 {a target just above the window ends at code 15} -body {
+    tonic::trim::walk {13 14 15} {27.6 28.8 30.0} 30.01
+} -result 15
+
+test trim-6.6 {a target just below the window ends at code 0} -body {
+    tonic::trim::walk {2 1 0} {14.4 13.2 12.0} 11.99
+} -result 0
+
+test trim-6.7 {a walk that stops short of the target fails} -body {
+    tonic::trim::walk {4 5 6} {16.8 18.0 19.2} 20
+} -returnCodes error -result {walk ends at code 6 short of the target and of the end code}
+
+test trim-6.8 {a walk that goes on past the target fails} -body {
+    tonic::trim::walk {5 6 7 8} {18.0 19.2 20.4 21.6} 20
+} -returnCodes error -result {walk goes on past code 7, where it reached the target}
+
+test trim-6.9 {Gm that falls with the code fails} -body {
+    tonic::trim::walk {8 9 10} {19.0 18.5 21.0} 20
+} -returnCodes error -result {Gm does not rise with the code between codes 8 and 9}
+
+test trim-6.10 {a step away from the target fails} -body {
+    tonic::trim::walk {8 10} {19.0 21.0} 20
+} -returnCodes error -result {walk steps from code 8 to 10, away from the target}
+
+test trim-6.11 {a garbled Gm fails} -body {
+    tonic::trim::walk {8 9} {19.0 2.1e-5x} 20
+} -returnCodes error -match glob -result {*"2.1e-5x" is not a number}
+
+test trim-6.12 {one Gm short fails} -body {
+    tonic::trim::walk {8 9} {19.0} 20
+} -returnCodes error -match glob -result {a walk needs one Gm for each code*}
+
+test trim-6.13 {a code past the string fails} -body {
+    tonic::trim::walk {15 16} {19.0 21.0} 20
+} -returnCodes error -result {walk code "16" is not one of 0 to 15}
+
+# ------------------------------------------------------------------------
 # Steps of the string
 # ------------------------------------------------------------------------
 
