@@ -4,6 +4,13 @@
 
 namespace eval deck {
     variable here [file dirname [file normalize [info script]]]
+
+    # The constant-gm bias also has a dead operating point. These values
+    # start the schematic's operating point on the live one.
+    variable live {.nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9 v(xdut.n1)=0.6 v(xdut.s1)=0.9 v(xdut.s2)=0.9 v(xdut.sr)=0.9}
+
+    # code of the operating point that seeds the extracted runs
+    variable seedcode 8
 }
 
 proc deck::read {name} {
@@ -14,12 +21,20 @@ proc deck::read {name} {
     return $text
 }
 
+proc deck::readFile {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
 # testbench circuit around the cell, from vct.cir
-proc deck::circuit {header netlist vcm sizes} {
+proc deck::circuit {header netlist vcm sizes nodeset} {
     string map [list \
         @HEADER@  $header \
         @VCM@     $vcm \
         @NETLIST@ $netlist \
+        @NODESET@ $nodeset \
         @RUNIT_W@ [tonic::sizes::of $sizes runit_w] \
         @RUNIT_L@ [tonic::sizes::of $sizes runit_l]] [read vct.cir]
 }
@@ -27,4 +42,64 @@ proc deck::circuit {header netlist vcm sizes} {
 # resistor units in the trim string
 proc deck::units {sizes} {
     tcl::mathop::+ {*}[tonic::sizes::of $sizes string]
+}
+
+# alter lines that set the trim code
+proc deck::bits {code vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter V$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
+    }
+    join $lines \n
+}
+
+# ------------------------------------------------------------------------
+# Starting point of the extracted netlist
+# ------------------------------------------------------------------------
+
+# With wire resistance the extracted netlist has about 2400 equations,
+# and its operating point from zero takes some 400 Newton iterations at
+# about 20 ms each. Started from the schematic's operating point at the
+# same corner it takes some 30, so every extracted run gets a .nodeset on
+# each net that both netlists hold.
+proc deck::seed {header netlist vcm sizes vdd dir} {
+    variable live
+    variable seedcode
+
+    set schematic [file join [::tonic::root] build xschem vct.spice]
+    if {![file readable $schematic]} {
+        return -code error "schematic netlist $schematic not found, run make build"
+    }
+    set drawn [readFile $netlist]
+    set sheet [readFile $schematic]
+    set ports [tonic::extracted::ports $sheet vct]
+    set nets {}
+    set extracted [tonic::extracted::nets $drawn vct]
+    foreach net [tonic::extracted::nets $sheet vct] {
+        if {$net ni $ports && $net in $extracted} {
+            lappend nets $net
+        }
+    }
+    if {![llength $nets]} {
+        return -code error "no inner net of the schematic is in $netlist"
+    }
+
+    set lines [list .control {set num_threads=1} {option noacct} [bits $seedcode $vdd] op]
+    foreach net $nets {
+        lappend lines "print v(xdut.$net)"
+    }
+    lappend lines .endc .end
+    set deck "[circuit $header $schematic $vcm $sizes $live]\n[join $lines \n]"
+    set figures [tonic::spice::run $deck -dir $dir \
+        -expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]]
+
+    set words {}
+    foreach net $nets {
+        lappend words "v(xdut.$net)=[dict get $figures v(xdut.[string tolower $net])]"
+    }
+    set text ".nodeset"
+    for {set k 0} {$k < [llength $words]} {incr k 6} {
+        append text "\n+ [join [lrange $words $k $k+5]]"
+    }
+    return $text
 }

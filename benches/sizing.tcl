@@ -63,10 +63,16 @@ source [file join $root xschem sky130A vct.net.tcl]
 set units [deck::units $sizes]
 
 if {[catch {
-    set drawn [tonic::extracted::match \
-        [tonic::extracted::devices [readText $netlist] vct] $devices]
+    set extracted [tonic::extracted::devices [readText $netlist] vct]
+    set drawn [tonic::extracted::match $extracted $devices]
 } message]} {
     fail $message
+}
+
+# the nodes that each extracted device touches
+set terminals {}
+foreach device $extracted {
+    dict set terminals [lindex $device 0] [lindex $device 3]
 }
 
 set table {}
@@ -109,20 +115,16 @@ foreach device $devices {
 # Decks
 # ------------------------------------------------------------------------
 
-proc circuit {header} {
-    deck::circuit $header $::netlist $::vcm $::sizes
+proc circuit {header nodeset} {
+    deck::circuit $header $::netlist $::vcm $::sizes $nodeset
 }
 
 proc bits {code vdd} {
-    set lines {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alter V$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
-    }
-    join $lines \n
+    deck::bits $code $vdd
 }
 
 proc gmLines {name} {
-    return "dc Vid -5m 5m 10m\nlet $name = (i(vo)\[1\] - i(vo)\[0\]) / 10m\nprint $name"
+    return "ac lin 1 1 1\nlet $name = real(i(vo))\nprint $name"
 }
 
 # Operating point and Gm at the trimmed code, then the top code at each
@@ -163,8 +165,8 @@ proc pointControl {code vdd} {
         lappend lines "alter Vo dc = $vout" op
         foreach name $::columns {
             set instance [lindex [dict get $::drawn $name] 0 0]
-            set pins [lindex [dict get $::table $name] 2]
-            set vds "v(xdut.[dict get $pins D]) - v(xdut.[dict get $pins S])"
+            lassign [dict get $::terminals $instance] drain - source
+            set vds "v(xdut.$drain) - v(xdut.$source)"
             set vds [string map {v(xdut.vdd) v(vdd) v(xdut.vss) 0 v(xdut.out) v(out)} $vds]
             lappend lines "let vds_[string tolower $name]_$index = abs([probe $instance $name]\[vds\])"
             lappend lines "let vdsat_[string tolower $name]_$index = abs([probe $instance $name]\[vdsat\])"
@@ -199,8 +201,13 @@ proc headerFile {corner dir} {
     return $header
 }
 
-proc gmTable {corner header dir} {
-    set figures [tonic::spice::run "[circuit $header]\n[tableControl [dict get $corner vdd]]" \
+# the extracted netlist started from the schematic's operating point
+proc seed {corner header dir} {
+    deck::seed $header $::netlist $::vcm $::sizes [dict get $corner vdd] [file join $dir seed]
+}
+
+proc gmTable {corner header nodeset dir} {
+    set figures [tonic::spice::run "[circuit $header $nodeset]\n[tableControl [dict get $corner vdd]]" \
         -dir [file join $dir table] -expect gm -repeat gm]
     return [dict get $figures gm]
 }
@@ -213,10 +220,11 @@ foreach corner $corners {
     set header [headerFile $corner $dir]
 
     if {[catch {
-        set gms [gmTable $corner $header $dir]
+        set nodeset [seed $corner $header $dir]
+        set gms [gmTable $corner $header $nodeset $dir]
         set code [tonic::trim::pick $gms $target]
         array unset ::supply
-        set point [tonic::spice::run "[circuit $header]\n[pointControl $code $vdd]" \
+        set point [tonic::spice::run "[circuit $header $nodeset]\n[pointControl $code $vdd]" \
             -dir [file join $dir point]]
     } message]} {
         fail "$name: $message"
@@ -235,7 +243,7 @@ foreach corner $corners {
     }
 
     # Gm of one column from the small-signal parameters of M1 and M3 at
-    # the operating point, as a second reading of the DC slope. M3's bulk
+    # the operating point, as a second reading of Gm from .ac. M3's bulk
     # is tied to its source, so its gmb term is left out.
     foreach name {M1 M3} {
         foreach parameter {gm gmbs gds} {
@@ -250,9 +258,9 @@ foreach corner $corners {
     }
     set hand [tonic::hand::gm $small(M3,gm) 0 $small(M3,gds) \
         $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
-    set slope [dict get $point gm]
-    if {abs($hand - $slope) > 0.1 * $slope} {
-        fail "[dict get $corner name]: Gm $slope from the DC slope, $hand from the operating point"
+    set measured [dict get $point gm]
+    if {abs($hand - $measured) > 0.1 * $measured} {
+        fail "[dict get $corner name]: Gm $measured from .ac, $hand from the operating point"
     }
     dict set point gm_hand $hand
 
@@ -282,7 +290,9 @@ foreach temp {-40 27 85} {
     set corner [dict replace $nominal name tt_$temp temp $temp]
     set dir [file join $runs steps_$temp]
     set header [headerFile $corner $dir]
-    if {[catch {dict set steps $temp [gmTable $corner $header $dir]} message]} {
+    if {[catch {
+        dict set steps $temp [gmTable $corner $header [seed $corner $header $dir] $dir]
+    } message]} {
         fail "tt at $temp C: $message"
     }
 }
@@ -351,17 +361,18 @@ lappend text [rstTable "20 60" {Item Value} [list \
     [list Commit "$commit$dirty"] \
     [list "Extracted netlist" "[file tail $netlist], sha1 [digest $netlist]"] \
     [list Sizes "designs/sky130A/vct.sizes, sha1 [digest [tonic::sizes::path vct]]"] \
-    [list "Run folders" "build/sizing/CORNER/table and point"] \
+    [list "Run folders" "build/sizing/CORNER/seed, table and point"] \
     [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
 
 lappend text "2 Trimmed Gm" "============" ""
 lappend text "The code is chosen from the 16-code table at an input common mode of" \
     "$vcm V with the output at 0.4 V. Gm at the same code is also given at" \
     "both ends of the input common-mode range, which the project's own" \
-    "stretch row gm_common_mode judges. Gm by" \
+    "row gm_common_mode judges. Gm is the real part of the output current" \
+    "for 1 V of differential input in .ac at 1 Hz. Gm by" \
     "hand is g = gm3 gmb1 / g1 with g1 = gm3 + gds3 + gm1 + gmb1 + gds1," \
     "taken from the operating-point parameters of M1 and M3 of one column." \
-    "The run fails where it differs from the DC slope by more than 10 %." ""
+    "The run fails where it differs from Gm by .ac by more than 10 %." ""
 set rows {}
 dict for {name result} $results {
     set point [dict get $result point]

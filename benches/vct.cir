@@ -11,7 +11,7 @@ Ven  en  0 dc {vdd} pwl(0 0 {tramp} {vdd} {ten} {vdd} {ten + 1n} 0 {ten + tdis} 
 
 * inputs and held output
 Vcm  cm  0 {vcm}
-Vid  id  0 0
+Vid  id  0 0 ac 1
 Ep   inp cm id 0 0.5
 En   inn cm id 0 -0.5
 Vo   out 0 {vout}
@@ -28,5 +28,4 @@ Xdut vdd 0 inp inn out b3 b2 b1 b0 en vct
 Vru  ru 0 0.1
 Xru  ru 0 0 sky130_fd_pr__res_generic_nd W=@RUNIT_W@ L=@RUNIT_L@
 
-* the DC operating point can otherwise settle on a state with the bias dead
-.nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9 v(xdut.n1)=0.6 v(xdut.s1)=0.9 v(xdut.s2)=0.9 v(xdut.sr)=0.9
+@NODESET@

@@ -14,22 +14,55 @@ set target 20e-6
 set vcm     0.65
 set vcmlist {0.60 0.70}
 
+# transient steps of the 1 us and 1 ms supply ramps
+set faststep 0.5u
+set slowstep 5u
+
 # ------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_SEED} {
+    if {![info exists env($name)]} {
         puts stderr "vct bench: $name is not set"
+        exit 1
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {$env($name) eq ""} {
+        puts stderr "vct bench: $name is empty"
         exit 1
     }
 }
 set vdd $env(SIGNOFF_VDD)
 tonic::numbers "SIGNOFF_VDD" $vdd
+set sample [expr {$env(SIGNOFF_SEED) ne ""}]
 
 set sizes [tonic::sizes::read [tonic::sizes::path vct]]
 set units [deck::units $sizes]
-set circuit [deck::circuit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vcm $sizes]
+set nodeset [deck::seed $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vcm $sizes $vdd \
+    [file join $env(SIGNOFF_DIR) seed]]
+set circuit [deck::circuit $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vcm $sizes $nodeset]
+
+# ------------------------------------------------------------------------
+# Mismatch sample
+# ------------------------------------------------------------------------
+
+# Only gm_trimmed_mc is judged on the samples, so a sample walks from the
+# middle code to the target and stops there.
+if {$sample} {
+    set map [list @VDD@ $vdd @TARGET@ $target @START@ $deck::seedcode]
+    set deck "$circuit\n[string map $map [deck::read vct_walk.ctl]]"
+    set walk [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) walk] \
+        -expect {code gm} -repeat {code gm}]
+    set codes [lmap code [dict get $walk code] {expr {int(round($code))}}]
+    set code [tonic::trim::walk $codes [dict get $walk gm] $target]
+    set gm [lindex [dict get $walk gm] [lsearch -exact $codes $code]]
+
+    puts "code = $code"
+    puts [format "gm_err_pct = %.4f" [expr {100.0 * ($gm - $target) / $target}]]
+    exit 0
+}
 
 # ------------------------------------------------------------------------
 # Trim table and search
@@ -49,10 +82,8 @@ lassign [tonic::trim::window $gms] gmlo gmhi
 # Trimmed code
 # ------------------------------------------------------------------------
 
-set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1]]
-for {set bit 0} {$bit < 4} {incr bit} {
-    lappend map @BIT$bit@ [expr {(($code >> $bit) & 1) * $vdd}]
-}
+set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1] \
+    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep]
 set deck "$circuit\n[string map $map [deck::read vct_point.ctl]]"
 set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
     -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}]
@@ -84,7 +115,7 @@ foreach name {bias_fast bias_enable bias_slow} {
 set startup [tonic::farthest 100 $ratios]
 
 # The code is trimmed at the nominal common mode. Gm at both ends of the
-# input range is judged by the project's own stretch row.
+# input range is judged by the project's own row gm_common_mode.
 set error [expr {100.0 * ($gm - $target) / $target}]
 set errors {}
 foreach name {gm_cmlo gm_cmhi} {

@@ -1,4 +1,4 @@
-* Gm at each of the 16 trim codes
+* Gm at each of the 16 trim codes, from .ac at 1 Hz
 .control
 set num_threads=1
 option noacct
@@ -12,8 +12,8 @@ while code < 16
   alter V1 dc = $&bit1 * @VDD@
   alter V2 dc = $&bit2 * @VDD@
   alter V3 dc = $&bit3 * @VDD@
-  dc Vid -5m 5m 10m
-  let gm = (i(vo)[1] - i(vo)[0]) / 10m
+  ac lin 1 1 1
+  let gm = real(i(vo))
   print gm
   let code = code + 1
 end

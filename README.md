@@ -72,16 +72,22 @@ The commands of this release are listed below.
 | `tonic::extracted::devices` | an extracted netlist               | its devices with their nets    |
 
 `make report` extracts the drawn cell with `signoff extract` and runs
-benches/sizing.tcl on it at the five corners. It writes
+benches/sizing.tcl on it at the seven sign-off corners. It writes
 doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
 the headroom at the top code, the current budget and the trim steps over
 temperature.
 
+Every row is judged on the netlist that Magic extracts with wire
+resistance and capacitance (`parasitics = "rc"`). That netlist has
+about 2400 equations, so each bench run first takes the operating point
+of the schematic netlist at the same corner and seeds the extracted
+netlist with it through `.nodeset`. Gm is read from `.ac` at 1 Hz.
+
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
-project's own, gm_common_mode, which judges Gm at both ends of the input
-common-mode range. It is a stretch row, printed but not gating, because
-the locked open list cannot carry a project's own row. It is missed in
-this release (see doc/design_review.rst, section 3).
+project's own, gm_common_mode, which judges Gm at the trimmed code at
+both ends of the input common-mode range against the same +-3 % as
+gm_trimmed. It is a binding row and stays on the open list while it is
+missed (see doc/design_review.rst, section 3).
 
 ## 3 Repository
 
