@@ -5,10 +5,11 @@
 TONIC   = tclsh tcl/run.tcl
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff run
+JOBS    = 2
 
 KIT_SKY130 = designs/sky130A/vct.sizes xschem/sky130A/vct.net.tcl
 
-.PHONY: all build test signoff report clean
+.PHONY: all build test signoff report crossings clean
 
 all: signoff
 
@@ -42,6 +43,11 @@ signoff: build
 report: build
 	signoff extract signoff/vct_sky130.toml vct
 	tclsh benches/sizing.tcl build/extracted/vct.spice doc/sizing_sky130.rst
+
+# extremes of the ranges outside the sign-off corners
+crossings: build
+	signoff extract signoff/vct_sky130.toml vct
+	tclsh benches/crossings.tcl -jobs $(JOBS) build/extracted/vct.spice doc/crossings_sky130.rst
 
 clean:
 	rm -rf build
