@@ -13,6 +13,7 @@ lappend auto_path [file join $root tcl]
 package require tonic
 tonic::kit sky130A
 source [file join $here deck.tcl]
+source [file join $here report.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh benches/sizing.tcl NETLIST REPORT"
@@ -321,30 +322,7 @@ proc us {value} {format %.2f [expr {$value * 1e6}]}
 proc ua {value} {format %.2f [expr {$value * 1e6}]}
 proc mv {value} {format %.0f [expr {$value * 1e3}]}
 
-proc rstTable {widths header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    join $lines \n
-}
-
-proc digest {path} {
-    lindex [exec sha1sum $path] 0
-}
-
-set commit unknown
-catch {set commit [exec git -C $root rev-parse --short HEAD]}
-set dirty ""
-catch {
-    if {[exec git -C $root status --porcelain] ne ""} {
-        set dirty " with uncommitted changes"
-    }
-}
+set commit [report::commit $root]
 
 set text {}
 lappend text "==========================" "SKY130 VCT sizing report" "==========================" ""
@@ -357,10 +335,10 @@ lappend text "The figures below come from one run of benches/sizing.tcl on the" 
     "has its own model header, written from the sections of the kit's" \
     "combined library named by the corner's process, resistor and capacitor" \
     "corner. The run is identified in the following table." ""
-lappend text [rstTable "20 60" {Item Value} [list \
-    [list Commit "$commit$dirty"] \
-    [list "Extracted netlist" "[file tail $netlist], sha1 [digest $netlist]"] \
-    [list Sizes "designs/sky130A/vct.sizes, sha1 [digest [tonic::sizes::path vct]]"] \
+lappend text [report::table "20 60" {Item Value} [list \
+    [list Commit $commit] \
+    [list "Extracted netlist" "[file tail $netlist], sha1 [report::digest $netlist]"] \
+    [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest [tonic::sizes::path vct]]"] \
     [list "Run folders" "build/sizing/CORNER/seed, table and point"] \
     [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
 
@@ -380,7 +358,7 @@ dict for {name result} $results {
     lappend rows [list $name [dict get $result code] [us [dict get $point gm]] [us [dict get $point gm_hand]] \
         [us [dict get $point gm_cmlo]] [us [dict get $point gm_cmhi]] [us $low] [us $high]]
 }
-lappend text [rstTable "14 8 12 12 12 12 10 10" [list Corner Code "Gm (uS)" "Gm by hand (uS)" \
+lappend text [report::table "14 8 12 12 12 12 10 10" [list Corner Code "Gm (uS)" "Gm by hand (uS)" \
     "Gm at [lindex $vcmrange 0] V (uS)" "Gm at [lindex $vcmrange 1] V (uS)" \
     "Lowest (uS)" "Highest (uS)"] $rows] ""
 
@@ -413,7 +391,7 @@ dict for {name result} $results {
     }
     lappend rows $row
 }
-lappend text [rstTable "12 10 [string repeat {9 } [llength $columns]]" $header $rows] ""
+lappend text [report::table "12 10 [string repeat {9 } [llength $columns]]" $header $rows] ""
 
 set point [dict get $results ss_cold point]
 lappend text "The devices at ss_cold are given in full in the following table, with" \
@@ -430,7 +408,7 @@ set header [list Device]
 foreach vout $outputs {
     lappend header "out $vout V"
 }
-lappend text [rstTable "12 20 20 20" $header $rows] ""
+lappend text [report::table "12 20 20 20" $header $rows] ""
 lappend text "Gm at code 15 at ss_cold is [us [dict get $point gm_top_1]]," \
     "[us [dict get $point gm_top_2]] and [us [dict get $point gm_top_3]] uS at" \
     "the three output voltages." ""
@@ -453,7 +431,7 @@ dict for {name result} $results {
         [ua [dict get $sums startup]] [ua [dict get $sums logic]] \
         [ua $idd] [ua [expr {$idd - $istring}]]]
 }
-lappend text [rstTable "12 10 10 10 10 10 10 10 12" [list Corner "Columns (M3, M4)" \
+lappend text [report::table "12 10 10 10 10 10 10 10 12" [list Corner "Columns (M3, M4)" \
     "Bias (MP1, MP2)" "Replica" "String" "Start-up (MS1)" "Enable and trim logic" \
     "Supply" "Supply less string"] $rows] ""
 lappend text "The supply-current row allows 15 uA without the string." ""
@@ -471,7 +449,7 @@ dict for {temp gms} $steps {
     lappend rows [list "$temp C" [format %.2f [tonic::trim::largestStep $gms $fine]] \
         [format %.2f [tonic::trim::largestStep $gms $coarse]] [us $low] [us $high]]
 }
-lappend text [rstTable "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
+lappend text [report::table "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
     "Largest coarse step (%)" "Lowest (uS)" "Highest (uS)"] $rows] ""
 
 set channel [open $report w]
