@@ -125,24 +125,24 @@ test corners-3.6 {an ideal resistor fails} -body {
     tonic::extracted::devices [readCase extracted_ideal.spice] cell
 } -returnCodes error -match glob -result {cell: device outside the kit's subcircuits: R1 a b 1k}
 
-test corners-3.8 {wire resistors pass and pieces take their net's name} -body {
+test corners-4.1 {wire resistors pass and pieces take their net's name} -body {
     set devices [tonic::extracted::devices [readCase extracted_wired.spice] cell]
     tonic::extracted::match $devices $::netTable
 } -result {MA {{X0 d1} {X1 s1}} MB {{X2 d1}}}
 
-test corners-3.9 {a resistor between two nets fails even when named as a wire} -body {
+test corners-4.2 {a resistor between two nets fails even when named as a wire} -body {
     tonic::extracted::devices [readCase extracted_bridge.spice] cell
 } -returnCodes error -match glob -result {cell: device outside the kit's subcircuits: Rw0 a__a_1_2t0 b 12.5}
 
-test corners-3.10 {every node of the subcircuit, pieces included} -body {
+test corners-4.3 {every node of the subcircuit, pieces included} -body {
     tonic::extracted::nets [readCase extracted_wired.spice] cell
 } -result {d1__a_10_20t0 g s1 vdd d1 vss a b}
 
-test corners-3.11 {ports in the order of the subcircuit line} -body {
+test corners-4.4 {ports in the order of the subcircuit line} -body {
     tonic::extracted::ports [readCase extracted_wired.spice] cell
 } -result {vdd vss a b}
 
-test corners-3.12 {nodes of a missing subcircuit fail} -body {
+test corners-4.5 {nodes of a missing subcircuit fail} -body {
     tonic::extracted::nets [readCase extracted_wired.spice] other
 } -returnCodes error -result {no subcircuit other in the netlist}
 
