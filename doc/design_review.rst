@@ -10,8 +10,9 @@ folded into the plan. Section 2 restates each finding for the SKY130 VCT
 as it is now built, with the failing case, its severity, what the design
 does about it and the run or test that covers it. A finding whose part is
 not built yet is marked as not covered yet. Section 3 answers the cases
-of a second review of the plan, section 4 gives the open weaknesses, and
-sections 5 to 7 give the reviews of the changes made since. The SG13G2
+of a second review of the plan, section 4 gives the open weaknesses,
+sections 5 to 7 give the reviews of the changes made since, and section 8
+the review of the first drawn cell. The SG13G2
 cell, the gyrator and the ramp are not built in this release.
 
 2 Findings of the plan review
@@ -36,11 +37,12 @@ The findings are listed in the following table.
      - M3, M4 and the replica's M3R are nfet_01v8_lvt, each in an isolated
        p-well with bulk tied to source. M1 and M2 are 160/1 with 16
        fingers. The input common mode is 0.65 V.
-     - The vct bench at ss_cold (window_high 32.59 uS in the sign-off run
-       named in section 3), and section 3 of the SKY130 VCT sizing report
-       on the extracted netlist. There, at ss_cold and code 15, Gm is
-       32.59 uS and every device of both columns stays at least 148 mV
-       above VDSAT with the output at 0.2, 0.4 and 0.6 V.
+     - The vct bench at ss_cold (window_high 28.25 uS in the sign-off
+       run named in section 8), and section 3 of the SKY130 VCT sizing
+       report on the RC-extracted netlist. There, at ss_cold and code 15,
+       every device of both columns stays at least 149 mV above VDSAT
+       with the output at 0.2, 0.4 and 0.6 V. At ss_hot M1 and M2 keep
+       only 17 and 10 mV (section 8).
    * - 2
      - high
      - A replica that sees the trimmed reference moves its other reference
@@ -55,11 +57,12 @@ The findings are listed in the following table.
        drops the temperature coefficient of res_xhigh_po, so silicon
        spreads further than simulation shows.
      - The bias resistor and the trim string are both n+ diffusion
-       (res_generic_nd), whose coefficient ngspice keeps. On the extracted
-       netlist Gm at code 15 spreads from 29.58 to 33.93 uS over the five
-       corners, a ratio of 1.15. The law has 3 coarse steps (about 10 %),
-       7 fine steps (4.7 to 5.0 % at tt from -40 to 85 C) and 5 coarse steps. `tonic::size` and
-       its spread table are not built yet.
+       (res_generic_nd), whose coefficient ngspice keeps. On the
+       RC-extracted netlist Gm at code 15 spreads from 22.38 uS (ss_hot)
+       to 34.34 uS (ss_cold_rlow) over the seven corners, a ratio of
+       1.53. The law has 3 coarse steps (about 10 %), 7 fine steps
+       (4.7 to 4.9 % at tt from -40 to 85 C) and 5 coarse steps.
+       `tonic::size` and its spread table are not built yet.
      - gm_trimmed and the window rows at every corner. The spread table
        and the hand coefficient test are not covered yet.
    * - 4
@@ -87,13 +90,15 @@ The findings are listed in the following table.
        nothing for the rest, and the quoted hand equation was 13 %
        optimistic because g1 left out gmb1 and gds1.
      - The corrected g1 is in `tonic::hand::g1`. The replica is 1/16 of a
-       column. The columns alone draw 15.51 uA at ff_hot and 14.80 uA at
-       sf_hot at 20 uS, so supply_current is not met there (17.52 and
-       16.75 uA against 15 uA). Section 4 gives the three attempts.
+       column. On the RC-extracted netlist the columns alone draw
+       17.79 uA at ss_hot, 15.65 uA at ff_hot and 15.09 uA at sf_hot at
+       the trimmed code, so supply_current is not met there (19.26,
+       17.52 and 16.73 uA against 15 uA). Section 4 gives the three
+       attempts.
      - spec supply_current at every corner (open), section 4 of the
        sizing report (budget at every corner), and the hand calculation
-       test of g1. Gm by hand from the operating point agrees with the
-       DC slope within 1.9 % at every corner in the same report.
+       test of g1. Gm by hand from the operating point agrees with Gm
+       from .ac within 6 % at every corner in the same report.
    * - 7
      - medium
      - With the output on M2's drain and M1's drain at the mirror diode,
@@ -171,14 +176,14 @@ sizing report, whose section 1 names its run.
        resistor chains from inp and inn, so the replica's current follows
        the applied common mode (sections 6 and 7). Gm still
        moves, because the forward bias of M1 and M2 sets gmb/gm. At the
-       code trimmed at 0.65 V, Gm at 0.60 and 0.70 V is off 20 uS by
-       +5.15 % at ss_cold (21.03 uS at 0.60 V) and -4.46 % at tt
-       (19.11 uS at 0.70 V).
-       The bench prints it as gm_cm_err_pct, judged by the project's own
-       row gm_common_mode. That row is a stretch row because the locked
-       open list cannot carry a project's own row, and it is missed at
-       every corner. A fix must move M1's gate with the input common mode.
-     - still open (own row gm_common_mode, missed)
+       code trimmed at 0.65 V on the RC-extracted netlist of commit
+       5f4d715, Gm at 0.60 and 0.70 V is off 20 uS by up to +5.94 % at
+       ss_cold (21.19 uS at 0.60 V) and -6.40 % at fs_cold (18.72 uS at
+       0.70 V). The bench prints it as gm_cm_err_pct, judged by the
+       project's own binding row gm_common_mode, which misses at six of
+       the seven corners. A fix must move M1's gate with the input
+       common mode.
+     - still open (own row gm_common_mode, listed)
    * - 3
      - An unloaded gyrator can ring or oscillate while its .ac figure
        still passes.
@@ -510,3 +515,165 @@ the following table with what the design did about them.
        0.95 V and recovers in about 45 ns.
      - None.
      - holds
+
+8 Review of the first drawn cell
+================================
+
+The first drawn cell (commit 0a39e8a) was run again outside the project
+on a clean clone, with a 300-sample mismatch run at tt and at six
+crossings of the specification's ranges. The findings are listed in the
+following table in the project's words, each with what the project did
+about it and the run or test that now covers it. The sign-off figures
+are from ``signoff run signoff/vct_sky130.toml`` in .ci/run on a clean
+clone of commit 5f4d715 (two cores, 32 minutes for the whole job), the
+mismatch figures from ``signoff sim signoff/vct_sky130.toml vct --corner
+tt --samples 300`` on the same tree, the crossing figures from the
+crossings report, and the RC figures from copies of the extracted
+netlist named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 13
+     - high
+     - The sizing report failed on a clean clone, because ngspice's note
+       "ven: dc value used for op" on standard error was written into
+       the middle of the value line of vds_m1_2 in the merged log.
+       Whether it happens depends on how the machine interleaves the two
+       streams.
+     - The runner writes standard output to deck.out and standard error
+       to deck.err, takes figures from deck.out alone and searches both
+       for faults and failed measures.
+     - spice-3.9, where a stand-in ngspice writes the note between the
+       two halves of a figure line (the runner of 0a39e8a rejects it
+       with the exact text of the CI failure), spice-2.14 on the merged
+       text, which must still fail, and spice-2.15 to 2.17 on faults
+       found on standard error. .ci/run on a clean clone.
+   * - 14
+     - high
+     - The trim string and the bias resistor are res_generic_nd, where
+       the statement of work names res_xhigh_po for the SKY130 string.
+     - Not changed in this release. Both become one res_xhigh_po unit
+       in the next change of the cell.
+     - Not covered yet.
+   * - 15
+     - high
+     - The plain follower M3 passes about half of gmb1 to the column, so
+       supply current misses 15 uA at the hot corners.
+     - Not changed in this release. Regulated source nodes are the next
+       change of the column. On the RC-extracted netlist the supply
+       current less the string is 19.26 uA at ss_hot, 17.52 at ff_hot
+       and 16.73 at sf_hot.
+     - supply_current at seven corners (open).
+   * - 16
+     - high
+     - n+ diffusion's positive coefficient makes hot with slow passives
+       the low-Gm case, which no locked corner held, and slow and cold
+       with fast passives trims onto a coarse step.
+     - The locked corners ss_hot and ss_cold_rlow are copied and signed
+       off. At ss_hot the window ends at 22.38 uS (code 15) and the
+       trimmed Gm is +3.69 % at code 14. There, at code 15, M1 and M2
+       keep only 17 and 10 mV above VDSAT (sizing report, section 3), so
+       the top of the window is set by headroom as well as by the bias
+       resistor. At ss_cold_rlow the trimmed Gm is +0.86 % at code 7.
+       The crossings run finds a miss at every one of the 34 crossings:
+       gm_common_mode at 30, window_high at 18, supply_current at 17
+       and gm_trimmed at 4. At ff and fs, 85 C, 1.71 V with slow
+       passives the window ends at 21.04 and 19.92 uS (23.1 and
+       25.4 uS on 0a39e8a without wire resistance), and the worst
+       crossing is fs, 85 C, 1.89 V with slow passives (window top
+       18.69 uS, trimmed Gm -6.54 %, 21.76 uA). The resistor change of
+       finding 14 resizes the window.
+     - gm_trimmed, window_low and window_high at seven corners (open
+       for gm_trimmed and window_high), and the project's crossings run
+       (``make crossings``), whose misses stand on the open list as
+       tonic:crossing rows.
+   * - 17
+     - high
+     - Mismatch moves some samples at tt onto a coarse step of about
+       9 %, and the locked mismatch row ran at tt alone.
+     - gm_trimmed_mc runs 40 samples at each of the seven corners.
+       32 of the 280 samples miss +-3 %: 12 at ss_hot, 11 at fs_cold,
+       3 at ss_cold, 3 at ss_cold_rlow, 2 at tt and 1 at ff_hot. In the
+       300-sample run at tt, 25 samples miss (-4.65 to +4.67 %), all on
+       codes 12 to 14, where the law's steps are coarse. The 23 of them
+       beyond the sign-off seeds stand on the open list as tonic:mc
+       rows. The fine region is to be sized for the spread plus 3 sigma
+       of mismatch by the trim law, which is not built yet.
+     - gm_trimmed_mc at seven corners (open), and a fresh 300-sample
+       run at each review.
+   * - 18
+     - medium
+     - Extraction was capacitance only, where the statement asks for
+       Magic's RC extraction.
+     - The vct cell is extracted with parasitics = "rc", and the pex
+       note on missing resistance is gone. The extracted netlist then
+       has 5390 wire resistors and about 2400 equations, and every
+       bench run seeds it with the schematic's operating point at the
+       same corner (see below).
+     - pex, and every row on the RC netlist.
+   * - 19
+     - medium
+     - Gm at the trimmed code moves by more than 3 % over an input
+       common mode of 0.60 to 0.70 V, and the project's row was a
+       stretch row.
+     - gm_common_mode is a binding row of signoff/vct_sky130.toml with
+       the +-3 % of gm_trimmed. It misses at six of seven corners,
+       from -6.40 % at fs_cold to +5.94 % at ss_cold.
+     - gm_common_mode at seven corners (open).
+
+Resistance in the extraction also moved Gm. At tt and code 8 the
+RC-extracted netlist gives 17.40 uS where the capacitance-only
+extraction gave 19.71 uS. In copies of the RC netlist with chosen wire
+resistors set to 1 mohm, the inner nets of the bias resistor and string
+chains gave 18.81 uS, and all wire resistors 19.71 uS. Each inner net of
+those chains carries about 0.63 kohm of wire resistance. The kit's model
+of res_generic_nd holds only the body between its terminals, so what
+lies between a 5.7 kohm unit's body and its contacts is added by the
+extraction alone. The bias resistor is therefore about 11 % larger than
+its units, and the top code no longer reaches 28 uS at tt, ff_hot,
+fs_cold and ss_hot. The res_xhigh_po unit of finding 14 carries its
+head resistance in the model, and the change of the cell resizes for it.
+
+The RC netlist made each bench run about twenty times slower, because
+every Newton iteration factors a larger and denser matrix (about 20 ms
+against 0.1 ms) and the operating point from zero took about 400
+iterations through gmin stepping. The bench was changed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - A seed run of the schematic netlist at the same corner and
+       code 8 gives a .nodeset for every inner net that both netlists
+       hold.
+     - The operating point of the RC netlist then takes about 30
+       iterations and no gmin stepping.
+   * - Gm is the real part of the output current for 1 V of
+       differential input in .ac at 1 Hz, in the table and at the
+       trimmed code.
+     - A two-point DC slope over 10 mV differences two currents that
+       each carry the solver's current tolerance. In one 16-code table
+       on the RC netlist the slope differed from .ac by up to 0.14 % at
+       the default tolerance and by 2e-5 at reltol 1e-5, while .ac moved
+       by 2e-6 between the two.
+   * - Start-up transients step at 0.5 and 5 us in place of 0.1 and
+       1 us.
+     - At tt the three start-up ratios moved by at most 0.013 %
+       (99.898 against 99.911 % after the enable pulse), and the
+       no_startup fault still reads -0.007 %. The point run fell from
+       100 to 40 s.
+   * - A mismatch sample walks from code 8 toward the target, one code a
+       step, and prints only code and gm_err_pct.
+     - Only gm_trimmed_mc is judged on samples. A sample takes about
+       5 s, where a corner's full run takes about 55 s. The walk is refused where Gm does not
+       rise with the code, so the corner's full table still checks the
+       law.

@@ -68,8 +68,12 @@ The commands of this release are listed below.
 | `tonic::emit xschem vct`| `designs/KIT/vct.sizes`, `xschem/KIT/vct.sch` | `build/xschem/vct.sch` and `vct.spice` |
 | `tonic::spice::run`     | an ngspice deck                        | a run folder under `build/runs/` |
 | `tonic::trim::pick`     | a table of Gm over the 16 codes        | the trimmed code               |
+| `tonic::trim::walk`     | Gm of codes walked toward the target   | the trimmed code               |
 | `tonic::corners::header`| a corner of the limits file            | the model header of that corner |
 | `tonic::extracted::devices` | an extracted netlist               | its devices with their nets    |
+| `tonic::extracted::nets`| an extracted netlist                   | its nodes, wire pieces included |
+| `tonic::specs::read`    | limits and configuration files         | their `[[spec]]` rows          |
+| `tonic::specs::judge`   | rows and one run's figures             | rows met, missed and not measured |
 
 `make report` extracts the drawn cell with `signoff extract` and runs
 benches/sizing.tcl on it at the seven sign-off corners. It writes
@@ -88,6 +92,20 @@ project's own, gm_common_mode, which judges Gm at the trimmed code at
 both ends of the input common-mode range against the same +-3 % as
 gm_trimmed. It is a binding row and stays on the open list while it is
 missed (see doc/design_review.rst, section 3).
+
+Two longer runs stand outside CI and are repeated at each design
+review. `make crossings` runs the vct bench at the 34 crossings of the
+specification's ranges that are not sign-off corners (processes tt, ss,
+ff, sf and fs, -40 and 85 C, 1.71 and 1.89 V, passives low and high)
+and writes doc/crossings_sky130.rst. The mismatch run is
+`signoff sim signoff/vct_sky130.toml vct --corner tt --samples 300`.
+Each crossing and each sample beyond the 40 sign-off seeds that misses
+a row stands on the open list as a `tonic:crossing:` or `tonic:mc:` row.
+
+The ngspice runner reads figures from standard output alone and keeps
+standard error in its own log (deck.err), which it searches for faults,
+because a note on standard error can otherwise land inside a figure
+line.
 
 ## 3 Repository
 
