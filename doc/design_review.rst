@@ -641,6 +641,12 @@ its units, and the top code no longer reaches 28 uS at tt, ff_hot,
 fs_cold and ss_hot. The res_xhigh_po unit of finding 14 carries its
 head resistance in the model, and the change of the cell resizes for it.
 
+The crossings run and the sizing report write their model headers with
+``tonic::corners::header``, not with signoff's. At each of the seven
+sign-off corners the sizing report gives the same trimmed code, Gm at
+that code and window to the last printed digit as the sign-off run of
+section 8, which checks that header against signoff's own.
+
 The RC netlist made each bench run about twenty times slower, because
 every Newton iteration factors a larger and denser matrix (about 20 ms
 against 0.1 ms) and the operating point from zero took about 400
