@@ -163,9 +163,11 @@ sizing report, whose section 1 names its run.
        bias resistor's, so two resistor types with opposite temperature
        coefficients change the step over temperature, unseen in ngspice.
      - Held for the plan. The string and the bias resistor are now the
-       same unit of res_generic_nd. At tt the largest fine step is 4.99 %
-       at -40 C, 4.90 % at 27 C and 4.72 % at 85 C, and the largest coarse
-       step 10.44, 10.09 and 10.00 % (sizing report, section 5).
+       same unit of res_generic_nd. On the RC-extracted netlist at tt the
+       largest fine step is 4.92 % at -40 C, 4.78 % at 27 C and 4.73 % at
+       85 C, and the largest coarse step 10.31, 9.99 and 9.99 % (sizing
+       report, section 5). The move of both to res_xhigh_po, which the
+       statement of work names, is finding 14 of section 8.
      - fixed
    * - 2
      - The replica needs the input common mode, which the cell cannot
@@ -197,9 +199,11 @@ sizing report, whose section 1 names its run.
        drain-source voltage left at ss_cold at the top code.
      - Held for the plan. The cascodes are pfet_01v8_lvt in source-tied
        wells. At ss_cold and code 15, with the output held at 0.2, 0.4
-       and 0.6 V, M1 and M2 keep at least 149 mV above VDSAT and MC2 at
-       least 194 mV (sizing report, section 3). At ff_hot MC2 keeps only
-       22 mV at 0.6 V, which is the open weakness of section 4.
+       and 0.6 V, M1 and M2 keep at least 170 mV above VDSAT and MC2 at
+       least 171 mV on the RC-extracted netlist (sizing report, section
+       3). At ff_hot MC2 keeps only 9 mV and at sf_hot 43 mV, which is
+       the open weakness of section 4, and at ss_hot M1 and M2 keep only
+       17 and 10 mV (section 8).
      - fixed
 
 4 Open weaknesses and attempts
@@ -680,6 +684,6 @@ iterations through gmin stepping. The bench was changed as follows.
    * - A mismatch sample walks from code 8 toward the target, one code a
        step, and prints only code and gm_err_pct.
      - Only gm_trimmed_mc is judged on samples. A sample takes about
-       5 s, where a corner's full run takes about 55 s. The walk is refused where Gm does not
-       rise with the code, so the corner's full table still checks the
-       law.
+       5 s, where a corner's full run takes about 55 s. The walk is
+       refused where Gm does not rise with the code, and the corner's
+       full table still checks the whole law.
