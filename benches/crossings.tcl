@@ -70,14 +70,9 @@ if {![llength $crossings]} {
 # stops the driver before it spends any simulation time.
 file delete -force $runs
 foreach crossing $crossings {
-    set dir [file join $runs [dict get $crossing name]]
-    file mkdir $dir
-    if {[catch {tonic::corners::header $crossing} text]} {
+    if {[catch {tonic::corners::write $crossing [file join $runs [dict get $crossing name]]} text]} {
         fail "[dict get $crossing name]: $text"
     }
-    set channel [open [file join $dir header.spice] w]
-    puts $channel $text
-    close $channel
 }
 
 # ------------------------------------------------------------------------

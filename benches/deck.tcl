@@ -15,10 +15,7 @@ namespace eval deck {
 
 proc deck::read {name} {
     variable here
-    set channel [open [file join $here $name]]
-    set text [::read $channel]
-    close $channel
-    return $text
+    readFile [file join $here $name]
 }
 
 proc deck::readFile {path} {

@@ -38,13 +38,6 @@ set groups {
     logic    {MPE MIP MTP*}
 }
 
-proc readText {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc fail {message} {
     puts stderr "sizing: $message"
     exit 1
@@ -64,7 +57,7 @@ source [file join $root xschem sky130A vct.net.tcl]
 set units [deck::units $sizes]
 
 if {[catch {
-    set extracted [tonic::extracted::devices [readText $netlist] vct]
+    set extracted [tonic::extracted::devices [deck::readFile $netlist] vct]
     set drawn [tonic::extracted::match $extracted $devices]
 } message]} {
     fail $message
@@ -120,10 +113,6 @@ proc circuit {header nodeset} {
     deck::circuit $header $::netlist $::vcm $::sizes $nodeset
 }
 
-proc bits {code vdd} {
-    deck::bits $code $vdd
-}
-
 proc gmLines {name} {
     return "ac lin 1 1 1\nlet $name = real(i(vo))\nprint $name"
 }
@@ -131,7 +120,7 @@ proc gmLines {name} {
 # Operating point and Gm at the trimmed code, then the top code at each
 # output voltage.
 proc pointControl {code vdd} {
-    set lines [list .control {set num_threads=1} {option noacct} [bits $code $vdd] op]
+    set lines [list .control {set num_threads=1} {option noacct} [deck::bits $code $vdd] op]
     lappend lines "let idd = -i(vdd)"
     lappend lines "let runit = 0.1 / -i(vru)"
     lappend lines "let istring = (v(xdut.vc2r) - v(xdut.sbot)) / ($::units * runit)"
@@ -160,7 +149,7 @@ proc pointControl {code vdd} {
     foreach value $::vcmrange index {lo hi} {
         lappend lines "alter Vcm dc = $value" [gmLines gm_cm$index]
     }
-    lappend lines "alter Vcm dc = $::vcm" [bits 15 $vdd]
+    lappend lines "alter Vcm dc = $::vcm" [deck::bits 15 $vdd]
 
     foreach vout $::outputs index {1 2 3} {
         lappend lines "alter Vo dc = $vout" op
@@ -192,16 +181,6 @@ set corners [tonic::corners::read [file join $root signoff vct_sky130.limits.tom
 set runs [file join $root build sizing]
 file delete -force $runs
 
-# model header of a corner in its run folder
-proc headerFile {corner dir} {
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    set channel [open $header w]
-    puts $channel [tonic::corners::header $corner]
-    close $channel
-    return $header
-}
-
 # the extracted netlist started from the schematic's operating point
 proc seed {corner header dir} {
     deck::seed $header $::netlist $::vcm $::sizes [dict get $corner vdd] [file join $dir seed]
@@ -218,7 +197,7 @@ foreach corner $corners {
     set name [dict get $corner name]
     set vdd  [dict get $corner vdd]
     set dir  [file join $runs $name]
-    set header [headerFile $corner $dir]
+    set header [tonic::corners::write $corner $dir]
 
     if {[catch {
         set nodeset [seed $corner $header $dir]
@@ -290,7 +269,7 @@ set steps {}
 foreach temp {-40 27 85} {
     set corner [dict replace $nominal name tt_$temp temp $temp]
     set dir [file join $runs steps_$temp]
-    set header [headerFile $corner $dir]
+    set header [tonic::corners::write $corner $dir]
     if {[catch {
         dict set steps $temp [gmTable $corner $header [seed $corner $header $dir] $dir]
     } message]} {

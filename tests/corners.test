@@ -80,6 +80,32 @@ test corners-2.3 {an unknown process fails} -body {
     tonic::corners::header {name odd process xx vdd 1.8 temp 27 res typical cap typical}
 } -returnCodes error -match glob -result {no model corner xx in *}
 
+test corners-2.5 {the header file holds the header text} -setup {
+    set dir [file join [tonic::root] build tests corners-2.5]
+    file delete -force $dir
+} -body {
+    tonic::kit sky130A
+    set corner [tonic::corners::find [tonic::corners::read [caseFile corners_good.toml]] ss_cold]
+    set path [tonic::corners::write $corner $dir]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [file tail $path] [expr {$text eq "[tonic::corners::header $corner]\n"}]
+} -cleanup {
+    file delete -force $dir
+} -result {header.spice 1}
+
+test corners-2.6 {a header that cannot be made writes no file} -setup {
+    set dir [file join [tonic::root] build tests corners-2.6]
+    file delete -force $dir
+} -body {
+    tonic::kit sky130A
+    catch {tonic::corners::write {name odd process xx vdd 1.8 temp 27 res typical cap typical} $dir} message
+    list $message [file exists [file join $dir header.spice]]
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {{no model corner xx in *} 0}
+
 test corners-2.4 {an unknown corner name fails} -body {
     tonic::corners::find [tonic::corners::read [caseFile corners_good.toml]] ff_hot
 } -returnCodes error -result {no corner named ff_hot}

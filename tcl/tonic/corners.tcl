@@ -144,3 +144,14 @@ proc ::tonic::corners::header {corner} {
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]
 }
+
+# The header of CORNER as DIR/header.spice, DIR made where missing
+proc ::tonic::corners::write {corner dir} {
+    set text [header $corner]
+    file mkdir $dir
+    set path [file join $dir header.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
