@@ -23,7 +23,7 @@ proc ::tonic::extracted::devices {text cell} {
             }
             continue
         }
-        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
+        set words [Words $line]
         set model [lindex $words end]
         set nodes [lrange $words 1 end-1]
         set nets  [lmap node $nodes {Base $node}]
@@ -38,12 +38,12 @@ proc ::tonic::extracted::devices {text cell} {
     return $devices
 }
 
-# Every node inside the subcircuit, pieces of wired nets included, and
-# its ports, each once in the order first met.
+# Every node that a line inside the subcircuit touches, pieces of wired
+# nets included, each once in the order first met.
 proc ::tonic::extracted::nets {text cell} {
     set nets {}
     foreach line [Lines $text $cell] {
-        set words [lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}]
+        set words [Words $line]
         switch -regexp -- [string tolower [lindex $words 0]] {
             {^x} {set nodes [lrange $words 1 end-1]}
             {^[rc]} {set nodes [lrange $words 1 2]}
@@ -60,10 +60,15 @@ proc ::tonic::extracted::ports {text cell} {
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name ports] && $name eq $cell} {
-            return [lmap word $ports {expr {[string match *=* $word] ? [continue] : $word}}]
+            return [Words $ports]
         }
     }
     return -code error -errorcode {TONIC EXTRACTED} "no subcircuit $cell in the netlist"
+}
+
+# the words of a netlist line that are not parameters
+proc ::tonic::extracted::Words {line} {
+    lmap word $line {expr {[string match *=* $word] ? [continue] : $word}}
 }
 
 # Magic names the pieces of a net split by wire resistance NET__PLACE.
