@@ -32,8 +32,18 @@ proc deck::circuit {header netlist vcm sizes nodeset} {
         @VCM@     $vcm \
         @NETLIST@ $netlist \
         @NODESET@ $nodeset \
-        @RUNIT_W@ [tonic::sizes::of $sizes runit_w] \
-        @RUNIT_L@ [tonic::sizes::of $sizes runit_l]] [read vct.cir]
+        @RUNIT@   [unit $sizes]] [read vct.cir]
+}
+
+# one unit of the trim string, sized as the netlist sizes RS1
+proc deck::unit {sizes} {
+    set model [tonic::kitfact trim_resistor]
+    set symbol [string map {sky130_fd_pr__ ""} $model]
+    set line $model
+    foreach {key value} [tonic::emit::size $sizes RS1 $symbol] {
+        append line " $key=$value"
+    }
+    return $line
 }
 
 # resistor units in the trim string

@@ -26,6 +26,6 @@ Xdut vdd 0 inp inn out b3 b2 b1 b0 en vct
 
 * one resistor unit of the trim string, to take its current out of idd
 Vru  ru 0 0.1
-Xru  ru 0 0 sky130_fd_pr__res_generic_nd W=@RUNIT_W@ L=@RUNIT_L@
+Xru  ru 0 0 @RUNIT@
 
 @NODESET@

@@ -15,7 +15,7 @@ set facts {
     supply_max        1.89
     pmos              sky130_fd_pr__pfet_01v8
     nmos              sky130_fd_pr__nfet_01v8
-    trim_resistor     sky130_fd_pr__res_generic_nd
+    trim_resistor     sky130_fd_pr__res_xhigh_po_0p35
     capacitor         sky130_fd_pr__cap_mim_m3_1
     length_scale      1e-6
     models            sky130A/libs.tech/combined/sky130.lib.spice

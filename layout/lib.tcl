@@ -171,6 +171,9 @@ proc layout::ring_line {shapes} {
 
 proc layout::mos_parameters {model width length fingers} {
     set finger [expr {round($width / $fingers * 100.0) / 100.0}]
+    if {abs($finger * $fingers - $width) > 1e-6} {
+        error "W $width over $fingers fingers is not on the 10 nm grid"
+    }
     dict merge [sky130::${model}_defaults] \
         [dict create w $finger l $length nf $fingers topc 1 botc 0 guard 1]
 }

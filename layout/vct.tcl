@@ -25,7 +25,7 @@ proc vct_items {pattern} {
 proc vct_item {device swap} {
     lassign $device name symbol pins
     set model sky130_fd_pr__$symbol
-    if {[string match res_generic_* $symbol]} {
+    if {$name eq "DUMMY" || [string match {R[BS][0-9]*} $name]} {
         set size [list [sizes runit_w] [sizes runit_l]]
     } elseif {[string match res_* $symbol]} {
         set size [lrange [sizes $name] 0 1]

@@ -67,7 +67,7 @@ test kit-3.1 {sky130A loads with its facts} -body {
         tonic::kitfact $key
     }
 } -result {1.8 1.71 1.89 sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8\
-    sky130_fd_pr__res_generic_nd sky130_fd_pr__cap_mim_m3_1}
+    sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__cap_mim_m3_1}
 
 test kit-3.2 {ihp-sg13g2 loads with its facts} -body {
     tonic::kit ihp-sg13g2

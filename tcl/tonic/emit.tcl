@@ -317,9 +317,14 @@ proc ::tonic::emit::Check {netlist block pins} {
              the sheet's pins are \"$pins\""
     }
 
+    # Each trim step follows the ratio of the string to the bias
+    # resistor, so both must be the kit's trim resistor.
+    set trim [::tonic::kitfact trim_resistor]
     set faults {}
     foreach line [split $text \n] {
-        if {[string match {*IS MISSING*} $line]} {
+        if {[regexp {^[Xx](R[BS]\d+)\s} $line -> name] && $trim ni [split $line]} {
+            lappend faults "$name is not $trim: $line"
+        } elseif {[string match {*IS MISSING*} $line]} {
             lappend faults [string trim $line "* "]
         } elseif {[regexp {^\.(include|lib)\s} $line]} {
             lappend faults "model include: $line"

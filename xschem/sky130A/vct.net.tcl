@@ -69,7 +69,7 @@ for {set i 1} {$i < [sizes rb_units]} {incr i} {
 }
 lappend rbnodes vss
 for {set i 0} {$i < [sizes rb_units]} {incr i} {
-    dev RB[expr {$i + 1}] res_generic_nd P [lindex $rbnodes $i] M [lindex $rbnodes $i+1] B vss
+    dev RB[expr {$i + 1}] res_xhigh_po_0p35 P [lindex $rbnodes $i] M [lindex $rbnodes $i+1] B vss
 }
 
 set unit 0
@@ -82,7 +82,7 @@ for {set tap 0} {$tap < [llength $segments]} {incr tap} {
         set bottom t[expr {$tap + 1}]u$k
         if {$k == $count} {set bottom t[expr {$tap + 1}]}
         if {$tap + 1 == [llength $segments] && $k == $count} {set bottom sbot}
-        dev RS[incr unit] res_generic_nd P $top M $bottom B vss
+        dev RS[incr unit] res_xhigh_po_0p35 P $top M $bottom B vss
         set top $bottom
     }
 }
