@@ -96,13 +96,38 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         lappend lines "print v(xdut.$net)"
     }
     lappend lines .endc .end
-    set deck "[circuit $header $schematic $vcm $sizes $live]\n[join $lines \n]"
+    set guess [nodeset [tonic::extracted::spread $sheet vct [values $live]]]
+    set deck "[circuit $header $schematic $vcm $sizes $guess]\n[join $lines \n]"
     set figures [tonic::spice::run $deck -dir $dir \
         -expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]]
 
-    set words {}
+    set seeds {}
     foreach net $nets {
-        lappend words "v(xdut.$net)=[dict get $figures v(xdut.[string tolower $net])]"
+        set value [dict get $figures v(xdut.[string tolower $net])]
+        if {$value < -0.1 || $value > $vdd + 0.1} {
+            return -code error "seed operating point has $net at $value V, outside the supply"
+        }
+        dict set seeds $net $value
+    }
+    return [nodeset [tonic::extracted::spread $drawn vct $seeds]]
+}
+
+# Short res_xhigh_po units are strongly nonlinear far outside their range,
+# and an operating point that starts with a unit's ends volts apart can
+# end on a false solution with tens of volts across one unit. Every node
+# reached through resistors therefore starts at its nearest seeded value.
+proc deck::values {nodeset} {
+    set values {}
+    foreach {- net value} [regexp -all -inline {v\(xdut\.([^)]+)\)=(\S+)} $nodeset] {
+        dict set values $net $value
+    }
+    return $values
+}
+
+proc deck::nodeset {values} {
+    set words {}
+    dict for {net value} $values {
+        lappend words "v(xdut.$net)=$value"
     }
     set text ".nodeset"
     for {set k 0} {$k < [llength $words]} {incr k 6} {

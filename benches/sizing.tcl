@@ -189,7 +189,17 @@ proc seed {corner header dir} {
 proc gmTable {corner header nodeset dir} {
     set figures [tonic::spice::run "[circuit $header $nodeset]\n[tableControl [dict get $corner vdd]]" \
         -dir [file join $dir table] -expect gm -repeat gm]
-    return [dict get $figures gm]
+    return [tonic::trim::rises [dict get $figures gm]]
+}
+
+# Gm table and the resistance of one string unit, on NETLIST
+proc unitTable {corner header dir netlist sizes} {
+    set nodeset [deck::seed $header $netlist $::vcm $sizes [dict get $corner vdd] [file join $dir seed]]
+    set control [string map [list .endc "op\nlet runit = 0.1 / -i(vru)\nprint runit\n.endc"] \
+        [tableControl [dict get $corner vdd]]]
+    set figures [tonic::spice::run "[deck::circuit $header $netlist $::vcm $sizes $nodeset]\n$control" \
+        -dir [file join $dir table] -expect {gm runit} -repeat gm]
+    return [list [tonic::trim::rises [dict get $figures gm]] [dict get $figures runit]]
 }
 
 set results {}
@@ -266,14 +276,26 @@ foreach corner $corners {
 # Trim steps over temperature at tt, from the Gm table alone
 set nominal [tonic::corners::find $corners tt]
 set steps {}
+set unit {}
 foreach temp {-40 27 85} {
     set corner [dict replace $nominal name tt_$temp temp $temp]
     set dir [file join $runs steps_$temp]
     set header [tonic::corners::write $corner $dir]
     if {[catch {
-        dict set steps $temp [gmTable $corner $header [seed $corner $header $dir] $dir]
+        lassign [unitTable $corner $header $dir $netlist $sizes] gms resistance
+        dict set steps $temp $gms
+        dict set unit $temp $resistance
     } message]} {
         fail "tt at $temp C: $message"
+    }
+}
+
+# The hand coefficient below is added to runs that leave the body's
+# coefficient out, so the unit must read the same at every temperature.
+dict for {temp resistance} $unit {
+    if {abs($resistance / [dict get $unit 27] - 1.0) > 0.01} {
+        fail "string unit reads $resistance ohm at $temp C against [dict get $unit 27] at 27 C,\
+            the runs apply a temperature coefficient and the hand window would count it twice"
     }
 }
 
@@ -281,6 +303,65 @@ foreach temp {-40 27 85} {
 foreach first [dict get $results tt gms] second [dict get $steps 27] {
     if {abs($first - $second) > 1e-3 * abs($first)} {
         fail "tt table differs between runs: $first and $second"
+    }
+}
+
+# ------------------------------------------------------------------------
+# Window with the model card's coefficient
+# ------------------------------------------------------------------------
+
+# The combined library's card for the body of res_xhigh_po, which ngspice
+# does not apply. The heads keep their own small coefficient in the runs.
+set card {tc1 -2.47e-3 tc2 2.7e-6 tnom 25}
+proc cardFactor {temp} {
+    tonic::hand::resistorFactor [dict get $::card tc1] [dict get $::card tc2] \
+        [dict get $::card tnom] $temp
+}
+
+# Second simulation at tt and -40 C: every unit of the bias resistor and
+# the string is lengthened by the hand factor, and the window must follow
+# one over the resistance that the unit then reads.
+set checkTemp -40
+set length [sizes runit_l]
+set longer [format %.3f [expr {0.0592 + ($length - 0.0592) * [cardFactor $checkTemp]}]]
+set scaled [file join $runs hand_check vct.spice]
+file mkdir [file dirname $scaled]
+set count 0
+set lines {}
+foreach line [split [deck::readFile $netlist] \n] {
+    if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+l=(\S+)$} $line -> - one two model value]
+            && $model eq [tonic::kitfact trim_resistor] && $value == $length} {
+        if {[tonic::extracted::Base $one] ne "vss" || [tonic::extracted::Base $two] ne "vss"} {
+            incr count
+        }
+        set line [regsub {l=\S+$} $line l=$longer]
+    }
+    lappend lines $line
+}
+set expected [expr {[sizes rb_units] + $units}]
+if {$count != $expected} {
+    fail "hand check: lengthened $count units of the bias resistor and string, expected $expected"
+}
+set channel [open $scaled w]
+puts -nonewline $channel [join $lines \n]
+close $channel
+
+set corner [dict replace $nominal name tt_check temp $checkTemp]
+set dir [file join $runs hand_check]
+set header [tonic::corners::write $corner $dir]
+set longSizes [dict replace $sizes runit_l $longer]
+if {[catch {
+    lassign [unitTable $corner $header [file join $dir long] $scaled $longSizes] longGms longUnit
+} message]} {
+    fail "hand check: $message"
+}
+set ratio [expr {$longUnit / [dict get $unit $checkTemp]}]
+lassign [tonic::trim::window [dict get $steps $checkTemp]] baseLow baseHigh
+lassign [tonic::trim::window $longGms] longLow longHigh
+foreach {base long} [list $baseLow $longLow $baseHigh $longHigh] {
+    set hand [expr {$base / $ratio}]
+    if {abs($long / $hand - 1.0) > 0.05} {
+        fail "hand check: Gm $long with longer units, [format %.4g $hand] by hand"
     }
 }
 
@@ -430,6 +511,42 @@ dict for {temp gms} $steps {
 }
 lappend text [report::table "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
     "Largest coarse step (%)" "Lowest (uS)" "Highest (uS)"] $rows] ""
+
+lappend text "The unit reads [format %.2f [expr {[dict get $unit -40] / 1e3}]]," \
+    "[format %.2f [expr {[dict get $unit 27] / 1e3}]] and" \
+    "[format %.2f [expr {[dict get $unit 85] / 1e3}]] kohm at -40, 27 and 85 C in these" \
+    "runs, so the body's temperature coefficient is not applied (section 6)." ""
+
+lappend text "6 Window with the model card's coefficient" "==========================================" ""
+lappend text "The kit's combined library gives the body of res_xhigh_po a card with" \
+    "tc1 = [dict get $card tc1]/K and tc2 = [dict get $card tc2]/K2 at [dict get $card tnom] C," \
+    "which ngspice does not apply. Because the untrimmed Gm goes as one over" \
+    "the bias resistor and every step keeps its ratio, the window with the" \
+    "card applied by hand is the simulated window divided by" \
+    "1 + tc1 (T - [dict get $card tnom]) + tc2 (T - [dict get $card tnom])^2. The heads, about 1.5 % of" \
+    "a unit, are scaled with the body. The following table gives both" \
+    "windows at every corner." ""
+set rows {}
+dict for {name result} $results {
+    set temp [dict get $result corner temp]
+    set factor [cardFactor $temp]
+    lassign [tonic::trim::window [dict get $result gms]] low high
+    lassign [tonic::hand::scaleGm [list $low $high] $factor] handLow handHigh
+    lappend rows [list $name $temp [format %.4f $factor] [us $low] [us $high] [us $handLow] [us $handHigh]]
+}
+lappend text [report::table "14 10 10 12 12 12 12" [list Corner "Temperature (C)" \
+    "Resistance factor" "Lowest (uS)" "Highest (uS)" "Lowest by hand (uS)" \
+    "Highest by hand (uS)"] $rows] ""
+lappend text "The hand scaling is checked by a second simulation at tt and $checkTemp C," \
+    "in which every unit of the bias resistor and the string is lengthened" \
+    "from $length to $longer um. The unit then reads [format %.4f $ratio] times its" \
+    "resistance, and the run fails where the window differs from the one" \
+    "scaled by hand by more than 5 %. The results are given in the" \
+    "following table." ""
+lappend text [report::table "20 14 14 14" [list Window "Simulated (uS)" "Longer units (uS)" \
+    "By hand (uS)"] [list \
+    [list Lowest [us $baseLow] [us $longLow] [us [expr {$baseLow / $ratio}]]] \
+    [list Highest [us $baseHigh] [us $longHigh] [us [expr {$baseHigh / $ratio}]]]]] ""
 
 set channel [open $report w]
 puts -nonewline $channel [join $text \n]

@@ -73,7 +73,10 @@ if {$sample} {
 set deck "$circuit\n[string map [list @VDD@ $vdd] [deck::read vct_table.ctl]]"
 set table [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) table] \
     -expect gm -repeat gm]
-set gms [dict get $table gm]
+if {[catch {tonic::trim::rises [dict get $table gm]} gms]} {
+    puts stderr "vct bench: $gms"
+    exit 1
+}
 
 set code [tonic::trim::pick $gms $target]
 lassign [tonic::trim::window $gms] gmlo gmhi

@@ -180,4 +180,31 @@ test corners-3.8 {a missing subcircuit fails} -body {
     tonic::extracted::devices [readCase extracted_good.spice] other
 } -returnCodes error -result {no subcircuit other in the netlist}
 
+test corners-5.1 {seed values spread along resistors to the nearest given node} -body {
+    set text [readCase extracted_chain.spice]
+    set values [tonic::extracted::spread $text cell {top 1.5 bot 1.2}]
+    lmap node {top net_1 net_2__a_1 net_2 net_3 bot} {dict get $values $node}
+} -result {1.5 1.5 1.5 1.2 1.2 1.2}
+
+test corners-5.2 {the given order breaks a tie} -body {
+    set text [readCase extracted_chain.spice]
+    list [dict get [tonic::extracted::spread $text cell {top 1.5 net_3 1.2}] net_2__a_1] \
+         [dict get [tonic::extracted::spread $text cell {net_3 1.2 top 1.5}] net_2__a_1]
+} -result {1.5 1.2}
+
+test corners-5.3 {a node reached only through a transistor or capacitor stays out} -body {
+    set text [readCase extracted_chain.spice]
+    dict exists [tonic::extracted::spread $text cell {top 1.5 bot 1.2}] net_4
+} -result 0
+
+test corners-5.4 {a garbled value fails} -body {
+    set text [readCase extracted_chain.spice]
+    tonic::extracted::spread $text cell {top 1.5v}
+} -returnCodes error -match glob -result {*not a number*}
+
+test corners-5.5 {a missing subcircuit fails} -body {
+    set text [readCase extracted_chain.spice]
+    tonic::extracted::spread $text nocell {top 1.5}
+} -returnCodes error -result {no subcircuit nocell in the netlist}
+
 cleanupTests

@@ -90,4 +90,50 @@ test hand-3.4 {gm fails where g1 is zero} -body {
     tonic::hand::gm 0 0 0 0 0 0
 } -returnCodes error -match glob -result {*must be positive*}
 
+# ------------------------------------------------------------------------
+# Resistor coefficient by hand
+# ------------------------------------------------------------------------
+
+# Card of res_xhigh_po's body: tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2, tnom 25 C
+#   -40 C: dT = -65, 1 + 0.160550 + 0.0114075 = 1.1719575
+#    85 C: dT =  60, 1 - 0.148200 + 0.0097200 = 0.8615200
+#    25 C: 1
+test hand-4.1 {resistance factor at -40 C} -body {
+    tonic::hand::resistorFactor -2.47e-3 2.7e-6 25 -40
+} -match near -result 1.1719575
+
+test hand-4.2 {resistance factor at 85 C} -body {
+    tonic::hand::resistorFactor -2.47e-3 2.7e-6 25 85
+} -match near -result 0.86152
+
+test hand-4.3 {resistance factor at its own tnom} -body {
+    tonic::hand::resistorFactor -2.47e-3 2.7e-6 25 25
+} -match near -result 1.0
+
+# A falling resistance raises Gm: 20 uS / 0.86152 = 23.214783 uS at 85 C,
+# and 20 uS / 1.1719575 = 17.065465 uS at -40 C.
+test hand-4.4 {Gm table scaled by hand at 85 C} -body {
+    lmap gm [tonic::hand::scaleGm {20e-6 10e-6} 0.86152] {format %.6e $gm}
+} -result {2.321478e-05 1.160739e-05}
+
+test hand-4.5 {Gm table scaled by hand at -40 C} -body {
+    format %.6e [lindex [tonic::hand::scaleGm {20e-6} 1.1719575] 0]
+} -result 1.706547e-05
+
+test hand-4.6 {a factor that is not positive fails} -body {
+    tonic::hand::resistorFactor -2e-2 0 25 85
+} -returnCodes error -match glob -result {*must be positive*}
+
+test hand-4.7 {a garbled coefficient fails} -body {
+    tonic::hand::resistorFactor -2.47e-3x 2.7e-6 25 85
+} -returnCodes error -match glob -result {*not a number*}
+
+test hand-4.8 {a garbled Gm value fails} -body {
+    tonic::hand::scaleGm {20e-6 {}} 0.9
+} -returnCodes error -match glob -result {*not a number*}
+
+test hand-4.9 {a zero factor in the scaling fails} -body {
+    tonic::hand::scaleGm {20e-6} 0
+} -returnCodes error -match glob -result {*must be positive*}
+
 cleanupTests

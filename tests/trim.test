@@ -231,4 +231,37 @@ test trim-5.8 {a short table fails} -body {
     tonic::trim::largestStep {20 21} {0}
 } -returnCodes error -match glob -result {trim table must hold exactly 16*}
 
+# ------------------------------------------------------------------------
+# Rising tables
+# ------------------------------------------------------------------------
+
+test trim-8.1 {a rising table passes} -body {
+    expr {[tonic::trim::rises $rising] eq $rising}
+} -result 1
+
+test trim-8.2 {a falling table fails at its first code} -body {
+    tonic::trim::rises $falling
+} -returnCodes error -result {Gm does not rise from code 0 to 1: 31.0 then 29.9}
+
+test trim-8.3 {one low code in the middle fails} -body {
+    tonic::trim::rises [lreplace $rising 10 10 -0.0]
+} -returnCodes error -result {Gm does not rise from code 9 to 10: 22.8 then -0.0}
+
+test trim-8.4 {one high code in the middle fails at the code after it} -body {
+    tonic::trim::rises [lreplace $rising 10 10 1407.0]
+} -returnCodes error -result {Gm does not rise from code 10 to 11: 1407.0 then 25.2}
+
+test trim-8.5 {two equal codes fail} -body {
+    tonic::trim::rises [lreplace $rising 15 15 28.8]
+} -returnCodes error -result {Gm does not rise from code 14 to 15: 28.8 then 28.8}
+
+test trim-8.6 {a rising table from a negative code 0 fails} -body {
+    tonic::trim::rises [lreplace $rising 0 0 -1.0]
+} -returnCodes error -result {Gm at code 0 is -1.0}
+
+test trim-8.7 {a garbled or short table fails} -body {
+    list [catch {tonic::trim::rises [lreplace $rising 3 3 1.5x]}] \
+         [catch {tonic::trim::rises [lrange $rising 0 14]}]
+} -result {1 1}
+
 cleanupTests

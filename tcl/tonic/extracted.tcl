@@ -56,6 +56,51 @@ proc ::tonic::extracted::nets {text cell} {
     return [dict keys $nets]
 }
 
+# spread TEXT CELL VALUES
+#
+# VALUES gives a voltage for some nodes. Every node that reaches one of
+# them through resistors alone (kit resistors and wire resistors) takes
+# the value of the nearest, counted in resistors, and the first given on
+# a tie. Returns VALUES with those nodes added.
+proc ::tonic::extracted::spread {text cell values} {
+    set links {}
+    foreach line [Lines $text $cell] {
+        set words [Words $line]
+        set first [string tolower [string index [lindex $words 0] 0]]
+        if {$first eq "r"} {
+            lassign $words - one two
+        } elseif {$first eq "x" && [catch {Kind [lindex $words end]} kind] == 0 && $kind eq "res"} {
+            lassign $words - one two
+        } else {
+            continue
+        }
+        dict lappend links $one $two
+        dict lappend links $two $one
+    }
+
+    dict for {node value} $values {
+        ::tonic::numbers "value of $node" $value
+    }
+    set result $values
+    set front [dict keys $values]
+    while {[llength $front]} {
+        set next {}
+        foreach node $front {
+            if {![dict exists $links $node]} {
+                continue
+            }
+            foreach other [dict get $links $node] {
+                if {![dict exists $result $other]} {
+                    dict set result $other [dict get $result $node]
+                    lappend next $other
+                }
+            }
+        }
+        set front $next
+    }
+    return $result
+}
+
 proc ::tonic::extracted::ports {text cell} {
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {

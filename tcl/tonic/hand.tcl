@@ -28,3 +28,27 @@ proc ::tonic::hand::gm {gm3 gmb3 gds3 gm1 gmb1 gds1} {
     }
     return [expr {($gm3 + $gmb3) * $gmb1 / $total}]
 }
+
+# Resistance at TEMP over that at TNOM, from a model card's tc1 and tc2.
+proc ::tonic::hand::resistorFactor {tc1 tc2 tnom temp} {
+    ::tonic::numbers "tonic::hand::resistorFactor" $tc1 $tc2 $tnom $temp
+    set delta  [expr {double($temp) - $tnom}]
+    set factor [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    if {$factor <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::resistorFactor: factor $factor at $temp C, must be positive"
+    }
+    return $factor
+}
+
+# The untrimmed Gm goes as one over the bias resistor, and every step
+# keeps its ratio because the string is of the same unit, so the whole
+# table scales by one over the resistance factor.
+proc ::tonic::hand::scaleGm {gmlist factor} {
+    ::tonic::numbers "tonic::hand::scaleGm" $factor {*}$gmlist
+    if {$factor <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::scaleGm: factor $factor, must be positive"
+    }
+    lmap gm $gmlist {expr {$gm / double($factor)}}
+}

@@ -92,6 +92,23 @@ proc ::tonic::trim::Nearest {codes gms target} {
     return $best
 }
 
+# The drawn law rises with the code at every corner, so a table that does
+# not rise holds a false operating point or a broken switch.
+proc ::tonic::trim::rises {gmlist} {
+    Check $gmlist
+    for {set code 1} {$code < [llength $gmlist]} {incr code} {
+        if {[lindex $gmlist $code] <= [lindex $gmlist $code-1]} {
+            return -code error -errorcode {TONIC TRIM} \
+                "Gm does not rise from code [expr {$code - 1}] to $code:\
+                 [lindex $gmlist $code-1] then [lindex $gmlist $code]"
+        }
+    }
+    if {[lindex $gmlist 0] <= 0} {
+        return -code error -errorcode {TONIC TRIM} "Gm at code 0 is [lindex $gmlist 0]"
+    }
+    return $gmlist
+}
+
 proc ::tonic::trim::window {gmlist} {
     Check $gmlist
     set sorted [lsort -real $gmlist]
