@@ -396,10 +396,12 @@ proc layout::emit {plan dx dy} {
 # Placement and routing
 # ------------------------------------------------------------------------
 
-# Rows are placed bottom up. Each row has a channel below it for the pins
-# that point down and one above for those that point up, so no two rows
-# share a channel. Every channel gives a net one metal3 track; nets found
-# in more than one channel are joined by a metal4 spine right of the rows.
+# Rows are placed bottom up with one channel between each pair of rows and
+# one below and above the stack. Pins that point down go to the channel
+# below their row and those that point up to the one above. In a channel
+# every net gets a metal3 track, and tracks whose spans do not overlap
+# share a level. Nets found in more than one channel are joined by a
+# metal4 spine placed over the rows near their own pins.
 proc layout::place_and_route {rows} {
     variable device_gap
     variable channel_gap
@@ -410,7 +412,7 @@ proc layout::place_and_route {rows} {
     variable spine_half
     variable drop_half
 
-    # rows in x, and the nets of each channel
+    # rows in x
     set placed {}
     set right 0
     foreach row $rows {
@@ -423,133 +425,295 @@ proc layout::place_and_route {rows} {
             set x [+ $x [- $x2 $x1] $device_gap]
             set height [max $height [- $y2 $y1]]
         }
-        set right [max $right $x]
+        set right [max $right [- $x $device_gap]]
         lappend placed [list $members $height]
     }
+    set count [llength $placed]
 
-    set tracks {}
-    set y 0
+    # drops into the channels, and the span of each net in each channel
     set drops {}
-    set channel 0
+    set reach {}
+    set row 0
     foreach entry $placed {
-        lassign $entry members height
-        set down [+ $channel 0]
-        set up   [+ $channel 1]
-        foreach dir {down up} index [list $down $up] {
-            set nets($index) {}
-        }
+        lassign $entry members
         foreach member $members {
-            lassign $member plan dx -
+            lassign $member plan dx dy
             foreach pad [dict get $plan pads] {
-                lassign $pad - net dir x
-                set index [expr {$dir eq "down" ? $down : $up}]
-                if {$net ni $nets($index)} {
-                    lappend nets($index) $net
+                lassign $pad - net dir x y
+                set x [snap [+ $x $dx]]
+                if {$dir eq "down"} {
+                    set channel $row
+                    set side above
+                } else {
+                    set channel [+ $row 1]
+                    set side below
+                }
+                lappend drops [list $channel $net $side $row $x [+ $y $dy]]
+                set xs {}
+                if {[dict exists $reach $channel $net]} {
+                    set xs [dict get $reach $channel $net]
+                }
+                dict set reach $channel $net [lappend xs $x]
+            }
+        }
+        incr row
+    }
+
+    # spines
+    set spines [place_spines $reach $right]
+
+    # tracks, lowest level first
+    set levels {}
+    set spans {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set intervals {}
+        if {[dict exists $reach $channel]} {
+            dict for {net xs} [dict get $reach $channel] {
+                if {[dict exists $spines $net]} {
+                    lappend xs [dict get $spines $net x]
+                }
+                set start [- [min {*}$xs] 0.21]
+                set end   [+ [max {*}$xs] 0.21]
+
+                # A net with one drop would leave a metal3 piece under
+                # the minimum area (met3.6), so it is stretched to 0.8 um.
+                if {$end - $start < 0.8} {
+                    set middle [/ [+ $start $end] 2.0]
+                    set start [- $middle 0.4]
+                    set end   [+ $middle 0.4]
+                }
+                dict set intervals $net [list [snap $start] [snap $end]]
+            }
+        }
+        set below {}
+        foreach drop $drops {
+            lassign $drop index net side - x
+            if {$index == $channel} {
+                dict lappend below $side [list $net $x]
+            }
+        }
+        set order [stack_order $below]
+        dict set levels $channel [assign_levels $intervals $order $channel]
+        dict set spans $channel $intervals
+    }
+
+    # rows and channels in y
+    set base {}
+    set rowbase {}
+    set y 0
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set used 0
+        dict for {net level} [dict get $levels $channel] {
+            set used [max $used [+ $level 1]]
+        }
+        dict set base $channel [+ $y $channel_edge]
+        if {$used > 0} {
+            set y [+ $y [* 2 $channel_edge] [* $used $track_pitch]]
+        }
+        if {$channel < $count} {
+            set y [+ $y $channel_gap]
+            dict set rowbase $channel [snap $y]
+            set y [+ $y [lindex $placed $channel 1] $channel_gap]
+        }
+    }
+    set tracks {}
+    dict for {channel assigned} $levels {
+        dict for {net level} $assigned {
+            dict set tracks $channel $net \
+                [snap [+ [dict get $base $channel] [* $level $track_pitch] [/ $track_pitch 2.0]]]
+        }
+    }
+
+    # devices
+    set row 0
+    foreach entry $placed {
+        lassign $entry members
+        foreach member $members {
+            lassign $member plan dx dy
+            emit $plan [snap $dx] [snap [+ $dy [dict get $rowbase $row]]]
+        }
+        incr row
+    }
+
+    # metal2 drops, sharing a via2 where two of one net meet
+    set vias {}
+    foreach drop $drops {
+        lassign $drop channel net - row x y
+        set y  [+ $y [dict get $rowbase $row]]
+        set ty [dict get $tracks $channel $net]
+        fill m2 [- $x $drop_half] $y [+ $x $drop_half] $ty
+        set key [list $channel $net]
+        set near ""
+        if {[dict exists $vias $key]} {
+            foreach vx [dict get $vias $key] {
+                if {abs($vx - $x) < 0.6} {
+                    set near $vx
                 }
             }
         }
-
-        # channel below, row, channel above
-        set base($down) $y
-        set y [+ $y [* 2 $channel_edge] [* [llength $nets($down)] $track_pitch]]
-        set y [+ $y $channel_gap]
-        set rowbase [snap $y]
-        set y [+ $y $height $channel_gap]
-        set base($up) $y
-        set y [+ $y [* 2 $channel_edge] [* [llength $nets($up)] $track_pitch] $channel_gap]
-
-        foreach index [list $down $up] {
-            set k 0
-            foreach net $nets($index) {
-                dict set tracks $index $net \
-                    [snap [+ $base($index) $channel_edge [* $k $track_pitch] [/ $track_pitch 2.0]]]
-                incr k
-            }
-        }
-        foreach member $members {
-            lassign $member plan dx dy
-            set dx [snap $dx]
-            set dy [snap [+ $dy $rowbase]]
-            emit $plan $dx $dy
-            foreach pad [dict get $plan pads] {
-                lassign $pad - net dir x py
-                set index [expr {$dir eq "down" ? $down : $up}]
-                lappend drops [list $index $net [+ $x $dx] [+ $py $dy]]
-            }
-        }
-        incr channel 2
-    }
-
-    # metal2 drops into the channels
-    set reach {}
-    foreach drop $drops {
-        lassign $drop index net x py
-        set ty [dict get $tracks $index $net]
-        fill m2 [- $x $drop_half] $py [+ $x $drop_half] $ty
-        contact via2 $x $ty
-        set key [list $index $net]
-        if {[dict exists $reach $key]} {
-            lassign [dict get $reach $key] low high
-            dict set reach $key [list [min $low $x] [max $high $x]]
+        if {$near eq ""} {
+            contact via2 $x $ty
+            dict lappend vias $key $x
         } else {
-            dict set reach $key [list $x $x]
-        }
-    }
-
-    # spines for nets in more than one channel
-    set channels {}
-    dict for {key span} $reach {
-        lassign $key index net
-        dict lappend channels $net $index
-    }
-    set spines {}
-    set x [snap [+ $right 2.0]]
-    foreach net [lsort [dict keys $channels]] {
-        if {[llength [dict get $channels $net]] > 1} {
-            dict set spines $net $x
-            set x [snap [+ $x $spine_pitch]]
+            fill m2 [min $x $near] [- $ty 0.19] [max $x $near] [+ $ty 0.19]
         }
     }
 
     # metal3 tracks
     set labels {}
-    dict for {key span} $reach {
-        lassign $key index net
-        lassign $span low high
-        set ty [dict get $tracks $index $net]
-        if {[dict exists $spines $net]} {
-            set high [dict get $spines $net]
-            contact via3 $high $ty
-            set end [+ $high 0.21]
-        } else {
-            set end [+ $high 0.19]
-        }
-        set start [- $low 0.19]
-
-        # A net with one drop in its channel would leave a metal3 piece
-        # under the minimum area (met3.6), so it is stretched to 0.8 um.
-        if {$end - $start < 0.8} {
-            set middle [/ [+ $start $end] 2.0]
-            set start [snap [- $middle 0.4]]
-            set end   [snap [+ $middle 0.4]]
-        }
-        fill m3 $start [- $ty $track_half] $end [+ $ty $track_half]
-        if {![dict exists $labels $net]} {
-            dict set labels $net [list [- $low 0.19] [- $ty $track_half] [+ $low 0.19] [+ $ty $track_half]]
+    dict for {channel intervals} $spans {
+        dict for {net span} $intervals {
+            lassign $span start end
+            set ty [dict get $tracks $channel $net]
+            fill m3 $start [- $ty $track_half] $end [+ $ty $track_half]
+            if {[dict exists $spines $net]} {
+                contact via3 [dict get $spines $net x] $ty
+            }
+            if {![dict exists $labels $net]} {
+                set x [min {*}[dict get $reach $channel $net]]
+                dict set labels $net [list [- $x 0.19] [- $ty $track_half] [+ $x 0.19] [+ $ty $track_half]]
+            }
         }
     }
 
     # metal4 spines
-    dict for {net sx} $spines {
+    dict for {net spine} $spines {
         set ys {}
-        foreach index [dict get $channels $net] {
-            lappend ys [dict get $tracks $index $net]
+        foreach channel [dict get $spine channels] {
+            lappend ys [dict get $tracks $channel $net]
         }
-        set ys [lsort -real $ys]
-        fill m4 [- $sx $spine_half] [- [lindex $ys 0] $spine_half] \
-            [+ $sx $spine_half] [+ [lindex $ys end] $spine_half]
+        set sx [dict get $spine x]
+        fill m4 [- $sx $spine_half] [- [min {*}$ys] $spine_half] \
+            [+ $sx $spine_half] [+ [max {*}$ys] $spine_half]
     }
     return $labels
+}
+
+# A spine is put where it stretches the net's tracks least, then moved
+# along the row to the nearest place clear of spines that share a channel
+# with it. Nets that span most channels are placed first.
+proc layout::place_spines {reach right} {
+    variable spine_pitch
+    set channels {}
+    dict for {channel nets} $reach {
+        dict for {net xs} $nets {
+            dict lappend channels $net $channel
+        }
+    }
+    set wanted {}
+    dict for {net list} $channels {
+        if {[llength $list] < 2} {continue}
+        set spans {}
+        set candidates {}
+        foreach channel $list {
+            set xs [dict get $reach $channel $net]
+            set span [list [min {*}$xs] [max {*}$xs]]
+            lappend spans $span
+            lappend candidates {*}$span
+        }
+        set best ""
+        foreach x $candidates {
+            set cost 0
+            foreach span $spans {
+                lassign $span low high
+                set cost [+ $cost [max 0 [- $low $x] [- $x $high]]]
+            }
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $x]
+            }
+        }
+        set low  [min {*}$list]
+        set high [max {*}$list]
+        lappend wanted [list $net [lindex $best 1] $low $high]
+    }
+    set wanted [lsort -command {apply {{a b} {
+        set da [- [lindex $a 3] [lindex $a 2]]
+        set db [- [lindex $b 3] [lindex $b 2]]
+        if {$da != $db} {return [- $db $da]}
+        string compare [lindex $a 0] [lindex $b 0]
+    } ::tcl::mathop}} $wanted]
+
+    set spines {}
+    foreach item $wanted {
+        lassign $item net x low high
+        for {set k 0} {1} {incr k} {
+            set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
+            set sx [snap [+ $x [* $step $spine_pitch]]]
+            if {$sx < 0.5 || $sx > $right - 0.5} {continue}
+            set clear 1
+            dict for {other spine} $spines {
+                lassign [dict get $spine range] olow ohigh
+                if {$olow <= $high && $low <= $ohigh
+                        && abs([dict get $spine x] - $sx) < $spine_pitch - 1e-6} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {break}
+        }
+        dict set spines $net [dict create x $sx range [list $low $high] \
+            channels [lsort -integer [dict get $channels $net]]]
+    }
+    return $spines
+}
+
+# Where a drop from the row below and one from the row above come closer
+# than metal2 allows, the lower net must take the lower level.
+proc layout::stack_order {drops} {
+    set order {}
+    if {![dict exists $drops below] || ![dict exists $drops above]} {
+        return $order
+    }
+    foreach low [dict get $drops below] {
+        lassign $low lnet lx
+        foreach high [dict get $drops above] {
+            lassign $high hnet hx
+            if {$lnet ne $hnet && abs($lx - $hx) < 0.75} {
+                dict lappend order $hnet $lnet
+            }
+        }
+    }
+    return $order
+}
+
+# Left-edge packing: each level takes, by start, every net whose nets
+# below are already on lower levels and whose span clears the last one.
+proc layout::assign_levels {intervals order channel} {
+    set pending [lsort -real -index 1 [lmap {net span} $intervals {list $net [lindex $span 0] [lindex $span 1]}]]
+    set levels {}
+    set level 0
+    while {[llength $pending]} {
+        set last -1e9
+        set left {}
+        set taken {}
+        foreach item $pending {
+            lassign $item net start end
+            set ready [expr {$start >= $last + 0.35}]
+            if {$ready && [dict exists $order $net]} {
+                foreach lower [dict get $order $net] {
+                    if {![dict exists $levels $lower]} {
+                        set ready 0
+                        break
+                    }
+                }
+            }
+            if {$ready} {
+                lappend taken $net
+                set last $end
+            } else {
+                lappend left $item
+            }
+        }
+        if {![llength $taken]} {
+            error "channel $channel: drops of [join [lmap item $left {lindex $item 0}] {, }] block each other"
+        }
+        foreach net $taken {
+            dict set levels $net $level
+        }
+        set pending $left
+        incr level
+    }
+    return $levels
 }
 
 # Port labels go on metal3, on the first track found for each port net.
