@@ -6,7 +6,8 @@ namespace eval layout {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
     # routing pitches and clearances, um
-    variable device_gap    1.5
+    variable device_gap    0.5
+    variable well_gap      1.4
     variable channel_gap   1.0
     variable channel_edge  0.6
     variable track_pitch   0.7
@@ -288,6 +289,12 @@ proc layout::mos_plan {item scratch} {
         set footprint [union $footprint $halo]
     }
 
+    # n-well, which the placer may join to a neighbour's on the same net
+    set well ""
+    foreach rect [layer_rects $shapes nwell] {
+        set well [union $well $rect]
+    }
+
     # mirror what was added; the device itself is symmetric
     if {$mirror} {
         set ops [mirror_ops $ops]
@@ -299,8 +306,13 @@ proc layout::mos_plan {item scratch} {
         set pads $flipped
         lassign $footprint x1 y1 x2 y2
         set footprint [list [- $x2] $y1 [- $x1] $y2]
+        if {$well ne ""} {
+            lassign $well x1 y1 x2 y2
+            set well [list [- $x2] $y1 [- $x1] $y2]
+        }
     }
-    dict create cell $cell ops $ops pads $pads footprint $footprint
+    dict create cell $cell ops $ops pads $pads footprint $footprint \
+        well $well bulk [dict get $nets B]
 }
 
 proc layout::mirror_ops {ops} {
@@ -357,7 +369,7 @@ proc layout::res_plan {item scratch} {
     lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
     lappend pads [list B [dict get $nets B] down $x $y]
     dict create cell $cell ops $ops pads $pads \
-        footprint [extent $shapes]
+        footprint [extent $shapes] well "" bulk [dict get $nets B]
 }
 
 # ------------------------------------------------------------------------
@@ -404,6 +416,7 @@ proc layout::emit {plan dx dy} {
 # metal4 spine placed over the rows near their own pins.
 proc layout::place_and_route {rows} {
     variable device_gap
+    variable well_gap
     variable channel_gap
     variable channel_edge
     variable track_pitch
@@ -412,21 +425,39 @@ proc layout::place_and_route {rows} {
     variable spine_half
     variable drop_half
 
-    # rows in x
+    # rows in x; neighbouring n-wells on one net are joined, others kept
+    # apart (nwell.2a)
     set placed {}
     set right 0
     foreach row $rows {
         set x 0
         set height 0
         set members {}
+        set bridges {}
+        set previous ""
         foreach plan $row {
             lassign [dict get $plan footprint] x1 y1 x2 y2
+            set well [dict get $plan well]
+            if {$well ne "" && $previous ne ""} {
+                lassign $previous left bulk
+                set well [shift $well [- $x $x1] [- $y1]]
+                if {$bulk eq [dict get $plan bulk]} {
+                    lappend bridges [list [lindex $left 2] [max [lindex $left 1] [lindex $well 1]] \
+                        [lindex $well 0] [min [lindex $left 3] [lindex $well 3]]]
+                } else {
+                    set x [+ $x [max 0 [- [+ [lindex $left 2] $well_gap] [lindex $well 0]]]]
+                }
+            }
             lappend members [list $plan [- $x $x1] [- $y1]]
+            set previous ""
+            if {[dict get $plan well] ne ""} {
+                set previous [list [shift [dict get $plan well] [- $x $x1] [- $y1]] [dict get $plan bulk]]
+            }
             set x [+ $x [- $x2 $x1] $device_gap]
             set height [max $height [- $y2 $y1]]
         }
         set right [max $right [- $x $device_gap]]
-        lappend placed [list $members $height]
+        lappend placed [list $members $height $bridges]
     }
     set count [llength $placed]
 
@@ -527,10 +558,15 @@ proc layout::place_and_route {rows} {
     # devices
     set row 0
     foreach entry $placed {
-        lassign $entry members
+        lassign $entry members - bridges
+        set y [dict get $rowbase $row]
         foreach member $members {
             lassign $member plan dx dy
-            emit $plan [snap $dx] [snap [+ $dy [dict get $rowbase $row]]]
+            emit $plan [snap $dx] [snap [+ $dy $y]]
+        }
+        foreach bridge $bridges {
+            lassign $bridge x1 y1 x2 y2
+            fill nwell $x1 [+ $y1 $y] $x2 [+ $y2 $y]
         }
         incr row
     }
