@@ -8,8 +8,7 @@ namespace eval layout {
     # routing pitches and clearances, um
     variable device_gap    0.5
     variable well_gap      1.4
-    variable channel_gap   1.0
-    variable channel_edge  0.6
+    variable channel_gap   0.4
     variable track_pitch   0.7
     variable track_half    0.17
     variable spine_pitch   0.8
@@ -418,7 +417,6 @@ proc layout::place_and_route {rows} {
     variable device_gap
     variable well_gap
     variable channel_gap
-    variable channel_edge
     variable track_pitch
     variable track_half
     variable spine_pitch
@@ -457,7 +455,7 @@ proc layout::place_and_route {rows} {
             set height [max $height [- $y2 $y1]]
         }
         set right [max $right [- $x $device_gap]]
-        lappend placed [list $members $height $bridges]
+        lappend placed [list $members $height $bridges [- $x $device_gap]]
     }
     set count [llength $placed]
 
@@ -528,7 +526,8 @@ proc layout::place_and_route {rows} {
         dict set spans $channel $intervals
     }
 
-    # rows and channels in y
+    # rows and channels in y; rows with nothing between them keep the
+    # n-well spacing
     set base {}
     set rowbase {}
     set y 0
@@ -537,14 +536,18 @@ proc layout::place_and_route {rows} {
         dict for {net level} [dict get $levels $channel] {
             set used [max $used [+ $level 1]]
         }
-        dict set base $channel [+ $y $channel_edge]
         if {$used > 0} {
-            set y [+ $y [* 2 $channel_edge] [* $used $track_pitch]]
+            if {$channel > 0} {
+                set y [+ $y $channel_gap]
+            }
+            dict set base $channel $y
+            set y [+ $y [* $used $track_pitch] $channel_gap]
+        } elseif {$channel > 0} {
+            set y [+ $y $well_gap]
         }
         if {$channel < $count} {
-            set y [+ $y $channel_gap]
             dict set rowbase $channel [snap $y]
-            set y [+ $y [lindex $placed $channel 1] $channel_gap]
+            set y [+ $y [lindex $placed $channel 1]]
         }
     }
     set tracks {}
