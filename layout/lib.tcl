@@ -336,8 +336,10 @@ proc layout::mirror_ops {ops} {
     return $result
 }
 
-# Resistor units are drawn upright. Swapped units put M at the top, so a
-# chain can alternate and join neighbours in one channel.
+# Resistors are drawn upright. Swapped units put M at the top, so a chain
+# can alternate and join neighbours in one channel. A turned resistor is
+# rotated a quarter clockwise, with P on the left pointing down and M on
+# the right pointing up, or the other way round when mirrored.
 proc layout::res_plan {item scratch} {
     set model [dict get $item model]
     set nets  [dict get $item nets]
@@ -349,9 +351,13 @@ proc layout::res_plan {item scratch} {
     if {[llength $ends] != 2} {
         error "[dict get $item name]: expected two resistor end contacts"
     }
-    set pins {M P}
-    if {[dict get $item swap]} {
+    set turn [dict get $item turn]
+    if {$turn} {
+        set pins [expr {[dict get $item mirror] ? {M P} : {P M}}]
+    } elseif {[dict get $item swap]} {
         set pins {P M}
+    } else {
+        set pins {M P}
     }
     set ops {}
     set pads {}
@@ -359,6 +365,9 @@ proc layout::res_plan {item scratch} {
         lassign $rect x1 y1 x2 y2
         set x [snap [/ [+ $x1 $x2] 2.0]]
         set y [snap [/ [+ $y1 $y2] 2.0]]
+        if {$turn} {
+            set dir [expr {$pin eq "P" ? "down" : "up"}]
+        }
         lappend ops [list contact via1 $x $y]
         lappend pads [list $pin [dict get $nets $pin] $dir $x $y]
     }
@@ -367,8 +376,26 @@ proc layout::res_plan {item scratch} {
     set y [snap [+ [lindex $ring 1] 0.4]]
     lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
     lappend pads [list B [dict get $nets B] down $x $y]
-    dict create cell $cell ops $ops pads $pads \
-        footprint [extent $shapes] well "" bulk [dict get $nets B]
+    set footprint [extent $shapes]
+    if {!$turn} {
+        return [dict create cell $cell ops $ops pads $pads \
+            footprint $footprint well "" bulk [dict get $nets B]]
+    }
+
+    set turned {}
+    foreach op $ops {
+        lassign $op - kind x y
+        lappend turned [list contact $kind $y [- $x]]
+    }
+    set ops $turned
+    set turned {}
+    foreach pad $pads {
+        lassign $pad pin net dir x y
+        lappend turned [list $pin $net $dir $y [- $x]]
+    }
+    lassign $footprint x1 y1 x2 y2
+    dict create cell $cell ops $ops pads $turned orient 90 \
+        footprint [list $y1 [- $x2] $y2 [- $x1]] well "" bulk [dict get $nets B]
 }
 
 # ------------------------------------------------------------------------
@@ -377,7 +404,11 @@ proc layout::res_plan {item scratch} {
 
 proc layout::emit {plan dx dy} {
     setbox $dx $dy $dx $dy
-    set use [getcell [dict get $plan cell] child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]]
+    set orient {}
+    if {[dict exists $plan orient]} {
+        set orient [dict get $plan orient]
+    }
+    set use [getcell [dict get $plan cell] child 0 0 parent [format %.3fum $dx] [format %.3fum $dy] {*}$orient]
     if {$use eq ""} {
         error "cell [dict get $plan cell] could not be placed"
     }

@@ -7,6 +7,7 @@ namespace eval floorplan {
     variable guard {}
     variable mirror {}
     variable isolate {}
+    variable turn {}
 }
 
 proc vct_items {pattern} {
@@ -22,6 +23,22 @@ proc vct_items {pattern} {
     return $found
 }
 
+proc vct_units {patterns} {
+    set names {}
+    foreach pattern $patterns {
+        foreach device [vct_items $pattern] {
+            lappend names [lindex $device 0]
+        }
+    }
+    set found {}
+    foreach device $::devices {
+        if {[lindex $device 0] in $names} {
+            lappend found $device
+        }
+    }
+    return $found
+}
+
 proc vct_item {device swap} {
     lassign $device name symbol pins
     set model sky130_fd_pr__$symbol
@@ -32,10 +49,17 @@ proc vct_item {device swap} {
     } else {
         set size [::tonic::sizes::device $::sizes_table $name]
     }
-    dict create name $name model $model nets $pins size $size swap $swap \
-        mirror  [expr {$name in $floorplan::mirror}] \
-        guard   [expr {$name in $floorplan::guard}] \
-        isolate [expr {$name in $floorplan::isolate}]
+    set flags {}
+    foreach flag {mirror guard isolate turn} {
+        set found 0
+        foreach pattern [set floorplan::$flag] {
+            if {[string match $pattern $name]} {
+                set found 1
+            }
+        }
+        dict set flags $flag $found
+    }
+    dict create name $name model $model nets $pins size $size swap $swap {*}$flags
 }
 
 proc vct_plan {item scratch} {
@@ -66,11 +90,18 @@ proc vct_build {root floorplan partial} {
     set used {}
     foreach spec $floorplan::rows {
         set row {}
-        if {[lindex $spec 0] eq "array"} {
-            set units [vct_items [lindex $spec 1]]
+        foreach entry $spec {
+            if {[lindex $entry 0] ne "array"} {
+                foreach device [vct_items $entry] {
+                    lappend row [vct_plan [vct_item $device 0] $scratch]
+                    lappend used [lindex $device 0]
+                }
+                continue
+            }
+            set units [vct_units [lrange $entry 1 end]]
             lassign [lindex $units 0] - symbol
             set dummy [list DUMMY $symbol {P vss M vss B vss}]
-            set row [list [vct_plan [vct_item $dummy 0] $scratch]]
+            lappend row [vct_plan [vct_item $dummy 0] $scratch]
             set k 0
             foreach unit $units {
                 lappend row [vct_plan [vct_item $unit [expr {$k % 2}]] $scratch]
@@ -78,13 +109,6 @@ proc vct_build {root floorplan partial} {
                 incr k
             }
             lappend row [vct_plan [vct_item $dummy 0] $scratch]
-        } else {
-            foreach pattern $spec {
-                foreach device [vct_items $pattern] {
-                    lappend row [vct_plan [vct_item $device 0] $scratch]
-                    lappend used [lindex $device 0]
-                }
-            }
         }
         lappend rows $row
     }
