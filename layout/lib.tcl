@@ -288,6 +288,12 @@ proc layout::mos_plan {item scratch} {
         set footprint [union $footprint $halo]
     }
 
+    # With one finger no strap crosses the device, so the router may send
+    # each pad up or down.
+    if {$fingers == 1 && ![dict get $item guard] && ![dict get $item isolate]} {
+        set pads [lmap pad $pads {linsert $pad end free}]
+    }
+
     # n-well, which the placer may join to a neighbour's on the same net
     set well ""
     foreach rect [layer_rects $shapes nwell] {
@@ -490,6 +496,10 @@ proc layout::place_and_route {rows} {
     }
     set count [llength $placed]
 
+    # pads in the channel of their choice
+    set pads [choose_channels $placed]
+    set next 0
+
     # drops into the channels, and the span of each net in each channel
     set drops {}
     set reach {}
@@ -499,7 +509,9 @@ proc layout::place_and_route {rows} {
         foreach member $members {
             lassign $member plan dx dy
             foreach pad [dict get $plan pads] {
-                lassign $pad - net dir x y
+                set dir [lindex $pads $next]
+                incr next
+                lassign $pad - net - x y
                 set x [snap [+ $x $dx]]
                 if {$dir eq "down"} {
                     set channel $row
@@ -525,6 +537,8 @@ proc layout::place_and_route {rows} {
     # tracks, lowest level first
     set levels {}
     set spans {}
+    set lifted {}
+    set risers {}
     for {set channel 0} {$channel <= $count} {incr channel} {
         set intervals {}
         if {[dict exists $reach $channel]} {
@@ -545,15 +559,51 @@ proc layout::place_and_route {rows} {
                 dict set intervals $net [list [snap $start] [snap $end]]
             }
         }
-        set below {}
+        set here {}
+        set k 0
         foreach drop $drops {
             lassign $drop index net side - x
             if {$index == $channel} {
-                dict lappend below $side [list $net $x]
+                lappend here [list $k $net $side $x]
             }
+            incr k
         }
-        set order [stack_order $below]
-        dict set levels $channel [assign_levels $intervals $order $channel]
+
+        # A cycle of drops that block each other is broken by taking one
+        # drop down to its track on metal4 instead of metal2.
+        while 1 {
+            set edges [stack_order $here $lifted]
+            set order {}
+            foreach edge $edges {
+                lassign $edge - - high low
+                dict lappend order $high $low
+            }
+            if {![catch {assign_levels $intervals $order} assigned]} {
+                break
+            }
+            set lift ""
+            foreach edge $edges {
+                lassign $edge above below high low
+                if {$high ni $assigned || $low ni $assigned} {continue}
+                foreach id [list $above $below] {
+                    set drop [lindex $drops $id]
+                    set reachable [expr {[lindex $drop 2] eq "above" ? 2 * $channel + 1 : 2 * $channel - 1}]
+                    set range [lsort -integer [list [* 2 $channel] $reachable]]
+                    if {[metal4_clear $spines $risers [lindex $drop 4] $range]} {
+                        set lift [list $id $range]
+                        break
+                    }
+                }
+                if {$lift ne ""} {break}
+            }
+            if {$lift eq ""} {
+                error "channel $channel: drops of [join $assigned {, }] block each other"
+            }
+            lassign $lift id range
+            dict set lifted $id 1
+            lappend risers [list [lindex $drops $id 4] {*}$range]
+        }
+        dict set levels $channel $assigned
         dict set spans $channel $intervals
     }
 
@@ -576,7 +626,9 @@ proc layout::place_and_route {rows} {
         } elseif {$channel > 0} {
             set y [+ $y $well_gap]
         }
+        puts "DEBUG channel $channel levels $used y [format %.2f $y]"
         if {$channel < $count} {
+            puts "DEBUG row $channel height [lindex $placed $channel 1] width [format %.2f [lindex $placed $channel 3]]"
             dict set rowbase $channel [snap $y]
             set y [+ $y [lindex $placed $channel 1]]
         }
@@ -607,10 +659,21 @@ proc layout::place_and_route {rows} {
 
     # metal2 drops, sharing a via2 where two of one net meet
     set vias {}
+    set k -1
     foreach drop $drops {
+        incr k
         lassign $drop channel net - row x y
         set y  [+ $y [dict get $rowbase $row]]
         set ty [dict get $tracks $channel $net]
+        if {[dict exists $lifted $k]} {
+            contact via2 $x $y
+            contact via3 $x $y
+            set away [expr {$ty < $y ? 0.6 : -0.6}]
+            fill m3 [- $x 0.17] [- $y [/ $away 3.5]] [+ $x 0.17] [+ $y $away]
+            fill m4 [- $x $spine_half] $y [+ $x $spine_half] $ty
+            contact via3 $x $ty
+            continue
+        }
         fill m2 [- $x $drop_half] $y [+ $x $drop_half] $ty
         set key [list $channel $net]
         set near ""
@@ -657,6 +720,70 @@ proc layout::place_and_route {rows} {
             [+ $sx $spine_half] [+ [max {*}$ys] $spine_half]
     }
     return $labels
+}
+
+# A free pad goes to the channel, below or above its row, where its net
+# costs least: the spans of its tracks plus a length for every spine
+# stretch. Returns the direction of every pad in placement order.
+proc layout::choose_channels {placed} {
+    set pads {}
+    set row 0
+    foreach entry $placed {
+        foreach member [lindex $entry 0] {
+            lassign $member plan dx
+            foreach pad [dict get $plan pads] {
+                lassign $pad - net dir x - free
+                lappend pads [list $row $net $dir [expr {$free eq "free"}] [+ $x $dx]]
+            }
+        }
+        incr row
+    }
+    set nets {}
+    set k 0
+    foreach pad $pads {
+        dict lappend nets [lindex $pad 1] $k
+        incr k
+    }
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set moved 0
+        set k 0
+        foreach pad $pads {
+            lassign $pad row net dir free
+            if {$free} {
+                set members [dict get $nets $net]
+                set now [net_cost $pads $members]
+                lset pads $k 2 [expr {$dir eq "down" ? "up" : "down"}]
+                if {[net_cost $pads $members] < $now - 1e-6} {
+                    incr moved
+                } else {
+                    lset pads $k 2 $dir
+                }
+            }
+            incr k
+        }
+        if {!$moved} {break}
+    }
+    lmap pad $pads {lindex $pad 2}
+}
+
+proc layout::net_cost {pads members} {
+    set spans {}
+    foreach k $members {
+        lassign [lindex $pads $k] row - dir - x
+        set channel [expr {$dir eq "down" ? $row : $row + 1}]
+        if {[dict exists $spans $channel]} {
+            lassign [dict get $spans $channel] low high
+            dict set spans $channel [list [min $low $x] [max $high $x]]
+        } else {
+            dict set spans $channel [list $x $x]
+        }
+    }
+    set cost 0
+    dict for {channel span} $spans {
+        set cost [+ $cost [- [lindex $span 1] [lindex $span 0]] 2.0]
+    }
+    set channels [lsort -integer [dict keys $spans]]
+    + $cost [* 4.0 [- [lindex $channels end] [lindex $channels 0]]]
 }
 
 # A spine is put where it stretches the net's tracks least, then moved
@@ -728,27 +855,49 @@ proc layout::place_spines {reach right} {
 }
 
 # Where a drop from the row below and one from the row above come closer
-# than metal2 allows, the lower net must take the lower level.
-proc layout::stack_order {drops} {
-    set order {}
-    if {![dict exists $drops below] || ![dict exists $drops above]} {
-        return $order
-    }
-    foreach low [dict get $drops below] {
-        lassign $low lnet lx
-        foreach high [dict get $drops above] {
-            lassign $high hnet hx
+# than metal2 allows, the lower net must take the lower level. Each edge
+# is the drop above, the drop below and their nets.
+proc layout::stack_order {drops lifted} {
+    set edges {}
+    foreach low $drops {
+        lassign $low lid lnet lside lx
+        if {$lside ne "below" || [dict exists $lifted $lid]} {continue}
+        foreach high $drops {
+            lassign $high hid hnet hside hx
+            if {$hside ne "above" || [dict exists $lifted $hid]} {continue}
             if {$lnet ne $hnet && abs($lx - $hx) < 0.75} {
-                dict lappend order $hnet $lnet
+                lappend edges [list $hid $lid $hnet $lnet]
             }
         }
     }
-    return $order
+    return $edges
+}
+
+# Metal4 is free at x over a range of channels and rows, counted as 2c for
+# channel c and 2r + 1 for row r, when no spine or other riser is near.
+proc layout::metal4_clear {spines risers x range} {
+    variable spine_pitch
+    lassign $range low high
+    dict for {net spine} $spines {
+        lassign [dict get $spine range] first last
+        if {abs([dict get $spine x] - $x) < $spine_pitch
+                && 2 * $first <= $high && $low <= 2 * $last} {
+            return 0
+        }
+    }
+    foreach riser $risers {
+        lassign $riser rx first last
+        if {abs($rx - $x) < $spine_pitch && $first <= $high && $low <= $last} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Left-edge packing: each level takes, by start, every net whose nets
 # below are already on lower levels and whose span clears the last one.
-proc layout::assign_levels {intervals order channel} {
+# When no net can be taken the nets left are raised as the error.
+proc layout::assign_levels {intervals order} {
     set pending [lsort -real -index 1 [lmap {net span} $intervals {list $net [lindex $span 0] [lindex $span 1]}]]
     set levels {}
     set level 0
@@ -775,7 +924,7 @@ proc layout::assign_levels {intervals order channel} {
             }
         }
         if {![llength $taken]} {
-            error "channel $channel: drops of [join [lmap item $left {lindex $item 0}] {, }] block each other"
+            return -code error [lmap item $left {lindex $item 0}]
         }
         foreach net $taken {
             dict set levels $net $level
