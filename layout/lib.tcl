@@ -8,15 +8,15 @@ namespace eval layout {
     # routing pitches and clearances, um
     variable device_gap    0.5
     variable well_gap      1.4
-    variable channel_gap   0.4
-    variable track_pitch   0.7
-    variable track_half    0.17
+    variable channel_gap   0.3
+    variable track_pitch   0.64
+    variable track_half    0.165
     variable spine_pitch   0.8
     variable spine_half    0.17
     variable drop_half     0.14
     variable guard_grow    0.6
     variable dnwell_grow   1.6
-    variable dnwell_halo   4.6
+    variable dnwell_halo   3.2
 
     variable probes {}
 }
@@ -492,7 +492,7 @@ proc layout::place_and_route {rows} {
             set height [max $height [- $y2 $y1]]
         }
         set right [max $right [- $x $device_gap]]
-        lappend placed [list $members $height $bridges [- $x $device_gap]]
+        lappend placed [list $members $height $bridges]
     }
     set count [llength $placed]
 
@@ -626,9 +626,7 @@ proc layout::place_and_route {rows} {
         } elseif {$channel > 0} {
             set y [+ $y $well_gap]
         }
-        puts "DEBUG channel $channel levels $used y [format %.2f $y]"
         if {$channel < $count} {
-            puts "DEBUG row $channel height [lindex $placed $channel 1] width [format %.2f [lindex $placed $channel 3]]"
             dict set rowbase $channel [snap $y]
             set y [+ $y [lindex $placed $channel 1]]
         }
