@@ -230,7 +230,13 @@ proc layout::mos_plan {item scratch} {
             }
             lappend ops [list fill m2 [- [lindex $xs 0] 0.13] [- $y 0.18] \
                 [+ [lindex $xs end] 0.13] [+ $y 0.18]]
-            lappend pads [list $pin [dict get $nets $pin] $dir [lindex $xs 0] $y]
+            # The input pair and its followers take the source from the
+            # middle of the strap, which keeps s1 and s2 short and alike.
+            set pick 0
+            if {$pin eq "S" && ([dict get $item guard] || [dict get $item isolate])} {
+                set pick [expr {[llength $xs] / 2}]
+            }
+            lappend pads [list $pin [dict get $nets $pin] $dir [lindex $xs $pick] $y]
         }
     }
 
