@@ -2,8 +2,9 @@
 # floorplan.tcl    SKY130 VCT rows, bottom row first
 # ------------------------------------------------------------------------
 
-# A row lists instance patterns in order. "array PATTERN ..." places the
-# matching resistor units as one string with a shorted dummy at each end.
+# A row lists instance patterns in order. An entry {array PATTERN ...}
+# places the matching resistor units, in netlist order, as one string with
+# a shorted dummy at each end.
 set floorplan::rows {
     {{array RS[1-8]} {array RS2[4-9] RS3?} MIN MNE MS5 MS3}
     {MGN0_* MTN0 MTN1 MTN2 MTN3}
@@ -21,7 +22,15 @@ set floorplan::rows {
     {M5 M3 M4 M3R M6}
     {M1R MC1 M1 M2 MC2}
 }
+
+# input pair, each well closed by a p+ ring to vss
 set floorplan::guard   {M1 M2}
+
+# mirrored, and a mirrored turned resistor has P on the right
 set floorplan::mirror  {M2 RCA2 RCB2}
+
+# lvt nfets with bulk on source, in deep n-well
 set floorplan::isolate {M3 M4 M3R}
+
+# long resistors lie across their rows
 set floorplan::turn    {RX RCA* RCB*}

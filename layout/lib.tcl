@@ -16,6 +16,9 @@ namespace eval layout {
     variable drop_half     0.14
     variable guard_grow    0.6
     variable dnwell_grow   1.6
+
+    # The halo keeps two deep n-wells apart (dnwell.3). An n-well on
+    # another net needs 4.5 um, which the floorplan must leave by itself.
     variable dnwell_halo   3.2
 
     variable probes {}
@@ -482,9 +485,10 @@ proc layout::place_and_route {rows} {
             if {$well ne "" && $previous ne ""} {
                 lassign $previous left bulk
                 set well [shift $well [- $x $x1] [- $y1]]
-                if {$bulk eq [dict get $plan bulk]} {
-                    lappend bridges [list [lindex $left 2] [max [lindex $left 1] [lindex $well 1]] \
-                        [lindex $well 0] [min [lindex $left 3] [lindex $well 3]]]
+                set low  [max [lindex $left 1] [lindex $well 1]]
+                set high [min [lindex $left 3] [lindex $well 3]]
+                if {$bulk eq [dict get $plan bulk] && $high > $low} {
+                    lappend bridges [list [lindex $left 2] $low [lindex $well 0] $high]
                 } else {
                     set x [+ $x [max 0 [- [+ [lindex $left 2] $well_gap] [lindex $well 0]]]]
                 }
