@@ -6,17 +6,20 @@ namespace eval layout {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
     # routing pitches and clearances, um
-    variable device_gap    1.5
-    variable channel_gap   1.0
-    variable channel_edge  0.6
-    variable track_pitch   0.7
-    variable track_half    0.17
+    variable device_gap    0.5
+    variable well_gap      1.4
+    variable channel_gap   0.3
+    variable track_pitch   0.64
+    variable track_half    0.165
     variable spine_pitch   0.8
     variable spine_half    0.17
     variable drop_half     0.14
     variable guard_grow    0.6
     variable dnwell_grow   1.6
-    variable dnwell_halo   4.6
+
+    # The halo keeps two deep n-wells apart (dnwell.3). An n-well on
+    # another net needs 4.5 um, which the floorplan must leave by itself.
+    variable dnwell_halo   3.2
 
     variable probes {}
 }
@@ -230,7 +233,13 @@ proc layout::mos_plan {item scratch} {
             }
             lappend ops [list fill m2 [- [lindex $xs 0] 0.13] [- $y 0.18] \
                 [+ [lindex $xs end] 0.13] [+ $y 0.18]]
-            lappend pads [list $pin [dict get $nets $pin] $dir [lindex $xs 0] $y]
+            # The input pair and its followers take the source from the
+            # middle of the strap, which keeps s1 and s2 short and alike.
+            set pick 0
+            if {$pin eq "S" && ([dict get $item guard] || [dict get $item isolate])} {
+                set pick [expr {[llength $xs] / 2}]
+            }
+            lappend pads [list $pin [dict get $nets $pin] $dir [lindex $xs $pick] $y]
         }
     }
 
@@ -288,6 +297,18 @@ proc layout::mos_plan {item scratch} {
         set footprint [union $footprint $halo]
     }
 
+    # With one finger no strap crosses the device, so the router may send
+    # each pad up or down.
+    if {$fingers == 1 && ![dict get $item guard] && ![dict get $item isolate]} {
+        set pads [lmap pad $pads {linsert $pad end free}]
+    }
+
+    # n-well, which the placer may join to a neighbour's on the same net
+    set well ""
+    foreach rect [layer_rects $shapes nwell] {
+        set well [union $well $rect]
+    }
+
     # mirror what was added; the device itself is symmetric
     if {$mirror} {
         set ops [mirror_ops $ops]
@@ -299,8 +320,13 @@ proc layout::mos_plan {item scratch} {
         set pads $flipped
         lassign $footprint x1 y1 x2 y2
         set footprint [list [- $x2] $y1 [- $x1] $y2]
+        if {$well ne ""} {
+            lassign $well x1 y1 x2 y2
+            set well [list [- $x2] $y1 [- $x1] $y2]
+        }
     }
-    dict create cell $cell ops $ops pads $pads footprint $footprint
+    dict create cell $cell ops $ops pads $pads footprint $footprint \
+        well $well bulk [dict get $nets B]
 }
 
 proc layout::mirror_ops {ops} {
@@ -325,8 +351,10 @@ proc layout::mirror_ops {ops} {
     return $result
 }
 
-# Resistor units are drawn upright. Swapped units put M at the top, so a
-# chain can alternate and join neighbours in one channel.
+# Resistors are drawn upright. Swapped units put M at the top, so a chain
+# can alternate and join neighbours in one channel. A turned resistor is
+# rotated a quarter clockwise, with P on the left pointing down and M on
+# the right pointing up, or the other way round when mirrored.
 proc layout::res_plan {item scratch} {
     set model [dict get $item model]
     set nets  [dict get $item nets]
@@ -338,9 +366,13 @@ proc layout::res_plan {item scratch} {
     if {[llength $ends] != 2} {
         error "[dict get $item name]: expected two resistor end contacts"
     }
-    set pins {M P}
-    if {[dict get $item swap]} {
+    set turn [dict get $item turn]
+    if {$turn} {
+        set pins [expr {[dict get $item mirror] ? {M P} : {P M}}]
+    } elseif {[dict get $item swap]} {
         set pins {P M}
+    } else {
+        set pins {M P}
     }
     set ops {}
     set pads {}
@@ -348,6 +380,9 @@ proc layout::res_plan {item scratch} {
         lassign $rect x1 y1 x2 y2
         set x [snap [/ [+ $x1 $x2] 2.0]]
         set y [snap [/ [+ $y1 $y2] 2.0]]
+        if {$turn} {
+            set dir [expr {$pin eq "P" ? "down" : "up"}]
+        }
         lappend ops [list contact via1 $x $y]
         lappend pads [list $pin [dict get $nets $pin] $dir $x $y]
     }
@@ -356,8 +391,26 @@ proc layout::res_plan {item scratch} {
     set y [snap [+ [lindex $ring 1] 0.4]]
     lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
     lappend pads [list B [dict get $nets B] down $x $y]
-    dict create cell $cell ops $ops pads $pads \
-        footprint [extent $shapes]
+    set footprint [extent $shapes]
+    if {!$turn} {
+        return [dict create cell $cell ops $ops pads $pads \
+            footprint $footprint well "" bulk [dict get $nets B]]
+    }
+
+    set turned {}
+    foreach op $ops {
+        lassign $op - kind x y
+        lappend turned [list contact $kind $y [- $x]]
+    }
+    set ops $turned
+    set turned {}
+    foreach pad $pads {
+        lassign $pad pin net dir x y
+        lappend turned [list $pin $net $dir $y [- $x]]
+    }
+    lassign $footprint x1 y1 x2 y2
+    dict create cell $cell ops $ops pads $turned orient 90 \
+        footprint [list $y1 [- $x2] $y2 [- $x1]] well "" bulk [dict get $nets B]
 }
 
 # ------------------------------------------------------------------------
@@ -366,7 +419,11 @@ proc layout::res_plan {item scratch} {
 
 proc layout::emit {plan dx dy} {
     setbox $dx $dy $dx $dy
-    set use [getcell [dict get $plan cell] child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]]
+    set orient {}
+    if {[dict exists $plan orient]} {
+        set orient [dict get $plan orient]
+    }
+    set use [getcell [dict get $plan cell] child 0 0 parent [format %.3fum $dx] [format %.3fum $dy] {*}$orient]
     if {$use eq ""} {
         error "cell [dict get $plan cell] could not be placed"
     }
@@ -396,160 +453,494 @@ proc layout::emit {plan dx dy} {
 # Placement and routing
 # ------------------------------------------------------------------------
 
-# Rows are placed bottom up. Each row has a channel below it for the pins
-# that point down and one above for those that point up, so no two rows
-# share a channel. Every channel gives a net one metal3 track; nets found
-# in more than one channel are joined by a metal4 spine right of the rows.
+# Rows are placed bottom up with one channel between each pair of rows and
+# one below and above the stack. Pins that point down go to the channel
+# below their row and those that point up to the one above. In a channel
+# every net gets a metal3 track, and tracks whose spans do not overlap
+# share a level. Nets found in more than one channel are joined by a
+# metal4 spine placed over the rows near their own pins.
 proc layout::place_and_route {rows} {
     variable device_gap
+    variable well_gap
     variable channel_gap
-    variable channel_edge
     variable track_pitch
     variable track_half
     variable spine_pitch
     variable spine_half
     variable drop_half
 
-    # rows in x, and the nets of each channel
+    # rows in x; neighbouring n-wells on one net are joined, others kept
+    # apart (nwell.2a)
     set placed {}
     set right 0
     foreach row $rows {
         set x 0
         set height 0
         set members {}
+        set bridges {}
+        set previous ""
         foreach plan $row {
             lassign [dict get $plan footprint] x1 y1 x2 y2
+            set well [dict get $plan well]
+            if {$well ne "" && $previous ne ""} {
+                lassign $previous left bulk
+                set well [shift $well [- $x $x1] [- $y1]]
+                set low  [max [lindex $left 1] [lindex $well 1]]
+                set high [min [lindex $left 3] [lindex $well 3]]
+                if {$bulk eq [dict get $plan bulk] && $high > $low} {
+                    lappend bridges [list [lindex $left 2] $low [lindex $well 0] $high]
+                } else {
+                    set x [+ $x [max 0 [- [+ [lindex $left 2] $well_gap] [lindex $well 0]]]]
+                }
+            }
             lappend members [list $plan [- $x $x1] [- $y1]]
+            set previous ""
+            if {[dict get $plan well] ne ""} {
+                set previous [list [shift [dict get $plan well] [- $x $x1] [- $y1]] [dict get $plan bulk]]
+            }
             set x [+ $x [- $x2 $x1] $device_gap]
             set height [max $height [- $y2 $y1]]
         }
-        set right [max $right $x]
-        lappend placed [list $members $height]
+        set right [max $right [- $x $device_gap]]
+        lappend placed [list $members $height $bridges]
+    }
+    set count [llength $placed]
+
+    # pads in the channel of their choice
+    set pads [choose_channels $placed]
+    set next 0
+
+    # drops into the channels, and the span of each net in each channel
+    set drops {}
+    set reach {}
+    set row 0
+    foreach entry $placed {
+        lassign $entry members
+        foreach member $members {
+            lassign $member plan dx dy
+            foreach pad [dict get $plan pads] {
+                set dir [lindex $pads $next]
+                incr next
+                lassign $pad - net - x y
+                set x [snap [+ $x $dx]]
+                if {$dir eq "down"} {
+                    set channel $row
+                    set side above
+                } else {
+                    set channel [+ $row 1]
+                    set side below
+                }
+                lappend drops [list $channel $net $side $row $x [+ $y $dy]]
+                set xs {}
+                if {[dict exists $reach $channel $net]} {
+                    set xs [dict get $reach $channel $net]
+                }
+                dict set reach $channel $net [lappend xs $x]
+            }
+        }
+        incr row
     }
 
-    set tracks {}
-    set y 0
-    set drops {}
-    set channel 0
-    foreach entry $placed {
-        lassign $entry members height
-        set down [+ $channel 0]
-        set up   [+ $channel 1]
-        foreach dir {down up} index [list $down $up] {
-            set nets($index) {}
+    # spines
+    set spines [place_spines $reach $right]
+
+    # tracks, lowest level first
+    set levels {}
+    set spans {}
+    set lifted {}
+    set risers {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set intervals {}
+        if {[dict exists $reach $channel]} {
+            dict for {net xs} [dict get $reach $channel] {
+                if {[dict exists $spines $net]} {
+                    lappend xs [dict get $spines $net x]
+                }
+                set start [- [min {*}$xs] 0.21]
+                set end   [+ [max {*}$xs] 0.21]
+
+                # A net with one drop would leave a metal3 piece under
+                # the minimum area (met3.6), so it is stretched to 0.8 um.
+                if {$end - $start < 0.8} {
+                    set middle [/ [+ $start $end] 2.0]
+                    set start [- $middle 0.4]
+                    set end   [+ $middle 0.4]
+                }
+                dict set intervals $net [list [snap $start] [snap $end]]
+            }
         }
+        set here {}
+        set k 0
+        foreach drop $drops {
+            lassign $drop index net side - x
+            if {$index == $channel} {
+                lappend here [list $k $net $side $x]
+            }
+            incr k
+        }
+
+        # A cycle of drops that block each other is broken by taking one
+        # drop down to its track on metal4 instead of metal2.
+        while 1 {
+            set edges [stack_order $here $lifted]
+            set order {}
+            foreach edge $edges {
+                lassign $edge - - high low
+                dict lappend order $high $low
+            }
+            if {![catch {assign_levels $intervals $order} assigned]} {
+                break
+            }
+            set lift ""
+            foreach edge $edges {
+                lassign $edge above below high low
+                if {$high ni $assigned || $low ni $assigned} {continue}
+                foreach id [list $above $below] {
+                    set drop [lindex $drops $id]
+                    set reachable [expr {[lindex $drop 2] eq "above" ? 2 * $channel + 1 : 2 * $channel - 1}]
+                    set range [lsort -integer [list [* 2 $channel] $reachable]]
+                    if {[metal4_clear $spines $risers [lindex $drop 4] $range]} {
+                        set lift [list $id $range]
+                        break
+                    }
+                }
+                if {$lift ne ""} {break}
+            }
+            if {$lift eq ""} {
+                error "channel $channel: drops of [join $assigned {, }] block each other"
+            }
+            lassign $lift id range
+            dict set lifted $id 1
+            lappend risers [list [lindex $drops $id 4] {*}$range]
+        }
+        dict set levels $channel $assigned
+        dict set spans $channel $intervals
+    }
+
+    # rows and channels in y; rows with nothing between them keep the
+    # n-well spacing
+    set base {}
+    set rowbase {}
+    set y 0
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set used 0
+        dict for {net level} [dict get $levels $channel] {
+            set used [max $used [+ $level 1]]
+        }
+        if {$used > 0} {
+            if {$channel > 0} {
+                set y [+ $y $channel_gap]
+            }
+            dict set base $channel $y
+            set y [+ $y [* $used $track_pitch] $channel_gap]
+        } elseif {$channel > 0} {
+            set y [+ $y $well_gap]
+        }
+        if {$channel < $count} {
+            dict set rowbase $channel [snap $y]
+            set y [+ $y [lindex $placed $channel 1]]
+        }
+    }
+    set tracks {}
+    dict for {channel assigned} $levels {
+        dict for {net level} $assigned {
+            dict set tracks $channel $net \
+                [snap [+ [dict get $base $channel] [* $level $track_pitch] [/ $track_pitch 2.0]]]
+        }
+    }
+
+    # devices
+    set row 0
+    foreach entry $placed {
+        lassign $entry members - bridges
+        set y [dict get $rowbase $row]
         foreach member $members {
-            lassign $member plan dx -
-            foreach pad [dict get $plan pads] {
-                lassign $pad - net dir x
-                set index [expr {$dir eq "down" ? $down : $up}]
-                if {$net ni $nets($index)} {
-                    lappend nets($index) $net
+            lassign $member plan dx dy
+            emit $plan [snap $dx] [snap [+ $dy $y]]
+        }
+        foreach bridge $bridges {
+            lassign $bridge x1 y1 x2 y2
+            fill nwell $x1 [+ $y1 $y] $x2 [+ $y2 $y]
+        }
+        incr row
+    }
+
+    # metal2 drops, sharing a via2 where two of one net meet
+    set vias {}
+    set k -1
+    foreach drop $drops {
+        incr k
+        lassign $drop channel net - row x y
+        set y  [+ $y [dict get $rowbase $row]]
+        set ty [dict get $tracks $channel $net]
+        if {[dict exists $lifted $k]} {
+            contact via2 $x $y
+            contact via3 $x $y
+            set away [expr {$ty < $y ? 0.6 : -0.6}]
+            fill m3 [- $x 0.17] [- $y [/ $away 3.5]] [+ $x 0.17] [+ $y $away]
+            fill m4 [- $x $spine_half] $y [+ $x $spine_half] $ty
+            contact via3 $x $ty
+            continue
+        }
+        fill m2 [- $x $drop_half] $y [+ $x $drop_half] $ty
+        set key [list $channel $net]
+        set near ""
+        if {[dict exists $vias $key]} {
+            foreach vx [dict get $vias $key] {
+                if {abs($vx - $x) < 0.6} {
+                    set near $vx
                 }
             }
         }
-
-        # channel below, row, channel above
-        set base($down) $y
-        set y [+ $y [* 2 $channel_edge] [* [llength $nets($down)] $track_pitch]]
-        set y [+ $y $channel_gap]
-        set rowbase [snap $y]
-        set y [+ $y $height $channel_gap]
-        set base($up) $y
-        set y [+ $y [* 2 $channel_edge] [* [llength $nets($up)] $track_pitch] $channel_gap]
-
-        foreach index [list $down $up] {
-            set k 0
-            foreach net $nets($index) {
-                dict set tracks $index $net \
-                    [snap [+ $base($index) $channel_edge [* $k $track_pitch] [/ $track_pitch 2.0]]]
-                incr k
-            }
-        }
-        foreach member $members {
-            lassign $member plan dx dy
-            set dx [snap $dx]
-            set dy [snap [+ $dy $rowbase]]
-            emit $plan $dx $dy
-            foreach pad [dict get $plan pads] {
-                lassign $pad - net dir x py
-                set index [expr {$dir eq "down" ? $down : $up}]
-                lappend drops [list $index $net [+ $x $dx] [+ $py $dy]]
-            }
-        }
-        incr channel 2
-    }
-
-    # metal2 drops into the channels
-    set reach {}
-    foreach drop $drops {
-        lassign $drop index net x py
-        set ty [dict get $tracks $index $net]
-        fill m2 [- $x $drop_half] $py [+ $x $drop_half] $ty
-        contact via2 $x $ty
-        set key [list $index $net]
-        if {[dict exists $reach $key]} {
-            lassign [dict get $reach $key] low high
-            dict set reach $key [list [min $low $x] [max $high $x]]
+        if {$near eq ""} {
+            contact via2 $x $ty
+            dict lappend vias $key $x
         } else {
-            dict set reach $key [list $x $x]
-        }
-    }
-
-    # spines for nets in more than one channel
-    set channels {}
-    dict for {key span} $reach {
-        lassign $key index net
-        dict lappend channels $net $index
-    }
-    set spines {}
-    set x [snap [+ $right 2.0]]
-    foreach net [lsort [dict keys $channels]] {
-        if {[llength [dict get $channels $net]] > 1} {
-            dict set spines $net $x
-            set x [snap [+ $x $spine_pitch]]
+            fill m2 [min $x $near] [- $ty 0.19] [max $x $near] [+ $ty 0.19]
         }
     }
 
     # metal3 tracks
     set labels {}
-    dict for {key span} $reach {
-        lassign $key index net
-        lassign $span low high
-        set ty [dict get $tracks $index $net]
-        if {[dict exists $spines $net]} {
-            set high [dict get $spines $net]
-            contact via3 $high $ty
-            set end [+ $high 0.21]
-        } else {
-            set end [+ $high 0.19]
-        }
-        set start [- $low 0.19]
-
-        # A net with one drop in its channel would leave a metal3 piece
-        # under the minimum area (met3.6), so it is stretched to 0.8 um.
-        if {$end - $start < 0.8} {
-            set middle [/ [+ $start $end] 2.0]
-            set start [snap [- $middle 0.4]]
-            set end   [snap [+ $middle 0.4]]
-        }
-        fill m3 $start [- $ty $track_half] $end [+ $ty $track_half]
-        if {![dict exists $labels $net]} {
-            dict set labels $net [list [- $low 0.19] [- $ty $track_half] [+ $low 0.19] [+ $ty $track_half]]
+    dict for {channel intervals} $spans {
+        dict for {net span} $intervals {
+            lassign $span start end
+            set ty [dict get $tracks $channel $net]
+            fill m3 $start [- $ty $track_half] $end [+ $ty $track_half]
+            if {[dict exists $spines $net]} {
+                contact via3 [dict get $spines $net x] $ty
+            }
+            if {![dict exists $labels $net]} {
+                set x [min {*}[dict get $reach $channel $net]]
+                dict set labels $net [list [- $x 0.19] [- $ty $track_half] [+ $x 0.19] [+ $ty $track_half]]
+            }
         }
     }
 
     # metal4 spines
-    dict for {net sx} $spines {
+    dict for {net spine} $spines {
         set ys {}
-        foreach index [dict get $channels $net] {
-            lappend ys [dict get $tracks $index $net]
+        foreach channel [dict get $spine channels] {
+            lappend ys [dict get $tracks $channel $net]
         }
-        set ys [lsort -real $ys]
-        fill m4 [- $sx $spine_half] [- [lindex $ys 0] $spine_half] \
-            [+ $sx $spine_half] [+ [lindex $ys end] $spine_half]
+        set sx [dict get $spine x]
+        fill m4 [- $sx $spine_half] [- [min {*}$ys] $spine_half] \
+            [+ $sx $spine_half] [+ [max {*}$ys] $spine_half]
     }
     return $labels
+}
+
+# A free pad goes to the channel, below or above its row, where its net
+# costs least: the spans of its tracks plus a length for every spine
+# stretch. Returns the direction of every pad in placement order.
+proc layout::choose_channels {placed} {
+    set pads {}
+    set row 0
+    foreach entry $placed {
+        foreach member [lindex $entry 0] {
+            lassign $member plan dx
+            foreach pad [dict get $plan pads] {
+                lassign $pad - net dir x - free
+                lappend pads [list $row $net $dir [expr {$free eq "free"}] [+ $x $dx]]
+            }
+        }
+        incr row
+    }
+    set nets {}
+    set k 0
+    foreach pad $pads {
+        dict lappend nets [lindex $pad 1] $k
+        incr k
+    }
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set moved 0
+        set k 0
+        foreach pad $pads {
+            lassign $pad row net dir free
+            if {$free} {
+                set members [dict get $nets $net]
+                set now [net_cost $pads $members]
+                lset pads $k 2 [expr {$dir eq "down" ? "up" : "down"}]
+                if {[net_cost $pads $members] < $now - 1e-6} {
+                    incr moved
+                } else {
+                    lset pads $k 2 $dir
+                }
+            }
+            incr k
+        }
+        if {!$moved} {break}
+    }
+    lmap pad $pads {lindex $pad 2}
+}
+
+proc layout::net_cost {pads members} {
+    set spans {}
+    foreach k $members {
+        lassign [lindex $pads $k] row - dir - x
+        set channel [expr {$dir eq "down" ? $row : $row + 1}]
+        if {[dict exists $spans $channel]} {
+            lassign [dict get $spans $channel] low high
+            dict set spans $channel [list [min $low $x] [max $high $x]]
+        } else {
+            dict set spans $channel [list $x $x]
+        }
+    }
+    set cost 0
+    dict for {channel span} $spans {
+        set cost [+ $cost [- [lindex $span 1] [lindex $span 0]] 2.0]
+    }
+    set channels [lsort -integer [dict keys $spans]]
+    + $cost [* 4.0 [- [lindex $channels end] [lindex $channels 0]]]
+}
+
+# A spine is put where it stretches the net's tracks least, then moved
+# along the row to the nearest place clear of spines that share a channel
+# with it. Nets that span most channels are placed first.
+proc layout::place_spines {reach right} {
+    variable spine_pitch
+    set channels {}
+    dict for {channel nets} $reach {
+        dict for {net xs} $nets {
+            dict lappend channels $net $channel
+        }
+    }
+    set wanted {}
+    dict for {net list} $channels {
+        if {[llength $list] < 2} {continue}
+        set spans {}
+        set candidates {}
+        foreach channel $list {
+            set xs [dict get $reach $channel $net]
+            set span [list [min {*}$xs] [max {*}$xs]]
+            lappend spans $span
+            lappend candidates {*}$span
+        }
+        set best ""
+        foreach x $candidates {
+            set cost 0
+            foreach span $spans {
+                lassign $span low high
+                set cost [+ $cost [max 0 [- $low $x] [- $x $high]]]
+            }
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $x]
+            }
+        }
+        set low  [min {*}$list]
+        set high [max {*}$list]
+        lappend wanted [list $net [lindex $best 1] $low $high]
+    }
+    set wanted [lsort -command {apply {{a b} {
+        set da [- [lindex $a 3] [lindex $a 2]]
+        set db [- [lindex $b 3] [lindex $b 2]]
+        if {$da != $db} {return [- $db $da]}
+        string compare [lindex $a 0] [lindex $b 0]
+    } ::tcl::mathop}} $wanted]
+
+    set spines {}
+    foreach item $wanted {
+        lassign $item net x low high
+        for {set k 0} {1} {incr k} {
+            set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
+            set sx [snap [+ $x [* $step $spine_pitch]]]
+            if {$sx < 0.5 || $sx > $right - 0.5} {continue}
+            set clear 1
+            dict for {other spine} $spines {
+                lassign [dict get $spine range] olow ohigh
+                if {$olow <= $high && $low <= $ohigh
+                        && abs([dict get $spine x] - $sx) < $spine_pitch - 1e-6} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {break}
+        }
+        dict set spines $net [dict create x $sx range [list $low $high] \
+            channels [lsort -integer [dict get $channels $net]]]
+    }
+    return $spines
+}
+
+# Where a drop from the row below and one from the row above come closer
+# than metal2 allows, the lower net must take the lower level. Each edge
+# is the drop above, the drop below and their nets.
+proc layout::stack_order {drops lifted} {
+    set edges {}
+    foreach low $drops {
+        lassign $low lid lnet lside lx
+        if {$lside ne "below" || [dict exists $lifted $lid]} {continue}
+        foreach high $drops {
+            lassign $high hid hnet hside hx
+            if {$hside ne "above" || [dict exists $lifted $hid]} {continue}
+            if {$lnet ne $hnet && abs($lx - $hx) < 0.75} {
+                lappend edges [list $hid $lid $hnet $lnet]
+            }
+        }
+    }
+    return $edges
+}
+
+# Metal4 is free at x over a range of channels and rows, counted as 2c for
+# channel c and 2r + 1 for row r, when no spine or other riser is near.
+proc layout::metal4_clear {spines risers x range} {
+    variable spine_pitch
+    lassign $range low high
+    dict for {net spine} $spines {
+        lassign [dict get $spine range] first last
+        if {abs([dict get $spine x] - $x) < $spine_pitch
+                && 2 * $first <= $high && $low <= 2 * $last} {
+            return 0
+        }
+    }
+    foreach riser $risers {
+        lassign $riser rx first last
+        if {abs($rx - $x) < $spine_pitch && $first <= $high && $low <= $last} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Left-edge packing: each level takes, by start, every net whose nets
+# below are already on lower levels and whose span clears the last one.
+# When no net can be taken the nets left are raised as the error.
+proc layout::assign_levels {intervals order} {
+    set pending [lsort -real -index 1 [lmap {net span} $intervals {list $net [lindex $span 0] [lindex $span 1]}]]
+    set levels {}
+    set level 0
+    while {[llength $pending]} {
+        set last -1e9
+        set left {}
+        set taken {}
+        foreach item $pending {
+            lassign $item net start end
+            set ready [expr {$start >= $last + 0.35}]
+            if {$ready && [dict exists $order $net]} {
+                foreach lower [dict get $order $net] {
+                    if {![dict exists $levels $lower]} {
+                        set ready 0
+                        break
+                    }
+                }
+            }
+            if {$ready} {
+                lappend taken $net
+                set last $end
+            } else {
+                lappend left $item
+            }
+        }
+        if {![llength $taken]} {
+            return -code error [lmap item $left {lindex $item 0}]
+        }
+        foreach net $taken {
+            dict set levels $net $level
+        }
+        set pending $left
+        incr level
+    }
+    return $levels
 }
 
 # Port labels go on metal3, on the first track found for each port net.
