@@ -109,7 +109,38 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         }
         dict set seeds $net $value
     }
-    return [nodeset [tonic::extracted::spread $drawn vct $seeds]]
+
+    # Pieces of the ports start at their port's voltage, which is fixed by
+    # the testbench, while the ports themselves are not nodes of the cell.
+    set outside [portVoltages $ports $vdd $vcm]
+    set spread [tonic::extracted::spread $drawn vct [dict merge $outside $seeds]]
+    return [nodeset [dict remove $spread {*}[dict keys $outside]]]
+}
+
+# DC voltage at each port of the cell, from its node in vct.cir. The trim
+# bits are those of the seed code.
+proc deck::portVoltages {ports vdd vcm} {
+    variable seedcode
+    set text [read vct.cir]
+    if {![regexp -line {^Xdut\s+(.*)\s+vct\s*$} $text -> nodes]
+            || ![regexp {vout=(\S+)} $text -> vout]} {
+        return -code error "vct.cir has no Xdut line or no vout"
+    }
+    if {[llength $nodes] != [llength $ports]} {
+        return -code error "Xdut has [llength $nodes] nodes, the cell [llength $ports] ports"
+    }
+    set known [dict create vdd $vdd en $vdd 0 0 cm $vcm inp $vcm inn $vcm out $vout]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set known b$bit [expr {(($seedcode >> $bit) & 1) * $vdd}]
+    }
+    set values {}
+    foreach port $ports node $nodes {
+        if {![dict exists $known $node]} {
+            return -code error "no voltage known for testbench node $node"
+        }
+        dict set values $port [dict get $known $node]
+    }
+    return $values
 }
 
 # Short res_xhigh_po units are strongly nonlinear far outside their range,
