@@ -6,9 +6,18 @@ option noacct
 * trim code
 @BITS@
 
-* operating point
+* operating point; a false one (see vct_table.ctl) is solved again by
+* source stepping, which every analysis below then keeps
 op
 let idd = -i(vdd)
+let bad = (idd <= 0) + (idd > 1m) + (v(xdut.nr) <= 0)
+if bad > 0
+  let retry = 1
+  print retry
+  option noopiter gminsteps=0
+  op
+  let idd = -i(vdd)
+end
 let runit = 0.1 / -i(vru)
 let istring = (v(xdut.vc2r) - v(xdut.sbot)) / (@UNITS@ * runit)
 let bias = v(xdut.nr)
@@ -19,16 +28,40 @@ print bias
 * Gm again, to show the sample's mismatch is the table's
 ac lin 1 1 1
 let gm = real(i(vo))
+let bad = (gm <= 0) + (gm > 1m)
+if bad > 0
+  let retry = 2
+  print retry
+  option noopiter gminsteps=0
+  ac lin 1 1 1
+  let gm = real(i(vo))
+end
 print gm
 
 * Gm at both ends of the input common-mode range
 alter Vcm dc = @VCMLO@
 ac lin 1 1 1
 let gm_cmlo = real(i(vo))
+let bad = (gm_cmlo <= 0) + (gm_cmlo > 1m)
+if bad > 0
+  let retry = 3
+  print retry
+  option noopiter gminsteps=0
+  ac lin 1 1 1
+  let gm_cmlo = real(i(vo))
+end
 print gm_cmlo
 alter Vcm dc = @VCMHI@
 ac lin 1 1 1
 let gm_cmhi = real(i(vo))
+let bad = (gm_cmhi <= 0) + (gm_cmhi > 1m)
+if bad > 0
+  let retry = 4
+  print retry
+  option noopiter gminsteps=0
+  ac lin 1 1 1
+  let gm_cmhi = real(i(vo))
+end
 print gm_cmhi
 alter Vcm dc = @VCM@
 

@@ -1,6 +1,7 @@
 * Gm code by code from code @START@ toward @TARGET@ S, for a law that
 * rises with the code; stops once the target lies between two codes or
-* at an end code
+* at an end code; a false operating point is solved again by source
+* stepping, as in vct_table.ctl
 .control
 set num_threads=1
 option noacct
@@ -19,6 +20,15 @@ while done = 0
   alter V3 dc = $&bit3 * @VDD@
   ac lin 1 1 1
   let gm = real(i(vo))
+  let bad = (gm <= 0) + (gm > 1m)
+  if bad > 0
+    let retry = code
+    print retry
+    option noopiter gminsteps=0
+    ac lin 1 1 1
+    let gm = real(i(vo))
+    option noopiter=0 gminsteps=1
+  end
   print code
   print gm
   if step = 0
