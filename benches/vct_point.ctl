@@ -66,7 +66,10 @@ print gm_cmhi
 alter Vcm dc = @VCM@
 
 * supply ramp of 1 us, then ibias_en pulsed low; the bias current is
-* read as the voltage on the bias resistor
+* read as the voltage on the bias resistor. Gear integration, because the
+* trapezoidal rule rang at the re-enable edge at fs_cold and the step
+* collapsed for over ten minutes.
+option method=gear
 tran @FASTSTEP@ 100u
 meas tran bias_fast find v(xdut.nr) at=40u
 meas tran bias_enable find v(xdut.nr) at=100u
@@ -74,6 +77,7 @@ meas tran bias_enable find v(xdut.nr) at=100u
 * supply ramp of 1 ms
 alterparam tramp=1m
 reset
+option method=gear
 @BITS@
 tran @SLOWSTEP@ 1.039m
 meas tran bias_slow find v(xdut.nr) at=1.039m
