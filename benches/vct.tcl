@@ -81,12 +81,22 @@ if {[catch {tonic::trim::rises [dict get $table gm]} gms]} {
 set code [tonic::trim::pick $gms $target]
 lassign [tonic::trim::window $gms] gmlo gmhi
 
+# A code that the table solved again by source stepping is solved the
+# same way at the point, so that both give the same Gm.
+set opmode ""
+if {[dict exists $table code]} {
+    set retried [lmap value [dict get $table code] {expr {int(round($value))}}]
+    if {$code in $retried} {
+        set opmode "option noopiter gminsteps=0"
+    }
+}
+
 # ------------------------------------------------------------------------
 # Trimmed code
 # ------------------------------------------------------------------------
 
 set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1] \
-    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep]
+    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep @OPMODE@ $opmode]
 set deck "$circuit\n[string map $map [deck::read vct_point.ctl]]"
 set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
     -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow} -repeat retry]

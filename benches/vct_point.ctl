@@ -2,6 +2,7 @@
 .control
 set num_threads=1
 option noacct
+@OPMODE@
 
 * trim code
 @BITS@
@@ -10,7 +11,7 @@ option noacct
 * source stepping, which every analysis below then keeps
 op
 let idd = -i(vdd)
-let bad = (idd <= 0) + (idd > 1m) + (v(xdut.nr) <= 0)
+let bad = (idd le 0) + (idd gt 1e-3) + (v(xdut.nr) le 0)
 if bad > 0
   let retry = 1
   print retry
@@ -28,7 +29,7 @@ print bias
 * Gm again, to show the sample's mismatch is the table's
 ac lin 1 1 1
 let gm = real(i(vo))
-let bad = (gm <= 0) + (gm > 1m)
+let bad = (gm le 0) + (gm gt 1e-3)
 if bad > 0
   let retry = 2
   print retry
@@ -42,7 +43,7 @@ print gm
 alter Vcm dc = @VCMLO@
 ac lin 1 1 1
 let gm_cmlo = real(i(vo))
-let bad = (gm_cmlo <= 0) + (gm_cmlo > 1m)
+let bad = (gm_cmlo le 0) + (gm_cmlo gt 1e-3)
 if bad > 0
   let retry = 3
   print retry
@@ -54,7 +55,7 @@ print gm_cmlo
 alter Vcm dc = @VCMHI@
 ac lin 1 1 1
 let gm_cmhi = real(i(vo))
-let bad = (gm_cmhi <= 0) + (gm_cmhi > 1m)
+let bad = (gm_cmhi le 0) + (gm_cmhi gt 1e-3)
 if bad > 0
   let retry = 4
   print retry

@@ -20,7 +20,7 @@ while code < 16
   alter V3 dc = $&bit3 * @VDD@
   ac lin 1 1 1
   let gm = real(i(vo))
-  let bad = (gm <= last) + (gm > 1m)
+  let bad = (gm le last) + (gm gt 1e-3)
   if bad > 0
     print code
     option noopiter gminsteps=0

@@ -20,7 +20,7 @@ while done = 0
   alter V3 dc = $&bit3 * @VDD@
   ac lin 1 1 1
   let gm = real(i(vo))
-  let bad = (gm <= 0) + (gm > 1m)
+  let bad = (gm le 0) + (gm gt 1e-3)
   if bad > 0
     let retry = code
     print retry
