@@ -54,7 +54,7 @@ if {$sample} {
     set map [list @VDD@ $vdd @TARGET@ $target @START@ $deck::seedcode]
     set deck "$circuit\n[string map $map [deck::read vct_walk.ctl]]"
     set walk [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) walk] \
-        -expect {code gm} -repeat {code gm retry}]
+        -expect {code gm} -repeat {code gm}]
     set codes [lmap code [dict get $walk code] {expr {int(round($code))}}]
     set code [tonic::trim::walk $codes [dict get $walk gm] $target]
     set gm [lindex [dict get $walk gm] [lsearch -exact $codes $code]]
