@@ -91,7 +91,8 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         return -code error "no inner net of the schematic is in $netlist"
     }
 
-    set lines [list .control {set num_threads=1} {option noacct} [bits $seedcode $vdd] op]
+    set lines [list .control {set num_threads=1} {option noacct} {option noopiter gminsteps=0} \
+        [bits $seedcode $vdd] op]
     foreach net $nets {
         lappend lines "print v(xdut.$net)"
     }

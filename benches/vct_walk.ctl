@@ -5,10 +5,7 @@
 set num_threads=1
 option noacct
 
-* Every operating point by source stepping alone. Direct Newton met a
-* singular matrix inside a short res_xhigh_po chain in some samples
-* (ss_cold sample 7 of commit d16e61e). There the two ways differed by up
-* to 0.4 % in Gm, within the solver's default tolerances.
+* every operating point by source stepping alone, as in vct_table.ctl
 option noopiter gminsteps=0
 let target = @TARGET@
 let code = @START@

@@ -11,8 +11,9 @@ as it is now built, with the failing case, its severity, what the design
 does about it and the run or test that covers it. A finding whose part is
 not built yet is marked as not covered yet. Section 3 answers the cases
 of a second review of the plan, section 4 gives the open weaknesses,
-sections 5 to 7 give the reviews of the changes made since, and section 8
-the review of the first drawn cell. The SG13G2
+sections 5 to 7 give the reviews of the changes made since, section 8
+the review of the first drawn cell, and section 9 the review of the
+change of the trim string and bias resistor to res_xhigh_po. The SG13G2
 cell, the gyrator and the ramp are not built in this release.
 
 2 Findings of the plan review
@@ -687,3 +688,128 @@ iterations through gmin stepping. The bench was changed as follows.
        5 s, where a corner's full run takes about 55 s. The walk is
        refused where Gm does not rise with the code, and the corner's
        full table still checks the whole law.
+
+9 Review of the resistor change
+===============================
+
+The trim string and the bias resistor are now one unit of
+res_xhigh_po_0p35, 0.35 um wide and 2 um long, as the statement of work
+names for the SKY130 string. The bias resistor holds 11 units and the
+string 35, so each trim step is a ratio of like units. The changes to
+the cell are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - RB of 11 units and the string of 35 units, all 0.35 x 2 um
+       res_xhigh_po (14.54 kohm a unit at tt in the runs).
+     - One unit for both, so every step follows a ratio of like units.
+       The emit step refuses a bias or string unit of any other device.
+   * - Trim law {9 1 1 1 1 1 1 1 1 1 1 1 1 1 13}, from the top code
+       down: one coarse step at each end and 13 fine steps between.
+     - The untrimmed Gm spreads by 1.37 over the seven corners. The
+       13 fine steps of 4.6 to 4.9 % span 1.78, so at every corner the
+       target lies at least 8.9 % inside the fine region, which leaves
+       room for mismatch. The two coarse steps, about 80 and 47 %, set
+       the window.
+   * - MNT 1.1/4 (was 3/4) and MPR 16.8/4 with 8 fingers (was 25.6/4
+       with 12).
+     - The string current sets the fine step. MPR feeds both the
+       replica and the string, so it was cut with the string current to
+       keep the replica's share.
+   * - RX 0.35 x 40 um (was 60 um).
+     - The cascode bias rises with the replica current through RX. At
+       ss_hot and code 15, M1 had about 30 mV of VDS before the cut on
+       the schematic netlist.
+       With RX at 40 um the window top at ss_hot is 29.99 uS.
+   * - The layout compacted from 61537 to 12230 um2 (bounding box):
+       channels shared by neighbouring rows, tracks packed by the left
+       edge, metal4 spines over the rows, and the long resistors turned
+       across their rows.
+     - Toward the stretch row area (10000 um2).
+
+The change was run on the RC-extracted netlist. The sizing report
+(commit d16e61e) trims every corner to within 2.1 % of 20 uS and gives a
+window from at most 9.95 uS to at least 29.99 uS. The sign-off run and
+the mismatch and crossing runs are given with the open list below.
+
+The findings of the change are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 20
+     - high
+     - The kit's combined library, which signoff's corner headers and
+       the project's both load, leaves out the body coefficient of
+       res_xhigh_po. A unit reads 14.53, 14.54 and 14.52 kohm at -40, 27
+       and 85 C. The readings of 127.4, 114.8 and 106.1 kohm for a
+       0.35 x 20 um unit come from the other ngspice library of the kit
+       (libs.tech/ngspice), whose instance carries tc1 = -1.47e-3/K and
+       which no bench loads. So no sign-off run sees the resistor's
+       coefficient, and the untrimmed Gm does not fall at cold or rise
+       at hot in simulation.
+     - The sizing report gives the window a second time with the body
+       card (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 at 25 C) applied by
+       hand (section 6). With it the window top is 28.02 uS at ss_cold
+       and 28.44 uS at fs_cold, and the bottom at most 10.02 uS at
+       sf_hot, so the hand window still holds at every corner, with
+       little margin at the cold corners. The report fails where the
+       unit moves by more than 1 % over temperature, which would count
+       the coefficient twice. A second simulation at tt and -40 C with
+       every unit lengthened by the hand factor agrees with the hand
+       window within 1.6 %.
+     - Sizing report, section 6. hand-4.1 to 4.9.
+   * - 21
+     - high
+     - A short res_xhigh_po unit's voltage coefficient takes its
+       resistance to zero near 38 V across a 2 um unit, so the DC
+       equations also hold false solutions with tens of volts across
+       one unit and milliamperes of reverse supply current. Direct
+       Newton and gmin stepping found them: 3 or 4 of 16 codes in a
+       schematic table at tt and -40 C, code 10 at fs_cold and code 7
+       at ss_cold_rlow on the RC netlist, and code 12 of the hand check.
+       One false code at fs_cold read -0.00 uS, which window_low would
+       have passed.
+     - Every node that reaches a seeded net through resistors, and every
+       piece of a port, starts at its nearest seeded voltage. A code
+       whose Gm does not rise, or reads over 1 mS, is solved again by
+       source stepping, and the trimmed point follows a retried code. A
+       mismatch walk solves every point by source stepping. Every table
+       must rise with the code and every seed must lie within the
+       supply, or the run fails.
+     - trim-8.1 to 8.7, corners-5.1 to 5.5, the sign-off run.
+   * - 22
+     - medium
+     - The start-up transient at fs_cold collapsed its time step at the
+       re-enable edge (51 us) and ran for over ten minutes.
+     - The start-up transients use Gear integration. The same deck then
+       took 72 s, with the bias at 100.00 % after the enable pulse.
+     - The CI time of the sign-off run.
+   * - 23
+     - medium
+     - Operating points solved by source stepping and by direct Newton
+       differ by up to 0.4 % in Gm (ss_cold, sample 7), within the
+       solver's default tolerances. Every Gm figure carries about that
+       much numerical uncertainty.
+     - Stated. The trimmed errors at the corners stay within 2.1 %, so
+       the +-3 % row keeps more than this margin.
+     - Not covered by a test.
+   * - 24
+     - medium
+     - With the resistor's coefficient gone from the runs, the bias and
+       replica currents no longer fall at hot. Supply less string is
+       18.18 uA at ff_hot (17.52 before) and 17.61 uA at sf_hot (16.73
+       before), and 18.25 uA at ss_hot (19.26 before).
+     - Not fixed by this change. The regulated source nodes of finding
+       15 are the next change of the column.
+     - supply_current at seven corners (open).
