@@ -164,11 +164,14 @@ sizing report, whose section 1 names its run.
        bias resistor's, so two resistor types with opposite temperature
        coefficients change the step over temperature, unseen in ngspice.
      - Held for the plan. The string and the bias resistor are now the
-       same unit of res_generic_nd. On the RC-extracted netlist at tt the
-       largest fine step is 4.92 % at -40 C, 4.78 % at 27 C and 4.73 % at
-       85 C, and the largest coarse step 10.31, 9.99 and 9.99 % (sizing
-       report, section 5). The move of both to res_xhigh_po, which the
-       statement of work names, is finding 14 of section 8.
+       same unit of res_xhigh_po, 0.35 x 2 um (section 9). On the
+       RC-extracted netlist at tt the largest fine step is 4.72 % at
+       -40 C, 4.60 % at 27 C and 4.60 % at 85 C, and the largest coarse
+       step 83.37, 80.67 and 81.44 % (sizing report, section 5). The
+       runs leave out the body's temperature coefficient (finding 20),
+       so these figures show that the heads and the transistors keep the
+       steps, not that the resistor does. The ratio of two like units
+       holds by construction, up to mismatch.
      - fixed
    * - 2
      - The replica needs the input common mode, which the cell cannot
@@ -200,11 +203,11 @@ sizing report, whose section 1 names its run.
        drain-source voltage left at ss_cold at the top code.
      - Held for the plan. The cascodes are pfet_01v8_lvt in source-tied
        wells. At ss_cold and code 15, with the output held at 0.2, 0.4
-       and 0.6 V, M1 and M2 keep at least 170 mV above VDSAT and MC2 at
-       least 171 mV on the RC-extracted netlist (sizing report, section
-       3). At ff_hot MC2 keeps only 9 mV and at sf_hot 43 mV, which is
+       and 0.6 V, M1 and M2 keep at least 186 mV above VDSAT and MC2 at
+       least 155 mV on the RC-extracted netlist (sizing report, section
+       3). At ff_hot MC2 keeps only 45 mV and at sf_hot 64 mV, which is
        the open weakness of section 4, and at ss_hot M1 and M2 keep only
-       17 and 10 mV (section 8).
+       21 and 15 mV at code 15, where Gm still reaches 29.99 uS.
      - fixed
 
 4 Open weaknesses and attempts
@@ -253,9 +256,10 @@ The second weakness is the headroom of MC2 at ff_hot. At code 15 and an
 output of 0.6 V, M2 and MC2 share about 100 mV above their VDSAT. A
 wider MCB (5/0.5, two fingers) raised vcas and gave MC2 54 mV, and RX
 lengthened from 60 to 73 um gave MC2 59 mV. Both left M1 and M2 below
-50 mV at sf_hot at the top code, so the release keeps MCB at 2.5/0.5
-and RX at 60 um. The CMRR row that would show the cost is not measured
-yet.
+50 mV at sf_hot at the top code, so MCB stayed at 2.5/0.5. With the
+res_xhigh_po bias of section 9, RX is 40 um, which gives M1 the headroom
+it needs at ss_hot and leaves MC2 45 mV at ff_hot. The CMRR row that
+would show the cost is not measured yet.
 
 5 Review of the bias, replica and cascode change
 ================================================
@@ -564,9 +568,9 @@ netlist named below.
      - high
      - The trim string and the bias resistor are res_generic_nd, where
        the statement of work names res_xhigh_po for the SKY130 string.
-     - Not changed in this release. Both become one res_xhigh_po unit
-       in the next change of the cell.
-     - Not covered yet.
+     - Changed after this review: both are one res_xhigh_po unit of
+       0.35 x 2 um (section 9).
+     - emit-2.8 and emit-3.9, and the sizing report, section 5.
    * - 15
      - high
      - The plain follower M3 passes about half of gmb1 to the column, so

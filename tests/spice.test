@@ -161,6 +161,37 @@ test spice-2.17 {a failed measure on standard error fails} -body {
     tonic::spice::parse "gm = 2e-5\n" -stderr "Error: measure  tlate  (WHEN) : out of interval\n"
 } -returnCodes error -match glob -result {*measure tlate failed*}
 
+test spice-2.18 {a singular matrix that gmin stepping gets past is a note} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Warning: singular matrix:  check node xdut.net_1}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}} \n]
+} -result {gm 2e-5}
+
+test spice-2.19 {a singular matrix that source stepping gets past is a note} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Note: Starting source stepping}
+        {Warning: singular matrix:  check node xdut.net_1}
+        {Note: Source stepping completed}} \n]
+} -result {gm 2e-5}
+
+test spice-2.20 {a singular matrix after the last completed stepping fails} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Note: Source stepping completed}
+        {Warning: singular matrix:  check node xdut.net_2}} \n]
+} -returnCodes error -match glob -result {*singular matrix:  check node xdut.net_2*}
+
+test spice-2.21 {a singular matrix in stepping that never completes fails} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Note: Starting source stepping}
+        {Warning: singular matrix:  check node xdut.net_3}
+        {Warning: source stepping failed}} \n]
+} -returnCodes error -match glob -result {*singular matrix:  check node xdut.net_3*}
+
+test spice-2.22 {a singular matrix on standard output still fails} -body {
+    tonic::spice::parse "Warning: singular matrix:  check node a\ngm = 2e-5\nNote: Source stepping completed\n"
+} -returnCodes error -match glob -result {*singular matrix:  check node a*}
+
 # ------------------------------------------------------------------------
 # Faults in real runs
 # ------------------------------------------------------------------------

@@ -270,16 +270,25 @@ proc ::tonic::spice::parse {text args} {
     set problems {}
     set trailer  0
 
-    # standard error
+    # Standard error
+    # Gmin and source stepping meet singular matrices on the way and go on
+    # with a smaller step. Such a warning stands only where no stepping
+    # completes after it.
+    set stepping {}
     foreach line [split [dict get $options -stderr] \n] {
         set line [string trimright $line]
         if {[Measure $line failed problems]} {
             continue
         }
-        if {[Fault $line]} {
+        if {[regexp -nocase {singular matrix} $line]} {
+            lappend stepping [string trim $line]
+        } elseif {[regexp -nocase {stepping completed} $line]} {
+            set stepping {}
+        } elseif {[Fault $line]} {
             lappend problems [string trim $line]
         }
     }
+    lappend problems {*}$stepping
 
     foreach line [split $text \n] {
         set line [string trimright $line]
