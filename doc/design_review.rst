@@ -785,13 +785,21 @@ The findings of the change are listed in the following table.
        One false code at fs_cold read -0.00 uS, which window_low would
        have passed.
      - Every node that reaches a seeded net through resistors, and every
-       piece of a port, starts at its nearest seeded voltage. A code
-       whose Gm does not rise, or reads over 1 mS, is solved again by
-       source stepping, and the trimmed point follows a retried code. A
-       mismatch walk solves every point by source stepping. Every table
-       must rise with the code and every seed must lie within the
-       supply, or the run fails.
-     - trim-8.1 to 8.7, corners-5.1 to 5.5, the sign-off run.
+       piece of a port, starts at its nearest seeded voltage, and the
+       seed itself is solved by source stepping. A table code whose Gm
+       does not rise or reads over 1 mS, a walk point off the walk's
+       direction, and a point whose supply current, bias or Gm is out of
+       range are solved again by source stepping alone, and the trimmed
+       point follows a retried table code. Every table must rise with the
+       code and every seed must lie within the supply, or the run fails.
+       Source stepping everywhere was tried and was about three times
+       slower on the RC netlist, too slow for CI. Gmin and source
+       stepping meet singular matrices inside the string chains and go
+       on with a smaller step, so the runner now takes that warning as a
+       note where a stepping completes after it, and as a fault
+       otherwise.
+     - trim-8.1 to 8.7, corners-5.1 to 5.5, spice-2.18 to 2.22, the
+       sign-off run.
    * - 22
      - medium
      - The start-up transient at fs_cold collapsed its time step at the
@@ -802,9 +810,9 @@ The findings of the change are listed in the following table.
    * - 23
      - medium
      - Operating points solved by source stepping and by direct Newton
-       differ by up to 0.4 % in Gm (ss_cold, sample 7), within the
-       solver's default tolerances. Every Gm figure carries about that
-       much numerical uncertainty.
+       differ by up to 0.4 % in Gm (ss_cold sample 7 of commit d16e61e),
+       within the solver's default tolerances. Every Gm figure carries
+       about that much numerical uncertainty.
      - Stated. The trimmed errors at the corners stay within 2.1 %, so
        the +-3 % row keeps more than this margin.
      - Not covered by a test.
