@@ -120,7 +120,8 @@ proc gmLines {name} {
 # Operating point and Gm at the trimmed code, then the top code at each
 # output voltage.
 proc pointControl {code vdd} {
-    set lines [list .control {set num_threads=1} {option noacct} [deck::bits $code $vdd] op]
+    set lines [list .control {set num_threads=1} {option noacct} {option noopiter gminsteps=0} \
+        [deck::bits $code $vdd] op]
     lappend lines "let idd = -i(vdd)"
     lappend lines "let runit = 0.1 / -i(vru)"
     lappend lines "let istring = (v(xdut.vc2r) - v(xdut.sbot)) / ($::units * runit)"
@@ -188,7 +189,7 @@ proc seed {corner header dir} {
 
 proc gmTable {corner header nodeset dir} {
     set figures [tonic::spice::run "[circuit $header $nodeset]\n[tableControl [dict get $corner vdd]]" \
-        -dir [file join $dir table] -expect gm -repeat {gm code}]
+        -dir [file join $dir table] -expect gm -repeat gm]
     return [tonic::trim::rises [dict get $figures gm]]
 }
 
@@ -198,7 +199,7 @@ proc unitTable {corner header dir netlist sizes} {
     set control [string map [list .endc "op\nlet runit = 0.1 / -i(vru)\nprint runit\n.endc"] \
         [tableControl [dict get $corner vdd]]]
     set figures [tonic::spice::run "[deck::circuit $header $netlist $::vcm $sizes $nodeset]\n$control" \
-        -dir [file join $dir table] -expect {gm runit} -repeat {gm code}]
+        -dir [file join $dir table] -expect {gm runit} -repeat gm]
     return [list [tonic::trim::rises [dict get $figures gm]] [dict get $figures runit]]
 }
 

@@ -2,23 +2,16 @@
 .control
 set num_threads=1
 option noacct
-@OPMODE@
+
+* every operating point by source stepping alone, as in vct_table.ctl
+option noopiter gminsteps=0
 
 * trim code
 @BITS@
 
-* operating point; a false one (see vct_table.ctl) is solved again by
-* source stepping, which every analysis below then keeps
+* operating point
 op
 let idd = -i(vdd)
-let bad = (idd le 0) + (idd gt 1e-3) + (v(xdut.nr) le 0)
-if bad > 0
-  let retry = 1
-  print retry
-  option noopiter gminsteps=0
-  op
-  let idd = -i(vdd)
-end
 let runit = 0.1 / -i(vru)
 let istring = (v(xdut.vc2r) - v(xdut.sbot)) / (@UNITS@ * runit)
 let bias = v(xdut.nr)
@@ -29,40 +22,16 @@ print bias
 * Gm again, to show the sample's mismatch is the table's
 ac lin 1 1 1
 let gm = real(i(vo))
-let bad = (gm le 0) + (gm gt 1e-3)
-if bad > 0
-  let retry = 2
-  print retry
-  option noopiter gminsteps=0
-  ac lin 1 1 1
-  let gm = real(i(vo))
-end
 print gm
 
 * Gm at both ends of the input common-mode range
 alter Vcm dc = @VCMLO@
 ac lin 1 1 1
 let gm_cmlo = real(i(vo))
-let bad = (gm_cmlo le 0) + (gm_cmlo gt 1e-3)
-if bad > 0
-  let retry = 3
-  print retry
-  option noopiter gminsteps=0
-  ac lin 1 1 1
-  let gm_cmlo = real(i(vo))
-end
 print gm_cmlo
 alter Vcm dc = @VCMHI@
 ac lin 1 1 1
 let gm_cmhi = real(i(vo))
-let bad = (gm_cmhi le 0) + (gm_cmhi gt 1e-3)
-if bad > 0
-  let retry = 4
-  print retry
-  option noopiter gminsteps=0
-  ac lin 1 1 1
-  let gm_cmhi = real(i(vo))
-end
 print gm_cmhi
 alter Vcm dc = @VCM@
 
@@ -78,7 +47,7 @@ meas tran bias_enable find v(xdut.nr) at=100u
 * supply ramp of 1 ms
 alterparam tramp=1m
 reset
-option method=gear
+option noopiter gminsteps=0 method=gear
 @BITS@
 tran @SLOWSTEP@ 1.039m
 meas tran bias_slow find v(xdut.nr) at=1.039m

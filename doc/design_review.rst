@@ -784,20 +784,16 @@ The findings of the change are listed in the following table.
        at ss_cold_rlow on the RC netlist, and code 12 of the hand check.
        One false code at fs_cold read -0.00 uS, which window_low would
        have passed.
-     - Every node that reaches a seeded net through resistors, and every
-       piece of a port, starts at its nearest seeded voltage, and the
-       seed itself is solved by source stepping. A table code whose Gm
-       does not rise or reads over 1 mS, a walk point off the walk's
-       direction, and a point whose supply current, bias or Gm is out of
-       range are solved again by source stepping alone, and the trimmed
-       point follows a retried table code. Every table must rise with the
+     - Every operating point of the benches is solved by source
+       stepping alone, and every node that reaches a seeded net through
+       resistors, and every piece of a port, starts at its nearest seeded
+       voltage. On the walk of ss_cold sample 7 this took 3.0 s a code
+       against 2.7 s by direct Newton. Every table must rise with the
        code and every seed must lie within the supply, or the run fails.
-       Source stepping everywhere was tried and was about three times
-       slower on the RC netlist, too slow for CI. Gmin and source
-       stepping meet singular matrices inside the string chains and go
-       on with a smaller step, so the runner now takes that warning as a
-       note where a stepping completes after it, and as a fault
-       otherwise.
+       Gmin and source stepping meet singular matrices inside the string
+       chains of the RC netlist and go on with a smaller step, so the
+       runner now takes that warning as a note where a stepping
+       completes after it, and as a fault otherwise.
      - trim-8.1 to 8.7, corners-5.1 to 5.5, spice-2.18 to 2.22, the
        sign-off run.
    * - 22
