@@ -322,6 +322,7 @@ proc cardFactor {temp} {
 # Second simulation at tt and -40 C: every unit of the bias resistor and
 # the string is lengthened by the hand factor, and the window must follow
 # one over the resistance that the unit then reads.
+# The model's body is 0.0592 um shorter than the drawn L.
 set checkTemp -40
 set length [sizes runit_l]
 set longer [format %.3f [expr {0.0592 + ($length - 0.0592) * [cardFactor $checkTemp]}]]

@@ -597,8 +597,9 @@ netlist named below.
        passives the window ends at 21.04 and 19.92 uS (23.1 and
        25.4 uS on 0a39e8a without wire resistance), and the worst
        crossing is fs, 85 C, 1.89 V with slow passives (window top
-       18.69 uS, trimmed Gm -6.54 %, 21.76 uA). The resistor change of
-       finding 14 resizes the window.
+       18.69 uS, trimmed Gm -6.54 %, 21.76 uA). After the resistor
+       change of section 9 the window at ss_hot ends at 29.99 uS and
+       the trimmed Gm there is +0.90 % at code 12 (sizing report).
      - gm_trimmed, window_low and window_high at seven corners (open
        for gm_trimmed and window_high), and the project's crossings run
        (``make crossings``), whose misses stand on the open list as
