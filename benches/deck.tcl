@@ -46,6 +46,19 @@ proc deck::unit {sizes} {
     return $line
 }
 
+# Codes that a table run solved again by source stepping, and the option
+# line that makes a later deck solve CODE the same way.
+proc deck::opmode {figures code} {
+    if {![dict exists $figures code]} {
+        return ""
+    }
+    set retried [lmap value [dict get $figures code] {expr {int(round($value))}}]
+    if {$code in $retried} {
+        return "option noopiter gminsteps=0"
+    }
+    return ""
+}
+
 # resistor units in the trim string
 proc deck::units {sizes} {
     tcl::mathop::+ {*}[tonic::sizes::of $sizes string]
@@ -91,63 +104,42 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         return -code error "no inner net of the schematic is in $netlist"
     }
 
-    set lines [list .control {set num_threads=1} {option noacct} {option noopiter gminsteps=0} \
-        [bits $seedcode $vdd] op]
-    foreach net $nets {
-        lappend lines "print v(xdut.$net)"
-    }
-    lappend lines .endc .end
+    # Direct Newton from the schematic guess ended on false points at some
+    # codes, so the seed takes source stepping first and direct Newton second.
     set guess [nodeset [tonic::extracted::spread $sheet vct [values $live]]]
-    set deck "[circuit $header $schematic $vcm $sizes $guess]\n[join $lines \n]"
-    set figures [tonic::spice::run $deck -dir $dir \
-        -expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]]
-
-    set seeds {}
-    foreach net $nets {
-        set value [dict get $figures v(xdut.[string tolower $net])]
-        if {$value < -0.1 || $value > $vdd + 0.1} {
-            return -code error "seed operating point has $net at $value V, outside the supply"
+    foreach {attempt mode} {1 {option noopiter gminsteps=0} 2 {option noopiter=0 gminsteps=1}} {
+        set lines [list .control {set num_threads=1} {option noacct} $mode [bits $seedcode $vdd] op]
+        foreach net $nets {
+            lappend lines "print v(xdut.$net)"
         }
-        dict set seeds $net $value
+        lappend lines .endc .end
+        set deck "[circuit $header $schematic $vcm $sizes $guess]\n[join $lines \n]"
+        set figures [tonic::spice::run $deck -dir [file join $dir $attempt] \
+            -expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]]
+
+        set seeds {}
+        set outside {}
+        foreach net $nets {
+            set value [dict get $figures v(xdut.[string tolower $net])]
+            if {$value < -0.1 || $value > $vdd + 0.1} {
+                set outside "$net at $value V"
+            }
+            dict set seeds $net $value
+        }
+        if {$outside eq ""} {
+            break
+        }
+    }
+    if {$outside ne ""} {
+        return -code error "seed operating point has $outside, outside the supply, both ways"
     }
 
-    # Pieces of the ports start at their port's voltage, which is fixed by
-    # the testbench, while the ports themselves are not nodes of the cell.
-    set outside [portVoltages $ports $vdd $vcm]
-    set spread [tonic::extracted::spread $drawn vct [dict merge $outside $seeds]]
-    return [nodeset [dict remove $spread {*}[dict keys $outside]]]
+    return [nodeset $seeds]
 }
 
-# DC voltage at each port of the cell, from its node in vct.cir. The trim
-# bits are those of the seed code.
-proc deck::portVoltages {ports vdd vcm} {
-    variable seedcode
-    set text [read vct.cir]
-    if {![regexp -line {^Xdut\s+(.*)\s+vct\s*$} $text -> nodes]
-            || ![regexp {vout=(\S+)} $text -> vout]} {
-        return -code error "vct.cir has no Xdut line or no vout"
-    }
-    if {[llength $nodes] != [llength $ports]} {
-        return -code error "Xdut has [llength $nodes] nodes, the cell [llength $ports] ports"
-    }
-    set known [dict create vdd $vdd en $vdd 0 0 cm $vcm inp $vcm inn $vcm out $vout]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        dict set known b$bit [expr {(($seedcode >> $bit) & 1) * $vdd}]
-    }
-    set values {}
-    foreach port $ports node $nodes {
-        if {![dict exists $known $node]} {
-            return -code error "no voltage known for testbench node $node"
-        }
-        dict set values $port [dict get $known $node]
-    }
-    return $values
-}
-
-# Short res_xhigh_po units are strongly nonlinear far outside their range,
-# and an operating point that starts with a unit's ends volts apart can
-# end on a false solution with tens of volts across one unit. Every node
-# reached through resistors therefore starts at its nearest seeded value.
+# The schematic's guess is spread along its resistor chains, because an
+# operating point that starts with a short res_xhigh_po unit's ends volts
+# apart can end on a false solution with tens of volts across one unit.
 proc deck::values {nodeset} {
     set values {}
     foreach {- net value} [regexp -all -inline {v\(xdut\.([^)]+)\)=(\S+)} $nodeset] {

@@ -119,8 +119,8 @@ proc gmLines {name} {
 
 # Operating point and Gm at the trimmed code, then the top code at each
 # output voltage.
-proc pointControl {code vdd} {
-    set lines [list .control {set num_threads=1} {option noacct} {option noopiter gminsteps=0} \
+proc pointControl {code vdd opmode} {
+    set lines [list .control {set num_threads=1} {option noacct} $opmode \
         [deck::bits $code $vdd] op]
     lappend lines "let idd = -i(vdd)"
     lappend lines "let runit = 0.1 / -i(vru)"
@@ -189,8 +189,9 @@ proc seed {corner header dir} {
 
 proc gmTable {corner header nodeset dir} {
     set figures [tonic::spice::run "[circuit $header $nodeset]\n[tableControl [dict get $corner vdd]]" \
-        -dir [file join $dir table] -expect gm -repeat gm]
-    return [tonic::trim::rises [dict get $figures gm]]
+        -dir [file join $dir table] -expect gm -repeat {gm code}]
+    tonic::trim::rises [dict get $figures gm]
+    return $figures
 }
 
 # Gm table and the resistance of one string unit, on NETLIST
@@ -199,7 +200,7 @@ proc unitTable {corner header dir netlist sizes} {
     set control [string map [list .endc "op\nlet runit = 0.1 / -i(vru)\nprint runit\n.endc"] \
         [tableControl [dict get $corner vdd]]]
     set figures [tonic::spice::run "[deck::circuit $header $netlist $::vcm $sizes $nodeset]\n$control" \
-        -dir [file join $dir table] -expect {gm runit} -repeat gm]
+        -dir [file join $dir table] -expect {gm runit} -repeat {gm code}]
     return [list [tonic::trim::rises [dict get $figures gm]] [dict get $figures runit]]
 }
 
@@ -212,10 +213,12 @@ foreach corner $corners {
 
     if {[catch {
         set nodeset [seed $corner $header $dir]
-        set gms [gmTable $corner $header $nodeset $dir]
+        set table [gmTable $corner $header $nodeset $dir]
+        set gms [dict get $table gm]
         set code [tonic::trim::pick $gms $target]
         array unset ::supply
-        set point [tonic::spice::run "[circuit $header $nodeset]\n[pointControl $code $vdd]" \
+        set point [tonic::spice::run \
+            "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $table $code]]" \
             -dir [file join $dir point]]
     } message]} {
         fail "$name: $message"

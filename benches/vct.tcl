@@ -54,7 +54,7 @@ if {$sample} {
     set map [list @VDD@ $vdd @TARGET@ $target @START@ $deck::seedcode]
     set deck "$circuit\n[string map $map [deck::read vct_walk.ctl]]"
     set walk [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) walk] \
-        -expect {code gm} -repeat {code gm}]
+        -expect {code gm} -repeat {code gm retry}]
     set codes [lmap code [dict get $walk code] {expr {int(round($code))}}]
     set code [tonic::trim::walk $codes [dict get $walk gm] $target]
     set gm [lindex [dict get $walk gm] [lsearch -exact $codes $code]]
@@ -72,7 +72,7 @@ if {$sample} {
 # same device values in both.
 set deck "$circuit\n[string map [list @VDD@ $vdd] [deck::read vct_table.ctl]]"
 set table [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) table] \
-    -expect gm -repeat gm]
+    -expect gm -repeat {gm code}]
 if {[catch {tonic::trim::rises [dict get $table gm]} gms]} {
     puts stderr "vct bench: $gms"
     exit 1
@@ -86,7 +86,8 @@ lassign [tonic::trim::window $gms] gmlo gmhi
 # ------------------------------------------------------------------------
 
 set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1] \
-    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep]
+    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep \
+    @OPMODE@ [deck::opmode $table $code]]
 set deck "$circuit\n[string map $map [deck::read vct_point.ctl]]"
 set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
     -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}]

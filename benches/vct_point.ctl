@@ -3,8 +3,8 @@
 set num_threads=1
 option noacct
 
-* every operating point by source stepping alone, as in vct_table.ctl
-option noopiter gminsteps=0
+* by source stepping where the table solved the code again
+@OPMODE@
 
 * trim code
 @BITS@
@@ -47,7 +47,8 @@ meas tran bias_enable find v(xdut.nr) at=100u
 * supply ramp of 1 ms
 alterparam tramp=1m
 reset
-option noopiter gminsteps=0 method=gear
+option method=gear
+@OPMODE@
 @BITS@
 tran @SLOWSTEP@ 1.039m
 meas tran bias_slow find v(xdut.nr) at=1.039m

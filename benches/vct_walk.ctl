@@ -5,12 +5,13 @@
 set num_threads=1
 option noacct
 
-* every operating point by source stepping alone, as in vct_table.ctl
-option noopiter gminsteps=0
+* a point off the walk's direction, or outside 0 to 1 mS, is solved again
+* by source stepping, as in vct_table.ctl
 let target = @TARGET@
 let code = @START@
 let step = 0
 let done = 0
+let last = 0
 while done = 0
   let bit0 = code % 2
   let bit1 = floor(code / 2) % 2
@@ -22,6 +23,19 @@ while done = 0
   alter V3 dc = $&bit3 * @VDD@
   ac lin 1 1 1
   let gm = real(i(vo))
+  let bad = (gm le 0) + (gm gt 1e-3)
+  if step ne 0
+    let bad = bad + (step * (gm - last) le 0)
+  end
+  if bad > 0
+    let retry = code
+    print retry
+    option noopiter gminsteps=0
+    ac lin 1 1 1
+    let gm = real(i(vo))
+    option noopiter=0 gminsteps=1
+  end
+  let last = gm
   print code
   print gm
   if step = 0

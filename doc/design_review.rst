@@ -783,18 +783,25 @@ The findings of the change are listed in the following table.
        Newton and gmin stepping found them: 3 or 4 of 16 codes in a
        schematic table at tt and -40 C, code 10 at fs_cold and code 7
        at ss_cold_rlow on the RC netlist, and code 12 of the hand check.
+       Source stepping found one as well, code 14 at ff_hot.
        One false code at fs_cold read -0.00 uS, which window_low would
        have passed.
-     - Every operating point of the benches is solved by source
-       stepping alone, and every node that reaches a seeded net through
-       resistors, and every piece of a port, starts at its nearest seeded
-       voltage. On the walk of ss_cold sample 7 this took 3.0 s a code
-       against 2.7 s by direct Newton. Every table must rise with the
-       code and every seed must lie within the supply, or the run fails.
-       Gmin and source stepping meet singular matrices inside the string
-       chains of the RC netlist and go on with a smaller step, so the
-       runner now takes that warning as a note where a stepping
-       completes after it, and as a fault otherwise.
+     - A table code whose Gm does not rise or reads over 1 mS, and a
+       walk point off the walk's direction or outside 0 to 1 mS, are
+       solved again by source stepping alone, and the trimmed point is
+       solved the same way where its code was. The schematic seed takes
+       source stepping first, with its guess spread along the resistor
+       chains. Every table must rise with the code and every seed must
+       lie within the supply, or the run fails. Source stepping for
+       every point, and a .nodeset spread onto every node of the RC
+       netlist, were tried as well. Neither removed every false point,
+       and they made a walk of ss_cold sample 7 take 22.5 s and 15.9 s,
+       against 4.5 s for direct Newton from the shared nets alone, too
+       slow for CI. Gmin and
+       source stepping meet singular matrices inside the string chains
+       and go on with a smaller step, so the runner now takes that
+       warning as a note where a stepping completes after it, and as a
+       fault otherwise.
      - trim-8.1 to 8.7, corners-5.1 to 5.5, spice-2.18 to 2.22, the
        sign-off run.
    * - 22
