@@ -36,11 +36,13 @@ print gm_cmhi
 alter Vcm dc = @VCM@
 
 * supply ramp of 1 us, then ibias_en pulsed low; the bias current is
-* read as the voltage on the bias resistor. Gear integration, because the
-* trapezoidal rule rang at the re-enable edge at fs_cold and the step
-* collapsed for over ten minutes.
+* read as the voltage on the bias resistor. Each ramp starts from a dead
+* cell (uic), as a supply switched on does, because an operating point
+* taken first ended once on a false point that the ramp then kept. Gear
+* integration, because the trapezoidal rule rang at the re-enable edge
+* at fs_cold and the step collapsed for over ten minutes.
 option method=gear
-tran @FASTSTEP@ 100u
+tran @FASTSTEP@ 100u uic
 meas tran bias_fast find v(xdut.nr) at=40u
 meas tran bias_enable find v(xdut.nr) at=100u
 
@@ -50,7 +52,7 @@ reset
 option method=gear
 @OPMODE@
 @BITS@
-tran @SLOWSTEP@ 1.039m
+tran @SLOWSTEP@ 1.039m uic
 meas tran bias_slow find v(xdut.nr) at=1.039m
 .endc
 .end
