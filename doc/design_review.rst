@@ -805,12 +805,16 @@ The findings of the change are listed in the following table.
      - trim-8.1 to 8.7, corners-5.1 to 5.5, spice-2.18 to 2.22, the
        sign-off run.
    * - 22
-     - medium
+     - high
      - The start-up transient at fs_cold collapsed its time step at the
-       re-enable edge (51 us) and ran for over ten minutes.
-     - The start-up transients use Gear integration. The same deck then
-       took 72 s, with the bias at 100.00 % after the enable pulse.
-     - The CI time of the sign-off run.
+       re-enable edge (51 us) and ran for over ten minutes. At ss_cold
+       the 1 ms ramp began from an operating point that had ended on a
+       false point, kept it, and read -1457 %, which would fail startup.
+     - The start-up transients use Gear integration and start from a
+       dead cell (uic), as a supply switched on does. The fs_cold deck
+       with Gear took 72 s with the bias at 100.00 % after the enable
+       pulse, and the ss_cold deck with uic read 100.00 % on both ramps.
+     - startup at seven corners, and the CI time of the sign-off run.
    * - 23
      - medium
      - Operating points solved by source stepping and by direct Newton
