@@ -213,12 +213,12 @@ foreach corner $corners {
 
     if {[catch {
         set nodeset [seed $corner $header $dir]
-        set table [gmTable $corner $header $nodeset $dir]
-        set gms [dict get $table gm]
+        set run [gmTable $corner $header $nodeset $dir]
+        set gms [dict get $run gm]
         set code [tonic::trim::pick $gms $target]
         array unset ::supply
         set point [tonic::spice::run \
-            "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $table $code]]" \
+            "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $run $code]]" \
             -dir [file join $dir point]]
     } message]} {
         fail "$name: $message"
