@@ -104,10 +104,11 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         return -code error "no inner net of the schematic is in $netlist"
     }
 
-    # Direct Newton from the schematic guess ended on false points at some
-    # codes, so the seed takes source stepping first and direct Newton second.
+    # Direct Newton from the live guess first, so that a cell without its
+    # start-up device is still seeded live and judged by its ramps. Source
+    # stepping second, for a false point outside the supply.
     set guess [nodeset [tonic::extracted::spread $sheet vct [values $live]]]
-    foreach {attempt mode} {1 {option noopiter gminsteps=0} 2 {option noopiter=0 gminsteps=1}} {
+    foreach {attempt mode} {1 {} 2 {option noopiter gminsteps=0}} {
         set lines [list .control {set num_threads=1} {option noacct} $mode [bits $seedcode $vdd] op]
         foreach net $nets {
             lappend lines "print v(xdut.$net)"

@@ -207,7 +207,7 @@ sizing report, whose section 1 names its run.
        least 155 mV on the RC-extracted netlist (sizing report, section
        3). At ff_hot MC2 keeps only 45 mV and at sf_hot 64 mV, which is
        the open weakness of section 4, and at ss_hot M1 and M2 keep only
-       21 and 15 mV at code 15, where Gm still reaches 29.99 uS.
+       21 and 15 mV at code 15, where Gm still reaches 29.98 uS.
      - fixed
 
 4 Open weaknesses and attempts
@@ -598,7 +598,7 @@ netlist named below.
        25.4 uS on 0a39e8a without wire resistance), and the worst
        crossing is fs, 85 C, 1.89 V with slow passives (window top
        18.69 uS, trimmed Gm -6.54 %, 21.76 uA). After the resistor
-       change of section 9 the window at ss_hot ends at 29.99 uS and
+       change of section 9 the window at ss_hot ends at 29.98 uS and
        the trimmed Gm there is +0.90 % at code 12 (sizing report).
      - gm_trimmed, window_low and window_high at seven corners (open
        for gm_trimmed and window_high), and the project's crossings run
@@ -729,7 +729,7 @@ the cell are given in the following table.
      - The cascode bias rises with the replica current through RX. At
        ss_hot and code 15, M1 had about 30 mV of VDS before the cut on
        the schematic netlist.
-       With RX at 40 um the window top at ss_hot is 29.99 uS.
+       With RX at 40 um the window top at ss_hot is 29.98 uS.
    * - The layout compacted from 61537 to 12230 um2 (bounding box):
        channels shared by neighbouring rows, tracks packed by the left
        edge, metal4 spines over the rows, and the long resistors turned
@@ -737,8 +737,8 @@ the cell are given in the following table.
      - Toward the stretch row area (10000 um2).
 
 The change was run on the RC-extracted netlist. The sizing report
-(commit d16e61e) trims every corner to within 2.1 % of 20 uS and gives a
-window from at most 9.95 uS to at least 29.99 uS. The sign-off run and
+(commit f4f1201) trims every corner to within 2.1 % of 20 uS and gives a
+window from at most 9.95 uS to at least 29.98 uS. The sign-off run and
 the mismatch and crossing runs are given with the open list below.
 
 The findings of the change are listed in the following table.
@@ -772,7 +772,7 @@ The findings of the change are listed in the following table.
        unit moves by more than 1 % over temperature, which would count
        the coefficient twice. A second simulation at tt and -40 C with
        every unit lengthened by the hand factor agrees with the hand
-       window within 1.6 %.
+       window within 1.8 %.
      - Sizing report, section 6. hand-4.1 to 4.9.
    * - 21
      - high
@@ -790,9 +790,12 @@ The findings of the change are listed in the following table.
        walk point off the walk's direction or outside 0 to 1 mS, are
        solved again by source stepping alone, and the trimmed point is
        solved the same way where its code was. The schematic seed takes
-       source stepping first, with its guess spread along the resistor
-       chains. Every table must rise with the code and every seed must
-       lie within the supply, or the run fails. Source stepping for
+       direct Newton from its live guess, spread along the resistor
+       chains, and source stepping where that ends outside the supply.
+       With source stepping first, the copy without MS3 was seeded dead
+       at ff_hot, its table errored, and signoff did not count the
+       fault no_startup as caught. Every table must rise with the code
+       and every seed must lie within the supply, or the run fails. Source stepping for
        every point, and a .nodeset spread onto every node of the RC
        netlist, were tried as well. Neither removed every false point,
        and they made a walk of ss_cold sample 7 take 22.5 s and 15.9 s,
