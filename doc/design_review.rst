@@ -615,7 +615,9 @@ netlist named below.
        codes 12 to 14, where the law's steps are coarse. The 23 of them
        beyond the sign-off seeds stand on the open list as tonic:mc
        rows. The fine region is to be sized for the spread plus 3 sigma
-       of mismatch by the trim law, which is not built yet.
+       of mismatch by the trim law, which is not built yet. After the
+       resistor change of section 9 the 300-sample run at tt has no
+       miss, and the sign-off run one miss in 280 (ss_hot sample 25).
      - gm_trimmed_mc at seven corners (open), and a fresh 300-sample
        run at each review.
    * - 18
@@ -738,8 +740,39 @@ the cell are given in the following table.
 
 The change was run on the RC-extracted netlist. The sizing report
 (commit f4f1201) trims every corner to within 2.1 % of 20 uS and gives a
-window from at most 9.95 uS to at least 29.98 uS. The sign-off run and
-the mismatch and crossing runs are given with the open list below.
+window from at most 9.95 uS to at least 29.98 uS. The other runs of the
+change are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/vct_sky130.toml`` in .ci/run on a clean
+       clone of commit f4f1201 (two cores, 30 minutes for the whole
+       job)
+     - gm_trimmed, window_low, window_high and startup met at all seven
+       corners, the trimmed Gm from -2.06 % (ff_hot) to +1.55 %
+       (fs_cold). gm_trimmed_mc: 279 of 280 samples within +-3 %, the
+       miss -3.50 % at ss_hot sample 25 on code 14, the top of the fine
+       region. supply_current up to 18.25 uA (ss_hot) and
+       gm_common_mode from -4.45 to +6.54 % stay open.
+   * - ``signoff sim signoff/vct_sky130.toml vct --corner tt --samples
+       300`` on commit 7f68988
+     - All 300 samples within -2.31 to +2.39 %, on codes 4 to 12, where
+       the 300-sample run of section 8 had 25 misses.
+   * - ``make crossings`` on commit 7f68988
+     - 33 of 34 crossings run. Each misses at least one row, 48 misses
+       in all: gm_common_mode at 27, supply_current at 16, startup at 3
+       and window_high at 2 (25.28 and 25.40 uS at fs, 85 C with slow
+       passives). No crossing misses gm_trimmed or window_low. At ff,
+       85 C, 1.89 V with slow passives the 1 us ramp stalled at the
+       re-enable edge, and the run was stopped by hand after 23
+       minutes. The three startup misses are at -40 C (tt and ss with
+       fast passives, ff at 1.89 V), where a ramp from the dead cell
+       ended with the bias resistor at -0.011 to -0.044 V. That state is
+       not explained yet.
 
 The findings of the change are listed in the following table.
 
