@@ -165,6 +165,8 @@ proc finish {name status options text} {
                 append reason ", $first"
             }
         }
+        # paths in the report are given from the repository root
+        set reason [string map [list $::root/ ""] $reason]
         return [dict create status failed reason $reason]
     }
 
