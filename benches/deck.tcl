@@ -7,7 +7,7 @@ namespace eval deck {
 
     # The constant-gm bias also has a dead operating point. These values
     # start the schematic's operating point on the live one.
-    variable live {.nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9 v(xdut.n1)=0.6 v(xdut.s1)=0.9 v(xdut.s2)=0.9 v(xdut.sr)=0.9}
+    variable live {.nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9 v(xdut.n1)=0.6 v(xdut.s1)=0.9 v(xdut.s2)=0.9 v(xdut.sr)=0.9 v(xdut.x1)=1.3 v(xdut.x2)=1.3}
 
     # code of the operating point that seeds the extracted runs
     variable seedcode 8
@@ -159,4 +159,26 @@ proc deck::nodeset {values} {
         append text "\n+ [join [lrange $words $k $k+5]]"
     }
     return $text
+}
+
+# ------------------------------------------------------------------------
+# Loop gain of the source regulation
+# ------------------------------------------------------------------------
+
+# The gates of SHUNTS, the fingers of column 1's shunt, are moved onto a
+# probe in a copy of NETLIST written to DIR. Returns the loop gain at
+# 1 kHz in dB, the unity-gain frequency and the phase margin.
+proc deck::loop {header netlist vcm sizes nodeset shunts code vdd opmode dir} {
+    file mkdir $dir
+    lassign [tonic::extracted::breakGate [readFile $netlist] vct $shunts loopgate] text driver
+    set broken [file join $dir vct_loop.spice]
+    set channel [open $broken w]
+    puts $channel $text
+    close $channel
+
+    set map [list @OPMODE@ $opmode @BITS@ [bits $code $vdd] @DRIVER@ [string tolower $driver]]
+    set deck "[circuit $header $broken $vcm $sizes $nodeset]\n[string map $map [read vct_loop.ctl]]"
+    set figures [tonic::spice::run $deck -dir $dir -expect {loop_dc_db loop_fu loop_phase}]
+    dict set figures loop_pm [expr {180.0 + [dict get $figures loop_phase]}]
+    return $figures
 }

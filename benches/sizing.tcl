@@ -27,15 +27,18 @@ set vcm      0.65
 set vcmrange {0.60 0.70}
 set outputs  {0.2 0.4 0.6}
 set margin   0.05
-set columns  {M1 M2 MC1 MC2 M3 M4 M5 M6}
+set columns  {M1 M2 MC1 MC2 M3 M4 M5 M6 MSH1 MSH2 MB1 MB2}
+set least    60
 
 # Supply groups, by the devices whose channel ends on vdd
 set groups {
-    columns  {M3 M4}
-    bias     {MP1 MP2}
-    replica  {MPR}
-    startup  {MS1}
-    logic    {MPE MIP MTP*}
+    columns    {MB1 MB2 MSH1 MSH2}
+    bias       {MP1 MP2}
+    replica    {MPR MPS}
+    reference  {MF}
+    startup    {MS1}
+    logic      {MPE MIP MTP*}
+    capacitors {MGC}
 }
 
 proc fail {message} {
@@ -136,7 +139,7 @@ proc pointControl {code vdd opmode} {
             }
         }
     }
-    foreach name {M1 M3} {
+    foreach name {M1 M3 MSH1 MB1} {
         set k 0
         foreach pair [dict get $::drawn $name] {
             incr k
@@ -236,10 +239,10 @@ foreach corner $corners {
         }
     }
 
-    # Gm of one column from the small-signal parameters of M1 and M3 at
-    # the operating point, as a second reading of Gm from .ac. M3's bulk
-    # is tied to its source, so its gmb term is left out.
-    foreach name {M1 M3} {
+    # Gm of one column from the small-signal parameters of M1, M3, MSH1
+    # and MB1 at the operating point, as a second reading of Gm from .ac.
+    # M3's bulk is tied to its source, so its gmb term is left out.
+    foreach name {M1 M3 MSH1 MB1} {
         foreach parameter {gm gmbs gds} {
             set sum 0.0
             set k 0
@@ -250,13 +253,34 @@ foreach corner $corners {
             set small($name,$parameter) $sum
         }
     }
-    set hand [tonic::hand::gm $small(M3,gm) 0 $small(M3,gds) \
-        $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
+    set conductance [tonic::hand::sourceConductance $small(M3,gm) $small(M3,gds) \
+        $small(MSH1,gm) $small(MSH1,gds) $small(MB1,gds)]
+    set hand [tonic::hand::gm $conductance $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
     set measured [dict get $point gm]
     if {abs($hand - $measured) > 0.1 * $measured} {
         fail "[dict get $corner name]: Gm $measured from .ac, $hand from the operating point"
     }
     dict set point gm_hand $hand
+
+    # Loop gain of column 1, and by hand from the same operating point.
+    # A factor of 2 is 6 dB, so 1.5 dB apart fails.
+    set shunts [lmap pair [dict get $drawn MSH1] {lindex $pair 0}]
+    if {[catch {
+        set loop [deck::loop $header $netlist $vcm $sizes $nodeset $shunts $code $vdd \
+            [deck::opmode $run $code] [file join $dir loop]]
+    } message]} {
+        fail "[dict get $corner name] loop: $message"
+    }
+    set handLoop [tonic::hand::loopGain $small(MSH1,gm) $small(M3,gm) $small(M3,gds) \
+        $small(MB1,gds) $small(MSH1,gds) $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
+    dict set loop loop_hand_db [expr {20.0 * log10($handLoop)}]
+    if {abs([dict get $loop loop_hand_db] - [dict get $loop loop_dc_db]) > 1.5} {
+        fail "[dict get $corner name]: loop gain [dict get $loop loop_dc_db] dB simulated,\
+            [dict get $loop loop_hand_db] dB by hand"
+    }
+    if {[dict get $loop loop_pm] < $least} {
+        fail "[dict get $corner name]: phase margin [dict get $loop loop_pm] degrees, at least $least needed"
+    }
 
     # The groups must add up to the supply current.
     set sums {}
@@ -274,7 +298,7 @@ foreach corner $corners {
         fail "[dict get $corner name]: supply groups add to $total, the supply gives $idd"
     }
     dict set results [dict get $corner name] [dict create \
-        corner $corner code $code gms $gms point $point sums $sums]
+        corner $corner code $code gms $gms point $point sums $sums loop $loop]
 }
 
 # Trim steps over temperature at tt, from the Gm table alone
@@ -404,7 +428,7 @@ lappend text [report::table "20 60" {Item Value} [list \
     [list Commit $commit] \
     [list "Extracted netlist" "[file tail $netlist], sha1 [report::digest $netlist]"] \
     [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest [tonic::sizes::path vct]]"] \
-    [list "Run folders" "build/sizing/CORNER/seed, table and point"] \
+    [list "Run folders" "build/sizing/CORNER/seed, table, point and loop"] \
     [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
 
 lappend text "2 Trimmed Gm" "============" ""
@@ -412,10 +436,12 @@ lappend text "The code is chosen from the 16-code table at an input common mode 
     "$vcm V with the output at 0.4 V. Gm at the same code is also given at" \
     "both ends of the input common-mode range, which the project's own" \
     "row gm_common_mode judges. Gm is the real part of the output current" \
-    "for 1 V of differential input in .ac at 1 Hz. Gm by" \
-    "hand is g = gm3 gmb1 / g1 with g1 = gm3 + gds3 + gm1 + gmb1 + gds1," \
-    "taken from the operating-point parameters of M1 and M3 of one column." \
-    "The run fails where it differs from Gm by .ac by more than 10 %." ""
+    "for 1 V of differential input in .ac at 1 Hz. Gm by hand is" \
+    "g = Gs gmb1 / (Gs + gm1 + gmb1 + gds1), where" \
+    "Gs = (gm3 + gds3) (gdsb + gmsh) / (gdsb + gds3) + gdssh is the" \
+    "conductance that the source regulation presents at s1. The terms are" \
+    "the operating-point parameters of M1, M3, MSH1 (sh) and MB1 (b) of one" \
+    "column. The run fails where it differs from Gm by .ac by more than 10 %." ""
 set rows {}
 dict for {name result} $results {
     set point [dict get $result point]
@@ -480,8 +506,10 @@ lappend text "Gm at code 15 at ss_cold is [us [dict get $point gm_top_1]]," \
 
 lappend text "4 Current budget" "================" ""
 lappend text "The supply current at the trimmed code is split by the devices whose" \
-    "channel ends on vdd. The replica group is MPR, which feeds the replica" \
-    "column and the trim string. The string current is taken out of the" \
+    "channel ends on vdd. The columns' current comes through MB1 and MB2," \
+    "which feed M3 and M4, and through the shunts MSH1 and MSH2. The replica" \
+    "group is MPR, which feeds M3R and the trim string, and MPS. The gate" \
+    "reference is MF. The string current is taken out of the" \
     "supply-current row and is listed on its own. The groups add up to the" \
     "supply current within 1 % at every corner, or the run fails. The" \
     "currents are given in uA in the following table." ""
@@ -493,15 +521,38 @@ dict for {name result} $results {
     set idd [dict get $point idd]
     lappend rows [list $name [ua [dict get $sums columns]] [ua [dict get $sums bias]] \
         [ua [expr {[dict get $sums replica] - $istring}]] [ua $istring] \
-        [ua [dict get $sums startup]] [ua [dict get $sums logic]] \
+        [ua [dict get $sums reference]] [ua [dict get $sums startup]] \
+        [ua [expr {[dict get $sums logic] + [dict get $sums capacitors]}]] \
         [ua $idd] [ua [expr {$idd - $istring}]]]
 }
-lappend text [report::table "12 10 10 10 10 10 10 10 12" [list Corner "Columns (M3, M4)" \
-    "Bias (MP1, MP2)" "Replica" "String" "Start-up (MS1)" "Enable and trim logic" \
-    "Supply" "Supply less string"] $rows] ""
+lappend text [report::table "12 10 10 10 10 10 10 10 10 12" [list Corner "Columns" \
+    "Bias (MP1, MP2)" "Replica" "String" "Gate reference (MF)" "Start-up (MS1)" \
+    "Enable, trim logic and MGC" "Supply" "Supply less string"] $rows] ""
 lappend text "The supply-current row allows 15 uA without the string." ""
 
-lappend text "5 Trim steps over temperature" "=============================" ""
+lappend text "5 Source regulation loop" "========================" ""
+lappend text "The loop that holds s1 (M3, MB1 and MSH1) is broken at the gates of" \
+    "MSH1's fingers, which are moved onto one probe node in a copy of the" \
+    "extracted netlist, so the wiring between those gates is left out. The" \
+    "return ratio is taken by voltage and current injection at that node" \
+    "(Middlebrook's double injection) at the trimmed code, from 1 kHz to" \
+    "1 GHz. The unity-gain frequency is the last fall through 0 dB, so a" \
+    "peak above it is not passed over. The loop gain by hand is" \
+    "gmsh (gm3 + gds3) / ((gdsb + gds3) (gm1 + gmb1 + gds1 + gdssh) + (gm3 + gds3) gdsb)" \
+    "from the operating point, and the run fails where it differs from the" \
+    "simulated gain at 1 kHz by more than 1.5 dB, or where the phase margin" \
+    "is under $least degrees. The results are given in the following table." ""
+set rows {}
+dict for {name result} $results {
+    set loop [dict get $result loop]
+    lappend rows [list $name [dict get $result code] [format %.1f [dict get $loop loop_dc_db]] \
+        [format %.1f [dict get $loop loop_hand_db]] \
+        [format %.2f [expr {[dict get $loop loop_fu] / 1e6}]] [format %.1f [dict get $loop loop_pm]]]
+}
+lappend text [report::table "14 8 16 16 16 14" [list Corner Code "Loop gain at 1 kHz (dB)" \
+    "Loop gain by hand (dB)" "Unity gain (MHz)" "Phase margin (deg)"] $rows] ""
+
+lappend text "6 Trim steps over temperature" "=============================" ""
 lappend text "The bias resistor and the trim string are made of one resistor unit," \
     "so each step, which follows the ratio of the string's resistance to the" \
     "bias resistor's, should hold over temperature. The following table gives" \
@@ -520,9 +571,9 @@ lappend text [report::table "14 16 16 14 14" [list Temperature "Largest fine ste
 lappend text "The unit reads [format %.2f [expr {[dict get $unit -40] / 1e3}]]," \
     "[format %.2f [expr {[dict get $unit 27] / 1e3}]] and" \
     "[format %.2f [expr {[dict get $unit 85] / 1e3}]] kohm at -40, 27 and 85 C in these" \
-    "runs, so the body's temperature coefficient is not applied (section 6)." ""
+    "runs, so the body's temperature coefficient is not applied (section 7)." ""
 
-lappend text "6 Window with the model card's coefficient" "==========================================" ""
+lappend text "7 Window with the model card's coefficient" "==========================================" ""
 lappend text "The kit's combined library gives the body of res_xhigh_po a card with" \
     "tc1 = [dict get $card tc1]/K and tc2 = [dict get $card tc2]/K2 at [dict get $card tnom] C," \
     "which ngspice does not apply. Because the untrimmed Gm goes as one over" \

@@ -207,4 +207,39 @@ test corners-5.5 {a missing subcircuit fails} -body {
     tonic::extracted::spread $text nocell {top 1.5}
 } -returnCodes error -result {no subcircuit nocell in the netlist}
 
+# ------------------------------------------------------------------------
+# Loop probe
+# ------------------------------------------------------------------------
+
+test corners-6.1 {breakGate moves every finger's gate onto the probe node} -body {
+    lassign [tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {X0 X1} loopgate] text driver
+    list $driver [lsearch -all -inline -regexp [split $text \n] {^(X[01]|Vloop|Iloop) }]
+} -result {x1__a_10_20t0 {{X0 s1 loopgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {X1 vdd loopgate s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {Vloop loopgate x1__a_10_20t0 dc 0 ac 1} {Iloop 0 loopgate dc 0 ac 0}}}
+
+test corners-6.2 {the probe goes in just before .ends, from the first finger met, and other lines stay} -body {
+    lassign [tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {X1 X0} loopgate] text driver
+    set lines [split [string trim $text] \n]
+    list $driver [lrange $lines end-2 end] [expr {"X3 vdd other s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5" in $lines}]
+} -result {x1__a_10_20t0 {{Vloop loopgate x1__a_10_20t0 dc 0 ac 1} {Iloop 0 loopgate dc 0 ac 0} .ends} 1}
+
+test corners-6.3 {gates on two nets fail} -body {
+    tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {X0 X3} loopgate
+} -returnCodes error -result {breakGate: gates on two nets, x1 and other}
+
+test corners-6.4 {an instance that is not there fails} -body {
+    tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {X0 X9} loopgate
+} -returnCodes error -result {breakGate: X9 is not in cell}
+
+test corners-6.5 {a resistor is not a transistor} -body {
+    tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {X4} loopgate
+} -returnCodes error -match glob -result {breakGate: X4 is not a transistor*}
+
+test corners-6.6 {a missing subcircuit fails} -body {
+    tonic::extracted::breakGate [readCase extracted_shunt.spice] nocell {X0} loopgate
+} -returnCodes error -result {no subcircuit nocell in the netlist}
+
+test corners-6.7 {no instance fails} -body {
+    tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {} loopgate
+} -returnCodes error -result {breakGate: no instance given}
+
 cleanupTests

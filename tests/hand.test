@@ -18,32 +18,56 @@ customMatch near nearMatch
 # g1 and Gm
 # ------------------------------------------------------------------------
 
-# Case A: gm3 = 20u, gmb3 = 0, gds3 = 0.5u, gm1 = 12u, gmb1 = 4u, gds1 = 0.3u
-#   g1 = 20 + 0 + 0.5 + 12 + 4 + 0.3 = 36.8 uS
-#   Gm = (20 + 0) * 4 / 36.8       = 2.173913 uS
-test hand-1.1 {g1, case A} -body {
-    tonic::hand::g1 20e-6 0 0.5e-6 12e-6 4e-6 0.3e-6
-} -match near -result 36.8e-6
+# Case A: gm3 = 14u, gds3 = 0.1u, gmsh = 50u, gdssh = 2u, gdsb = 0.02u
+#   Gs = (14 + 0.1) * (0.02 + 50) / (0.02 + 0.1) + 2
+#      = 14.1 * 50.02 / 0.12 + 2 = 5877.35 + 2 = 5879.35 uS
+#   with gm1 = 62u, gmb1 = 20u, gds1 = 0.7u:
+#   g1 = 5879.35 + 62 + 20 + 0.7 = 5962.05 uS
+#   Gm = 5879.35 * 20 / 5962.05 = 19.722579 uS
+test hand-1.1 {source conductance, case A} -body {
+    tonic::hand::sourceConductance 14e-6 0.1e-6 50e-6 2e-6 0.02e-6
+} -match near -result 5879.35e-6
 
-test hand-1.2 {Gm, case A} -body {
-    tonic::hand::gm 20e-6 0 0.5e-6 12e-6 4e-6 0.3e-6
-} -match near -result 2.1739130e-6
+test hand-1.2 {g1, case A} -body {
+    tonic::hand::g1 5879.35e-6 62e-6 20e-6 0.7e-6
+} -match near -result 5962.05e-6
 
-# Case B: gm3 = 20u, gmb3 = 5u, gds3 = 1u, gm1 = 10u, gmb1 = 3u, gds1 = 0.5u
-#   g1 = 20 + 5 + 1 + 10 + 3 + 0.5 = 39.5 uS
-#   Gm = (20 + 5) * 3 / 39.5       = 1.898734 uS
-test hand-1.3 {g1, case B} -body {
-    tonic::hand::g1 20e-6 5e-6 1e-6 10e-6 3e-6 0.5e-6
-} -match near -result 39.5e-6
+test hand-1.3 {Gm, case A} -body {
+    tonic::hand::gm 5879.35e-6 62e-6 20e-6 0.7e-6
+} -match near -result 19.722579e-6
 
-test hand-1.4 {Gm, case B} -body {
-    tonic::hand::gm 20e-6 5e-6 1e-6 10e-6 3e-6 0.5e-6
-} -match near -result 1.8987342e-6
+# Case B, the plain follower: M3's drain on the supply is a gdsb of 1 S,
+# and without a shunt Gs = 20.5u * 1 / (1 + 0.5u) = 20.499990 uS. With
+# gm1 = 12u, gmb1 = 4u, gds1 = 0.3u and Gs taken as 20.5 uS,
+#   Gm = 20.5 * 4 / (20.5 + 12 + 4 + 0.3) = 2.2282609 uS
+test hand-1.4 {source conductance of a plain follower} -body {
+    tonic::hand::sourceConductance 20e-6 0.5e-6 0 0 1
+} -match near -result 20.499990e-6
 
-# Integers: g1 = 20 + 0 + 1 + 12 + 4 + 2 = 39, Gm = 20 * 4 / 39 = 2.051282
-test hand-1.5 {Gm of integers avoids integer division} -body {
-    tonic::hand::gm 20 0 1 12 4 2
-} -match near -result 2.0512821
+test hand-1.5 {Gm of a plain follower} -body {
+    tonic::hand::gm 20.5e-6 12e-6 4e-6 0.3e-6
+} -match near -result 2.2282609e-6
+
+# Integers: g1 = 20 + 12 + 4 + 2 = 38, Gm = 20 * 4 / 38 = 2.1052632
+test hand-1.6 {Gm of integers avoids integer division} -body {
+    tonic::hand::gm 20 12 4 2
+} -match near -result 2.1052632
+
+# Loop gain, case A with gdssh = 2u:
+#   follower = 14.1u, source = 62 + 20 + 0.7 + 2 = 84.7u
+#   denominator = 0.12u * 84.7u + 14.1u * 0.02u = 10.164e-12 + 0.282e-12
+#               = 10.446e-12
+#   T0 = 50u * 14.1u / 10.446e-12 = 67.48995
+test hand-1.7 {loop gain, case A} -body {
+    tonic::hand::loopGain 50e-6 14e-6 0.1e-6 0.02e-6 2e-6 62e-6 20e-6 0.7e-6
+} -match near -result 67.48995
+
+# Swapping gm3 and gmsh, both in the numerator, changes only the
+# follower term: 50.1u * 0.02u = 1.002e-12, denominator 11.166e-12,
+#   T0 = 14u * 50.1u / 11.166e-12 = 62.81569
+test hand-1.8 {loop gain with gm3 and gmsh swapped} -body {
+    tonic::hand::loopGain 14e-6 50e-6 0.1e-6 0.02e-6 2e-6 62e-6 20e-6 0.7e-6
+} -match near -result 62.81569
 
 # ------------------------------------------------------------------------
 # Bulk transconductance
@@ -79,15 +103,27 @@ test hand-3.1 {gmb rejects text} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 test hand-3.2 {g1 rejects an empty value} -body {
-    tonic::hand::g1 20e-6 {} 0.5e-6 12e-6 4e-6 0.3e-6
+    tonic::hand::g1 20e-6 {} 4e-6 0.3e-6
 } -returnCodes error -match glob -result {*not a number*}
 
 test hand-3.3 {gm rejects text} -body {
-    tonic::hand::gm 20e-6 0 0.5e-6 12e-6 four 0.3e-6
+    tonic::hand::gm 20e-6 12e-6 four 0.3e-6
 } -returnCodes error -match glob -result {*not a number*}
 
 test hand-3.4 {gm fails where g1 is zero} -body {
-    tonic::hand::gm 0 0 0 0 0 0
+    tonic::hand::gm 0 0 0 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test hand-3.5 {source conductance fails without a load at x1} -body {
+    tonic::hand::sourceConductance 14e-6 0 50e-6 2e-6 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test hand-3.6 {loop gain rejects text} -body {
+    tonic::hand::loopGain 50e-6 14e-6 0.1e-6 small 2e-6 62e-6 20e-6 0.7e-6
+} -returnCodes error -match glob -result {*not a number*}
+
+test hand-3.7 {loop gain fails on an all-zero denominator} -body {
+    tonic::hand::loopGain 50e-6 0 0 0 0 0 0 0
 } -returnCodes error -match glob -result {*must be positive*}
 
 # ------------------------------------------------------------------------

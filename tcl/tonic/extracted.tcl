@@ -218,3 +218,72 @@ proc ::tonic::extracted::match {devices table} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------------
+# Loop probe
+# ------------------------------------------------------------------------
+
+# breakGate TEXT CELL INSTANCES NODE
+#
+# Moves the gate of each transistor in INSTANCES onto the new node NODE
+# and puts a probe between it and the gate's old node: Vloop, which takes
+# the voltage injection, and Iloop, which takes the current injection.
+# Continuation lines are joined. Returns the new text and the old gate
+# node of the first of INSTANCES in the netlist.
+# With wire resistance each finger's gate sat on its own piece of the
+# net, and all of them now share one node.
+proc ::tonic::extracted::breakGate {text cell instances node} {
+    if {![llength $instances]} {
+        return -code error -errorcode {TONIC EXTRACTED} "breakGate: no instance given"
+    }
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    set inside 0
+    set found 0
+    set driver ""
+    set moved {}
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $trimmed -> name] && $name eq $cell} {
+            set inside 1
+            set found 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $trimmed]} {
+            if {$driver eq ""} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "breakGate: none of $instances is in $cell"
+            }
+            lappend lines "Vloop $node $driver dc 0 ac 1" "Iloop 0 $node dc 0 ac 0"
+            set inside 0
+        } elseif {$inside && [lindex $trimmed 0] in $instances} {
+            set instance [lindex $trimmed 0]
+            set words [Words $trimmed]
+            if {[llength $words] != 6} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "breakGate: $instance is not a transistor: $trimmed"
+            }
+            set gate [lindex $words 2]
+            if {$driver eq ""} {
+                set driver $gate
+            } elseif {[Base $gate] ne [Base $driver]} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "breakGate: gates on two nets, [Base $driver] and [Base $gate]"
+            }
+            set parts [regexp -all -inline {\S+} $trimmed]
+            set line [join [lreplace $parts 2 2 $node]]
+            lappend moved $instance
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        return -code error -errorcode {TONIC EXTRACTED} "no subcircuit $cell in the netlist"
+    }
+    if {$inside} {
+        return -code error -errorcode {TONIC EXTRACTED} "subcircuit $cell is not closed"
+    }
+    foreach instance $instances {
+        if {$instance ni $moved} {
+            return -code error -errorcode {TONIC EXTRACTED} "breakGate: $instance is not in $cell"
+        }
+    }
+    return [list [join $lines \n] $driver]
+}

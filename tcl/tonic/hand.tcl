@@ -15,18 +15,46 @@ proc ::tonic::hand::gmb {gm gamma phiF vsb} {
     return [expr {$gm * $gamma / (2.0 * sqrt($potential))}]
 }
 
-proc ::tonic::hand::g1 {gm3 gmb3 gds3 gm1 gmb1 gds1} {
-    ::tonic::numbers "tonic::hand::g1" $gm3 $gmb3 $gds3 $gm1 $gmb1 $gds1
-    return [expr {double($gm3) + $gmb3 + $gds3 + $gm1 + $gmb1 + $gds1}]
+# Small-signal conductance that the flipped voltage follower presents at
+# s1: M3 as a common-gate stage into x1, where MB1's output conductance
+# gdsb loads it and the shunt's gate takes its voltage.
+proc ::tonic::hand::sourceConductance {gm3 gds3 gmsh gdssh gdsb} {
+    ::tonic::numbers "tonic::hand::sourceConductance" $gm3 $gds3 $gmsh $gdssh $gdsb
+    set load [expr {double($gdsb) + $gds3}]
+    if {$load <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::sourceConductance: gdsb+gds3 = $load, must be positive"
+    }
+    return [expr {($gm3 + $gds3) * ($gdsb + $gmsh) / $load + $gdssh}]
 }
 
-proc ::tonic::hand::gm {gm3 gmb3 gds3 gm1 gmb1 gds1} {
-    set total [g1 $gm3 $gmb3 $gds3 $gm1 $gmb1 $gds1]
+proc ::tonic::hand::g1 {gs gm1 gmb1 gds1} {
+    ::tonic::numbers "tonic::hand::g1" $gs $gm1 $gmb1 $gds1
+    return [expr {double($gs) + $gm1 + $gmb1 + $gds1}]
+}
+
+# Gm of one column: the share of gmb1 that s1's conductance GS keeps off
+# the source.
+proc ::tonic::hand::gm {gs gm1 gmb1 gds1} {
+    set total [g1 $gs $gm1 $gmb1 $gds1]
     if {$total <= 0} {
         return -code error -errorcode {TONIC HAND} \
             "tonic::hand::gm: g1 = $total, must be positive"
     }
-    return [expr {($gm3 + $gmb3) * $gmb1 / $total}]
+    return [expr {double($gs) * $gmb1 / $total}]
+}
+
+# Low-frequency return ratio of the loop broken at the shunt's gate.
+proc ::tonic::hand::loopGain {gmsh gm3 gds3 gdsb gdssh gm1 gmb1 gds1} {
+    ::tonic::numbers "tonic::hand::loopGain" $gmsh $gm3 $gds3 $gdsb $gdssh $gm1 $gmb1 $gds1
+    set follower [expr {double($gm3) + $gds3}]
+    set source [expr {double($gm1) + $gmb1 + $gds1 + $gdssh}]
+    set total [expr {($gdsb + $gds3) * $source + $follower * $gdsb}]
+    if {$total <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::loopGain: denominator $total, must be positive"
+    }
+    return [expr {$gmsh * $follower / $total}]
 }
 
 # Resistance at TEMP over that at TNOM, from a model card's tc1 and tc2.

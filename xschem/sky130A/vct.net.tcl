@@ -14,11 +14,23 @@ proc dev {name symbol args} {
     lappend ::devices [list $name $symbol $args]
 }
 
-# main columns
-dev M3   nfet_01v8_lvt D vdd G vc2m S s1  B s1
-dev M4   nfet_01v8_lvt D vdd G vc2m S s2  B s2
-dev M1   pfet_01v8     D d1  G nr   S s1  B inp
-dev M2   pfet_01v8     D d2  G nr   S s2  B inn
+# main columns, each source held by a flipped voltage follower
+dev MB1  pfet_01v8     D x1  G p1   S vdd B vdd
+dev MB2  pfet_01v8     D x2  G p1   S vdd B vdd
+dev M3   nfet_01v8_lvt D x1  G vc2m S s1  B s1
+dev M4   nfet_01v8_lvt D x2  G vc2m S s2  B s2
+dev MSH1 pfet_01v8_lvt D s1  G x1   S vdd B vdd
+dev MSH2 pfet_01v8_lvt D s2  G x2   S vdd B vdd
+
+# Loop compensation on x1 and x2, and decoupling of the shared gates g
+# and vc2m, whose source impedance otherwise lets s1 ring near 10 MHz.
+# Each is a MOS capacitor biased in inversion at its node's voltage.
+dev MXC1 nfet_01v8     D vss G x1   S vss B vss
+dev MXC2 nfet_01v8     D vss G x2   S vss B vss
+dev MGC  pfet_01v8     D vdd G g    S vdd B vdd
+dev MVC  nfet_01v8     D vss G vc2m S vss B vss
+dev M1   pfet_01v8     D d1  G g    S s1  B inp
+dev M2   pfet_01v8     D d2  G g    S s2  B inn
 dev MC1  pfet_01v8_lvt D e1  G vcas S d1  B d1
 dev MC2  pfet_01v8_lvt D out G vcas S d2  B d2
 dev M5   nfet_01v8_lvt D e1  G e1   S vss B vss
@@ -41,15 +53,23 @@ dev MS4  nfet_01v8     D x   G n1   S vss B vss
 dev MS5  nfet_01v8     D x   G enb  S vss B vss
 dev MS3  nfet_01v8     D p1  G x    S vss B vss
 
-# replica at the input common mode, and the cascode bias
+# Replica at the input common mode, and the cascode bias. M3R runs at
+# the current density of M3, and MPS stands in for the shunt with a fixed
+# share of the replica current, because the replica carries no signal.
 dev MPR  pfet_01v8     D vc2r G p1  S vdd B vdd
+dev MPS  pfet_01v8     D sr  G p1   S vdd B vdd
 dev M3R  nfet_01v8_lvt D vc2r G vc2r S sr B sr
-dev M1R  pfet_01v8     D pc  G nr   S sr  B cm
+dev M1R  pfet_01v8     D pc  G g    S sr  B cm
 dev MCB  pfet_01v8_lvt D vcas G vcas S pc B pc
 dev MNC  nfet_01v8     D vcas G n1  S vss B vss
 dev RX   res_xhigh_po_0p35 P pc M er B vss
 dev M5R  nfet_01v8_lvt D er  G er   S vss B vss
 dev MNT  nfet_01v8     D sbot G n1  S vss B vss
+
+# Gate reference of the input devices, one VGS below the sensed common
+# mode, so that their gate-bulk voltage stays put over the input range.
+dev MF   nfet_01v8     D vdd G cm   S g   B g
+dev MNF  nfet_01v8     D g   G n1   S vss B vss
 
 # Input common-mode sense for the replica's bulk. A resistive average is
 # linear in the differential input, where two bulks on inp and inn are not.
