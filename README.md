@@ -72,14 +72,16 @@ The commands of this release are listed below.
 | `tonic::corners::header`| a corner of the limits file            | the model header of that corner |
 | `tonic::extracted::devices` | an extracted netlist               | its devices with their nets    |
 | `tonic::extracted::nets`| an extracted netlist                   | its nodes, wire pieces included |
+| `tonic::extracted::breakGate` | a netlist and transistor instances | the netlist with their gates on a loop probe |
+| `tonic::hand::loopGain` | operating-point parameters of a column | the source regulation's loop gain |
 | `tonic::specs::read`    | limits and configuration files         | their `[[spec]]` rows          |
 | `tonic::specs::judge`   | rows and one run's figures             | rows met, missed and not measured |
 
 `make report` extracts the drawn cell with `signoff extract` and runs
 benches/sizing.tcl on it at the seven sign-off corners. It writes
 doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
-the headroom at the top code, the current budget and the trim steps over
-temperature.
+the headroom at the top code, the current budget, the loop gain and phase
+margin of the source regulation, and the trim steps over temperature.
 
 Every row is judged on the netlist that Magic extracts with wire
 resistance and capacitance (`parasitics = "rc"`). That netlist has
