@@ -22,13 +22,13 @@ if {[llength $argv] != 2} {
 lassign $argv netlist report
 set netlist [file normalize $netlist]
 
-set target   20e-6
-set vcm      0.65
-set vcmrange {0.60 0.70}
-set outputs  {0.2 0.4 0.6}
-set margin   0.05
-set columns  {M1 M2 MC1 MC2 M3 M4 M5 M6 MSH1 MSH2 MB1 MB2}
-set least    60
+set target     20e-6
+set vcm        0.65
+set vcmrange   {0.60 0.70}
+set outputs    {0.2 0.4 0.6}
+set margin     0.05
+set leastPhase 60
+set columns    {M1 M2 MC1 MC2 M3 M4 M5 M6 MSH1 MSH2 MB1 MB2}
 
 # Supply groups, by the devices whose channel ends on vdd
 set groups {
@@ -278,8 +278,8 @@ foreach corner $corners {
         fail "[dict get $corner name]: loop gain [dict get $loop loop_dc_db] dB simulated,\
             [dict get $loop loop_hand_db] dB by hand"
     }
-    if {[dict get $loop loop_pm] < $least} {
-        fail "[dict get $corner name]: phase margin [dict get $loop loop_pm] degrees, at least $least needed"
+    if {[dict get $loop loop_pm] < $leastPhase} {
+        fail "[dict get $corner name]: phase margin [dict get $loop loop_pm] degrees, at least $leastPhase needed"
     }
 
     # The groups must add up to the supply current.
@@ -541,7 +541,7 @@ lappend text "The loop that holds s1 (M3, MB1 and MSH1) is broken at the gates o
     "gmsh (gm3 + gds3) / ((gdsb + gds3) (gm1 + gmb1 + gds1 + gdssh) + (gm3 + gds3) gdsb)" \
     "from the operating point, and the run fails where it differs from the" \
     "simulated gain at 1 kHz by more than 1.5 dB, or where the phase margin" \
-    "is under $least degrees. The results are given in the following table." ""
+    "is under $leastPhase degrees. The results are given in the following table." ""
 set rows {}
 dict for {name result} $results {
     set loop [dict get $result loop]
