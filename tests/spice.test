@@ -192,6 +192,27 @@ test spice-2.22 {a singular matrix on standard output still fails} -body {
     tonic::spice::parse "Warning: singular matrix:  check node a\ngm = 2e-5\nNote: Source stepping completed\n"
 } -returnCodes error -match glob -result {*singular matrix:  check node a*}
 
+# fs_cold sample 25 of the regulated cell's first sign-off run
+test spice-2.23 {an overflowed power term that gmin stepping gets past is a note} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Error: 8.4144e+173, 2 out of range for ^}
+        {    in line b.xdut.x305.x0.brbody}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}} \n]
+} -result {gm 2e-5}
+
+test spice-2.24 {an overflowed power term after the last completed stepping fails} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Note: Dynamic gmin stepping completed}
+        {Error: 8.4144e+173, 2 out of range for ^}} \n]
+} -returnCodes error -match glob -result {*out of range for ^*}
+
+test spice-2.25 {another out-of-range error still fails after a stepping} -body {
+    tonic::spice::parse "gm = 2e-5\n" -stderr [join {
+        {Error: index 40 out of range for v(xdut.s1)}
+        {Note: Dynamic gmin stepping completed}} \n]
+} -returnCodes error -match glob -result {*out of range for v(xdut.s1)*}
+
 # ------------------------------------------------------------------------
 # Faults in real runs
 # ------------------------------------------------------------------------

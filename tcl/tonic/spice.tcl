@@ -272,15 +272,16 @@ proc ::tonic::spice::parse {text args} {
 
     # Standard error
     # Gmin and source stepping meet singular matrices on the way and go on
-    # with a smaller step. Such a warning stands only where no stepping
-    # completes after it.
+    # with a smaller step, and a Newton step that overshoots can overflow a
+    # resistor model's power term before ngspice falls back on gmin
+    # stepping. Such a line stands only where no stepping completes after it.
     set stepping {}
     foreach line [split [dict get $options -stderr] \n] {
         set line [string trimright $line]
         if {[Measure $line failed problems]} {
             continue
         }
-        if {[regexp -nocase {singular matrix} $line]} {
+        if {[regexp -nocase {singular matrix|error: \S+, \S+ out of range for \^} $line]} {
             lappend stepping [string trim $line]
         } elseif {[regexp -nocase {stepping completed} $line]} {
             set stepping {}
