@@ -37,7 +37,7 @@ set groups {
     replica    {MPR MPS}
     reference  {MF}
     startup    {MS1}
-    logic      {MPE MIP MTP*}
+    logic      {MPE MIP MTP* MXO*}
     capacitors {MGC}
 }
 

@@ -21,7 +21,7 @@ set floorplan::rows {
     {RCB3 MG?3_*}
     {MXC1 M5 M3 M4 M3R MF M6 MXC2}
     {M1R MC1 M1 M2 MC2}
-    {MB1 MSH1 MGC MSH2 MB2}
+    {MXO1 MB1 MSH1 MGC MSH2 MB2 MXO2}
 }
 
 # input pair, each well closed by a p+ ring to vss

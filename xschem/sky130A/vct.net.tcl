@@ -22,6 +22,11 @@ dev M4   nfet_01v8_lvt D x2  G vc2m S s2  B s2
 dev MSH1 pfet_01v8_lvt D s1  G x1   S vdd B vdd
 dev MSH2 pfet_01v8_lvt D s2  G x2   S vdd B vdd
 
+# With ibias_en low MB1 and MB2 stop, x1 and x2 fall and the shunts would
+# turn fully on, so these switches hold x1 and x2 at vdd.
+dev MXO1 pfet_01v8     D x1  G ibias_en S vdd B vdd
+dev MXO2 pfet_01v8     D x2  G ibias_en S vdd B vdd
+
 # Loop compensation on x1 and x2, and decoupling of the shared gates g
 # and vc2m, whose source impedance otherwise lets s1 ring near 10 MHz.
 # Each is a MOS capacitor biased in inversion at its node's voltage.

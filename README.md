@@ -10,7 +10,8 @@ needs first.
 TONIC is a Tcl package that sizes, lays out, characterises and trims a
 low-voltage bulk-driven transconductor (VCT) on SKY130 and SG13G2. This
 release holds the SKY130 VCT cell with its constant-gm bias, start-up,
-replica and 4-bit trim string, drawn in Magic and run through sign-off.
+replica and 4-bit trim string, and with the input devices' sources held
+by flipped voltage followers, drawn in Magic and run through sign-off.
 
 ## 1 Tools
 
@@ -49,8 +50,10 @@ The inputs must sit at a common mode of 0.60 to 0.70 V. Two chains of
 1.33 Mohm each at tt, from inp and from inn, give the replica their
 average, so the cell loads a driving source with 2.65 Mohm between the
 inputs.
-Gm moves with the common mode by about 0.6 % per 10 mV, so a block
-should drive both inputs in antiphase about a fixed common mode.
+The gates of the input devices follow the same average one VGS below
+it, so Gm moves with the common mode by at most about 0.5 % per 10 mV
+(at the cold corners) and 0.2 % per 10 mV at tt. A block should still
+drive both inputs in antiphase about a fixed common mode.
 
 A session in tclsh, xschem's console or Magic's console loads the package
 and chooses a kit.
@@ -91,9 +94,10 @@ netlist with it through `.nodeset`. Gm is read from `.ac` at 1 Hz.
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
 project's own, gm_common_mode, which judges Gm at the trimmed code at
-both ends of the input common-mode range against the same +-3 % as
-gm_trimmed. It is a binding row and stays on the open list while it is
-missed (see doc/design_review.rst, section 3).
+both ends of the input common-mode range against 20 uS with the same
++-3 % as gm_trimmed, so the trim error counts in it. It is a binding row
+and stays on the open list while it is missed (see doc/design_review.rst,
+sections 3 and 10).
 
 Two longer runs stand outside CI and are repeated at each design
 review. `make crossings` runs the vct bench at the 34 crossings of the
