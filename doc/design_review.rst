@@ -12,9 +12,10 @@ does about it and the run or test that covers it. A finding whose part is
 not built yet is marked as not covered yet. Section 3 answers the cases
 of a second review of the plan, section 4 gives the open weaknesses,
 sections 5 to 7 give the reviews of the changes made since, section 8
-the review of the first drawn cell, and section 9 the review of the
-change of the trim string and bias resistor to res_xhigh_po. The SG13G2
-cell, the gyrator and the ramp are not built in this release.
+the review of the first drawn cell, section 9 the review of the
+change of the trim string and bias resistor to res_xhigh_po, and
+section 10 the review of the regulated source nodes. The SG13G2 cell,
+the gyrator and the ramp are not built in this release.
 
 2 Findings of the plan review
 =============================
@@ -869,3 +870,271 @@ The findings of the change are listed in the following table.
      - Not fixed by this change. The regulated source nodes of finding
        15 are the next change of the column.
      - supply_current at seven corners (open).
+
+10 Review of the regulated source nodes
+=======================================
+
+Each input device's source is now held by a flipped voltage follower.
+M3 carries a fixed copy of the constant-gm current from MB1, its drain
+x1 drives the gate of the shunt MSH1, and the shunt supplies the rest of
+M1's current into s1. The bulk signal therefore no longer moves s1, and
+the column passes nearly all of gmb1, where the plain follower passed
+about half. The gates of M1, M2 and M1R follow the sensed input common
+mode one VGS below it, so the gate-bulk and source-bulk voltages of the
+input devices stay put over 0.60 to 0.70 V. The changes to the cell are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - MB1 and MB2 (pfet_01v8 8/4, copies of the constant-gm current)
+       feed M3 and M4 (nfet_01v8_lvt 40/4, were 80/0.5 with the drain
+       on vdd). The shunts MSH1 and MSH2 (pfet_01v8_lvt 40/0.5) take
+       their gates from x1 and x2.
+     - M3 carries a fixed current, so s1 = vc2m - VGS3 and the column
+       sees gmb1 in full. At 4 um, M3's drain-induced shift of VGS over
+       the common-mode range is a quarter of that at 0.5 um, which
+       halved the Gm change at ss_cold.
+   * - M1 and M2 are 320/0.5 with 32 fingers (were 160/1 with 16).
+     - A lower VSG keeps s1, and the forward bulk bias, down at ss_cold,
+       where x1 - s1 is the headroom of M3.
+   * - Node g, one VGS of MF (nfet_01v8 2/1 in an isolated p-well, sink
+       MNF 0.42/4) below the sensed common mode, replaces nr at the
+       gates of M1, M2 and M1R.
+     - Holds M1's gate-bulk voltage, and with it gmb1/ID, over the input
+       range (second plan review, case 2).
+   * - M3R is 40/4 at M3's current density. MPR (10/4 with 5 fingers)
+       feeds M3R and the string, and MPS (2/4) stands in for the shunt
+       with a fixed share of the replica current. M1R is 28.5/0.5 with 3
+       fingers, 1/11.2 of M1.
+     - The replica carries no signal, so it needs no loop to hold its
+       source. With M3R at 0.52 uA the string current is a quarter of
+       its current, so a mismatch of MNT moves M3R's VGS a quarter as
+       much as in the first try, where M3R carried half as much.
+   * - MNT 0.47/4 (was 1.1/4), and the law
+       {13 1 1 1 1 1 1 1 1 1 1 1 1 1 20}.
+     - The string now moves s1 one to one, so its current was cut to
+       keep fine steps near 4.5 %. The coarse steps reach 28 uS at the
+       top and under 14 uS at the bottom at every corner, and the top
+       holds 28 uS at ss_cold with the body coefficient applied by
+       hand.
+   * - RX 0.35 x 32 um (was 40).
+     - The replica current is larger, and RX sets the cascode bias. At
+       32 um M1 keeps 0.12 V at ss_hot with the input at 0.60 V.
+   * - MXO1 and MXO2 (pfet_01v8 0.42/0.15, gate on ibias_en) from vdd
+       to x1 and x2.
+     - Keep the shunts off while the cell is disabled (finding 32).
+   * - MOS capacitors: MXC1 and MXC2 (nfet_01v8 6/4) on x1 and x2,
+       MGC (pfet_01v8 16/4) on g and MVC (nfet_01v8 16/4) on vc2m.
+     - Without the decoupling of g and vc2m, the schematic at tt rang
+       near 10 MHz, with the loop gain back above 0 dB at 6 to 20 MHz.
+       The capacitors on x1 set the loop's unity gain near 2 to 3 MHz.
+
+The change was run on the RC-extracted netlist. The runs are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/vct_sky130.toml`` on commit 46d76e1 (RX
+       24 um, three cores)
+     - supply_current met at all seven corners, from 7.02 uA (ss_cold)
+       to 11.73 uA (ff_hot) without the string. gm_trimmed, window_low,
+       window_high and startup met at every corner. gm_common_mode met
+       at four corners, missed at ss_cold (-3.66 %), ss_cold_rlow
+       (+3.40 %) and sf_hot (+3.13 %). gm_trimmed_mc: 18 of 280 samples
+       miss, 8 at ss_cold_rlow (codes 0 and 1), 6 at ss_cold (code 14),
+       2 at fs_cold and 2 at ff_hot, and one fs_cold sample stopped on
+       an ngspice error that the runner now takes as a note (finding
+       28).
+   * - ``signoff sim signoff/vct_sky130.toml vct --corner tt --samples
+       300`` on commit 2a56999
+     - All 300 samples within -2.43 to +2.35 %, on codes 3 to 14.
+   * - ``make crossings`` on commit 2a56999
+     - All 34 crossings run, 18 miss a row, 29 misses in all:
+       gm_common_mode at 18, gm_trimmed at 9 and window_high at 2. No
+       crossing misses supply_current (16 before) or startup (3
+       before). The largest gm_trimmed misses are at slow passives with
+       ff or sf at -40 C (-13.09 to -19.61 %, and +21.01 % on the top
+       coarse step at sf, 1.71 V), where Gm at code 14 stays under
+       20 uS (finding 25).
+   * - Sizing report (make report) on commit 28571c1
+     - @REPORT@
+
+The change was reviewed by one reviewer who had no part in it and was
+given the specification, the change and its netlists (commit d4cbd0d,
+schematic and RC-extracted). The reviewer worked the five cases of the
+issue at every corner with ngspice: headroom at ss_cold at the top code
+over the output range, the local loop's stability, start-up from a dead
+supply, the cell's delay against the gyrator, and CMRR. Cases that held
+were start-up (every current back to 100.0 % of its operating point
+after ramps of 1 us and 1 ms and enable pulses of 10 us and 1 ms, at
+every corner), headroom at ss_cold at code 15 (at least 62 mV on every
+column device over outputs of 0.2 to 0.6 V and inputs of 0.60 to
+0.70 V), the junction current (at most 0.031 % of the branch current,
+extracted), and supply current. The reviewer did not run the mismatch
+rows, and on the extracted netlist not the headroom, start-up and
+gyrator cases. Findings 25 to 29 come from the designers' own runs and
+30 to 37 from the review.
+
+The findings of the change are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 25
+     - high
+     - The untrimmed Gm now spreads further over the ranges than over the
+       sign-off corners. With slow passives at -40 C the table at ff and
+       sf ends at 28.87 and 29.51 uS (code 15) with 16.6 and 16.1 uS at
+       code 14, so the trim stops at -17.16 and -19.61 %. The regulated
+       column passes gmb1 itself, which follows (n - 1)/n of M1, where
+       the plain follower's share gm3/g1 partly cancelled it. The gate
+       reference is not the cause: with M1's gate moved back to nr on
+       the schematic the same crossings gave tables within 7 %.
+     - Not fixed. The fine region and the law must be sized for the
+       spread over the crossings (trim law, issue 4), or the replica must
+       track gmb1 rather than the branch current.
+     - tonic:crossing rows (open).
+   * - 26
+     - high
+     - Mismatch spreads the untrimmed Gm by about 10 % (one sigma) at tt,
+       codes 3 to 14 over 300 samples. An offset in the reference chain
+       (M3R against M3, MPR and MNT into M3R, MPS, M1R against M1) moves
+       s1 one to one, where the plain follower halved it. At ss_cold and
+       ss_cold_rlow, which trim to codes 12 and 3, samples run off the
+       fine region.
+     - M3R now carries four times the string current. Stacks of the
+       mirror devices were tried and dropped, because a stack of two
+       4 um devices does not copy the 4 um reference over temperature,
+       which widened the corner spread from 9 to 11 codes.
+     - gm_trimmed_mc (open), 18 of 280.
+   * - 27
+     - medium
+     - At the hot corners the cascode MC2 has no drain-source voltage to
+       spare with the output at 0.6 V, and M1 none with the input common
+       mode at 0.60 V. s2 at the lowest common mode less the highest
+       output leaves 0.175 V at ss_hot for M2 and MC2 together.
+     - RX (32 um) places the cascodes between the two. M1 keeps 0.12 V
+       at ss_hot with the input at 0.60 V, and MC2 keeps 0.03 to
+       0.08 V at the trimmed code with the output at 0.6 V on the
+       schematic netlist.
+     - Sizing report, section 3 (top code).
+   * - 28
+     - medium
+     - A walk at fs_cold sample 25 stopped on "Error: 8.4144e+173, 2 out
+       of range for ^" in a res_xhigh_po unit's body, an overshooting
+       Newton step, although ngspice went on by gmin stepping and the
+       walk ended on good figures.
+     - The runner takes that error, like a singular matrix, as a note
+       where a stepping completes after it, and as a fault otherwise.
+     - spice-2.23 to 2.25.
+   * - 29
+     - medium
+     - Without decoupling of the shared gates g and vc2m, s1 rang near
+       10 MHz on the schematic at tt, and the loop gain rose back above
+       0 dB from 6 to 20 MHz.
+     - MOS capacitors on g and vc2m, and on x1 and x2 for the loop's
+       dominant pole. Unity gain 2 to 2.6 MHz with a phase margin of
+       at least 75 degrees on the RC-extracted netlist.
+     - Sizing report, section 5, which fails under 60 degrees.
+   * - 30
+     - high
+     - Review, case 4. The regulation loop sits in the Gm path, so Gm lags
+       13.1 to 16.4 degrees at 1 MHz on the schematic and 17.8 to 22.9
+       degrees on the RC-extracted netlist (50 to 64 ns), where the
+       plain follower lagged 2.1 to 2.6 degrees. In the reviewer's
+       unloaded gyrator of two cells with 5 pF, a 1 uA, 50 ns kick left
+       a lasting oscillation of 0.12 to 1.25 V at 1.75 to 3.6 MHz at six
+       corners, and the gyrator latched at fs_cold. The old cell's
+       gyrator settled within 15 us at every corner.
+     - Not fixed. More capacitance on x1 (MXC 24/4) raised the lag to 36
+       degrees at 1 MHz, and a 16 kohm lead resistor with the 5 pF did
+       not damp it. Each cell must lag under about 10 degrees at 2 MHz,
+       so the loop must be several times faster, or the gyrator damped
+       by design. The gyrator is not built, and its open row carries the
+       rule that its bench kicks the unloaded port.
+     - tonic:cell:gyrator_sky130 (open).
+   * - 31
+     - high
+     - Review, case 5. CMRR at 1 kHz, worst over outputs of 0.2, 0.4 and
+       0.6 V, is 36.3 dB at ff_hot and 39.3 dB at ss_hot, both at 0.6 V,
+       and 29.6 and 29.8 dB with the inputs at 0.60 V. MC2 is out of
+       saturation at 0.6 V at tt, ff_hot, sf_hot and ss_hot. The old
+       cell reached 49.8 dB at ff_hot.
+     - Not fixed. The review proposes raising s1 and s2 by about 0.1 V at
+       the hot corners, or ending the output range at 0.5 V, and then
+       centring vcas (finding 27).
+     - cmrr (open, not printed yet).
+   * - 32
+     - high
+     - Review. With ibias_en low, MB1 and MB2 stopped, x1 and x2 fell,
+       and the shunts turned fully on, so the cell drew 15.2 uA
+       (ss_cold) to 475 uA (ff_hot) at the end of a 10 us pulse and up
+       to 523 uA after 1 ms.
+     - Fixed. MXO1 and MXO2 (pfet_01v8 0.42/0.15, gate on ibias_en) hold
+       x1 and x2 at vdd while the cell is disabled. With ibias_en low
+       the schematic then draws 0.50 uA at ss_cold, 0.69 uA at tt and
+       1.73 uA at ff_hot.
+     - startup at seven corners, which pulses ibias_en. The disabled
+       current is not a row.
+   * - 33
+     - medium
+     - Review, case 2. The loops of the two columns couple through vc2m
+       and g. Broken in antiphase, as a differential input drives them,
+       the phase margin is 24.5 to 34.0 degrees on the schematic and
+       39.6 to 46.0 degrees on the RC-extracted netlist (61.1 at
+       ff_hot), and a 20 mV differential step overshoots by 10.7 to
+       23.4 % (extracted). The sizing report breaks one column only and
+       reads 74 to 96 degrees.
+     - Not fixed. MXC 24/4 gives 71 to 86 degrees in antiphase at the
+       four corners tried but makes finding 30 worse. The compensation
+       must add margin without lowering the loop's bandwidth.
+     - tonic:check:loop_odd_mode (open).
+   * - 34
+     - medium
+     - Review, case 1. At ff_hot the shunt needs only about 0.11 V of
+       VSG, so MB1 and MB2 keep 113 mV against a VDSAT of 116 mV at the
+       trimmed code, and the loop gain falls to 13.7 dB against 36 to
+       38 dB elsewhere.
+     - Stated. A shunt with more VSG at ff_hot costs M3 its headroom at
+       ss_cold and ss_cold_rlow (finding 35).
+     - Sizing report, sections 3 and 5.
+   * - 35
+     - low
+     - Review, case 1. At ss_cold_rlow and code 15, M3 and M4 keep 41
+       and 40 mV above VDSAT with the inputs at 0.70 V. ss_cold keeps at
+       least 62 mV on every device over the output and input ranges.
+     - Stated. At the trimmed code the margin is 122 mV.
+     - Sizing report, section 3 (input at 0.65 V).
+   * - 36
+     - low
+     - Review. With the inputs at 0.60 V the sink MNF of the gate
+       reference is out of saturation at five corners, with g at 0.039
+       to 0.048 V at the cold corners.
+     - Not fixed. A wider MF lowers its VGS and lifts g by about 50 mV,
+       which costs M3 headroom at ss_cold.
+     - gm_common_mode (open).
+   * - 37
+     - low
+     - Review. Started from the tt nodeset, the RC-extracted netlist
+       found false operating points with Gm of 0 at ss_cold code 1,
+       fs_cold code 3 and ss_cold_rlow code 3 at 0.70 V, with vc2r above
+       the supply.
+     - The project's benches seed each corner from its own schematic
+       operating point and solve a code again by source stepping where
+       the table does not rise (finding 21). The reviewer's decks took
+       the tt nodeset at every corner.
+     - trim-8.1 to 8.7, corners-5.1 to 5.5.

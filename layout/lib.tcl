@@ -17,9 +17,13 @@ namespace eval layout {
     variable guard_grow    0.6
     variable dnwell_grow   1.6
 
-    # The halo keeps two deep n-wells apart (dnwell.3). An n-well on
-    # another net needs 4.5 um, which the floorplan must leave by itself.
+    # The halo keeps two deep n-wells in one row apart (dnwell.3). It is
+    # left out above and below, because the channel there already gives
+    # most of that distance. The placer widens a channel next to a deep
+    # n-well to 4.6 um from it, which also clears an n-well on another
+    # net (4.5 um), and to twice the halo between two of them.
     variable dnwell_halo   3.2
+    variable dnwell_clear  4.6
 
     variable probes {}
 }
@@ -273,7 +277,8 @@ proc layout::mos_plan {item scratch} {
         lappend ops [list contact mcon $x $y] [list contact via1 $x $y]
         lappend pads [list W vdd down $x $y]
         set outer [grow $well 0.5]
-        set halo [grow $well $dnwell_halo]
+        lassign $well x1 - x2
+        set halo [list [- $x1 $dnwell_halo] [lindex $outer 1] [+ $x2 $dnwell_halo] [lindex $outer 3]]
     }
 
     # gate bar over the top poly contacts, out to a pad beyond the rings
@@ -326,7 +331,7 @@ proc layout::mos_plan {item scratch} {
         }
     }
     dict create cell $cell ops $ops pads $pads footprint $footprint \
-        well $well bulk [dict get $nets B]
+        well $well bulk [dict get $nets B] deep [dict get $item isolate]
 }
 
 proc layout::mirror_ops {ops} {
@@ -468,6 +473,8 @@ proc layout::place_and_route {rows} {
     variable spine_pitch
     variable spine_half
     variable drop_half
+    variable dnwell_halo
+    variable dnwell_clear
 
     # rows in x; neighbouring n-wells on one net are joined, others kept
     # apart (nwell.2a)
@@ -476,10 +483,14 @@ proc layout::place_and_route {rows} {
     foreach row $rows {
         set x 0
         set height 0
+        set deep 0
         set members {}
         set bridges {}
         set previous ""
         foreach plan $row {
+            if {[dict exists $plan deep] && [dict get $plan deep]} {
+                set deep 1
+            }
             lassign [dict get $plan footprint] x1 y1 x2 y2
             set well [dict get $plan well]
             if {$well ne "" && $previous ne ""} {
@@ -502,7 +513,7 @@ proc layout::place_and_route {rows} {
             set height [max $height [- $y2 $y1]]
         }
         set right [max $right [- $x $device_gap]]
-        lappend placed [list $members $height $bridges]
+        lappend placed [list $members $height $bridges $deep]
     }
     set count [llength $placed]
 
@@ -618,11 +629,12 @@ proc layout::place_and_route {rows} {
     }
 
     # rows and channels in y; rows with nothing between them keep the
-    # n-well spacing
+    # n-well spacing, and rows with a deep n-well keep it clear
     set base {}
     set rowbase {}
     set y 0
     for {set channel 0} {$channel <= $count} {incr channel} {
+        set bottom $y
         set used 0
         dict for {net level} [dict get $levels $channel] {
             set used [max $used [+ $level 1]]
@@ -635,6 +647,13 @@ proc layout::place_and_route {rows} {
             set y [+ $y [* $used $track_pitch] $channel_gap]
         } elseif {$channel > 0} {
             set y [+ $y $well_gap]
+        }
+        # a deep n-well lies 0.5 um inside its footprint
+        if {$channel > 0 && $channel < $count} {
+            switch [+ [lindex $placed $channel-1 3] [lindex $placed $channel 3]] {
+                1 {set y [max $y [+ $bottom $dnwell_clear -0.5]]}
+                2 {set y [max $y [+ $bottom [* 2 $dnwell_halo] -1.0]]}
+            }
         }
         if {$channel < $count} {
             dict set rowbase $channel [snap $y]
