@@ -189,7 +189,12 @@ sizing report, whose section 1 names its run.
        0.70 V). The bench prints it as gm_cm_err_pct, judged by the
        project's own binding row gm_common_mode, which misses at six of
        the seven corners. A fix must move M1's gate with the input
-       common mode.
+       common mode. Since the change of section 10 the gates of M1, M2
+       and M1R sit one VGS below cm, and the sources are held by the
+       regulation loops. Gm at 0.60 and 0.70 V then stays within
+       +2.4 and -2.7 % of Gm at 0.65 V on the RC-extracted netlist, and the
+       row, which judges against 20 uS, misses only at ss_cold_rlow
+       (-4.08 % at commit cfec6d8).
      - still open (own row gm_common_mode, listed)
    * - 3
      - An unloaded gyrator can ring or oscillate while its .ac figure
@@ -576,11 +581,13 @@ netlist named below.
      - high
      - The plain follower M3 passes about half of gmb1 to the column, so
        supply current misses 15 uA at the hot corners.
-     - Not changed in this release. Regulated source nodes are the next
-       change of the column. On the RC-extracted netlist the supply
-       current less the string is 19.26 uA at ss_hot, 17.52 at ff_hot
-       and 16.73 at sf_hot.
-     - supply_current at seven corners (open).
+     - Changed after this review: each source is held by a flipped
+       voltage follower (section 10). Before it, on the RC-extracted
+       netlist, the supply current less the string was 19.26 uA at
+       ss_hot, 17.52 at ff_hot and 16.73 at sf_hot. After it, at most
+       11.66 uA at ff_hot
+       (sizing report of commit cfec6d8).
+     - supply_current at seven corners (met).
    * - 16
      - high
      - n+ diffusion's positive coefficient makes hot with slow passives
@@ -637,8 +644,9 @@ netlist named below.
        common mode of 0.60 to 0.70 V, and the project's row was a
        stretch row.
      - gm_common_mode is a binding row of signoff/vct_sky130.toml with
-       the +-3 % of gm_trimmed. It misses at six of seven corners,
-       from -6.40 % at fs_cold to +5.94 % at ss_cold.
+       the +-3 % of gm_trimmed. It missed at six of seven corners,
+       from -6.40 % at fs_cold to +5.94 % at ss_cold. After the change
+       of section 10 it misses only at ss_cold_rlow (-4.08 % at commit cfec6d8).
      - gm_common_mode at seven corners (open).
 
 Resistance in the extraction also moved Gm. At tt and code 8 the
@@ -932,6 +940,13 @@ given in the following table.
      - Without the decoupling of g and vc2m, the schematic at tt rang
        near 10 MHz, with the loop gain back above 0 dB at 6 to 20 MHz.
        The capacitors on x1 set the loop's unity gain near 2 to 3 MHz.
+   * - The layout in ten rows of about equal width, found by a search
+       over row orders that ran the generator about 7000 times. The
+       clearance around a deep n-well is kept along its row, and the
+       channel next to such a row is widened to keep 4.6 um to the next.
+     - The new devices first took the cell from 12230 to 28366 um2
+       (bounding box). It is 15000 um2 now, against the stretch row's
+       10000.
 
 The change was run on the RC-extracted netlist. The runs are given in
 the following table.
@@ -964,13 +979,22 @@ the following table.
        ff or sf at -40 C (-13.09 to -19.61 %, and +21.01 % on the top
        coarse step at sf, 1.71 V), where Gm at code 14 stays under
        20 uS (finding 25).
-   * - Sizing report (make report) on commit 28571c1
-     - @REPORT@
+   * - Sizing report (make report) on commit cfec6d8
+     - Trimmed Gm from -1.45 % (ss_cold_rlow) to +1.25 % (sf_hot). Gm at
+       0.60 and 0.70 V within +2.4 and -2.7 % of Gm at 0.65 V (worst at
+       ss_cold_rlow). Supply less string 7.14 to 11.66 uA. Loop gain at
+       1 kHz 36.4 to 38.2 dB (13.5 dB at ff_hot), the hand figure within
+       0.1 dB, unity gain at 2.29 to 2.89 MHz, phase margin 75.0 to
+       96.9 degrees. At ss_cold and code 15 every column device keeps at
+       least 89 mV above VDSAT over outputs of 0.2 to 0.6 V. MC2 leaves
+       saturation at 0.6 V at tt, ff_hot, sf_hot and ss_hot (finding 31).
+       With the body coefficient applied by hand, the window top is
+       28.11 uS at ss_cold, the thinnest margin.
 
-The change was reviewed by one reviewer who had no part in it and was
-given the specification, the change and its netlists (commit d4cbd0d,
-schematic and RC-extracted). The reviewer worked the five cases of the
-issue at every corner with ngspice: headroom at ss_cold at the top code
+One reviewer who had no part in the change was given the
+specification, the change and its netlists (commit d4cbd0d, schematic
+and RC-extracted), and worked the five cases of the issue at every
+corner with ngspice: headroom at ss_cold at the top code
 over the output range, the local loop's stability, start-up from a dead
 supply, the cell's delay against the gyrator, and CMRR. Cases that held
 were start-up (every current back to 100.0 % of its operating point
@@ -1102,7 +1126,8 @@ The findings of the change are listed in the following table.
      - Not fixed. MXC 24/4 gives 71 to 86 degrees in antiphase at the
        four corners tried but makes finding 30 worse. The compensation
        must add margin without lowering the loop's bandwidth.
-     - tonic:check:loop_odd_mode (open).
+     - Not covered. The sizing report breaks one column only, and the
+       open list takes only the items of the locked list.
    * - 34
      - medium
      - Review, case 1. At ff_hot the shunt needs only about 0.11 V of
