@@ -990,6 +990,14 @@ the following table.
        saturation at 0.6 V at tt, ff_hot, sf_hot and ss_hot (finding 31).
        With the body coefficient applied by hand, the window top is
        28.11 uS at ss_cold, the thinnest margin.
+   * - ``.ci/run`` on a fresh clone of commit 7e23a0d (two cores)
+     - SIGNOFF OPEN with lock, drc, lvs, pex and faults passing
+       (no_startup caught). gm_trimmed from -1.46 to +1.26 %,
+       gm_common_mode missed only at ss_cold_rlow (-4.08 %). Supply
+       current at most 11.66 uA (ff_hot), window and startup met at seven
+       corners. gm_trimmed_mc: 19 of 280 samples miss, 10 at
+       ss_cold_rlow on code 1 (up to +13.98 %), 6 at ss_cold on code 14
+       (down to -13.28 %) and 3 at ff_hot on code 11.
 
 One reviewer who had no part in the change was given the
 specification, the change and its netlists (commit d4cbd0d, schematic
