@@ -17,7 +17,7 @@ all: signoff
 # Views
 # ------------------------------------------------------------------------
 
-build: build/xschem/vct.spice build/layout/vct.mag
+build: build/xschem/vct.spice build/layout/vct.mag build/pex/vct.spice
 
 xschem/sky130A/vct.sch: xschem/sky130A/vct_sch.tcl $(KIT_SKY130)
 	tclsh xschem/sky130A/vct_sch.tcl
@@ -25,9 +25,14 @@ xschem/sky130A/vct.sch: xschem/sky130A/vct_sch.tcl $(KIT_SKY130)
 build/xschem/vct.spice: xschem/sky130A/vct.sch $(KIT_SKY130) tcl/tonic/*.tcl
 	$(TONIC) 'tonic::kit sky130A; tonic::emit xschem vct'
 
-build/layout/vct.mag: layout/*.tcl $(KIT_SKY130)
+build/layout/vct.mag: layout/vct.tcl layout/lib.tcl layout/floorplan.tcl $(KIT_SKY130)
 	mkdir -p build/layout
 	$(MAGIC) layout/vct.tcl
+
+# own RC extraction, supply nets lumped
+build/pex/vct.spice: build/layout/vct.mag build/xschem/vct.spice layout/extract.tcl tcl/tonic/*.tcl
+	$(MAGIC) layout/extract.tcl
+	$(TONIC) 'tonic::kit sky130A; puts "pex: [tonic::pex::write vct]"'
 
 # ------------------------------------------------------------------------
 # Checks
@@ -45,9 +50,16 @@ report: build
 	tclsh benches/sizing.tcl build/extracted/vct.spice doc/sizing_sky130.rst
 
 # extremes of the ranges outside the sign-off corners
+# signoff sim exits 1 on a missed row, so its status is kept for the report
 crossings: build
-	signoff extract signoff/vct_sky130.toml vct
-	tclsh benches/crossings.tcl -jobs $(JOBS) build/extracted/vct.spice doc/crossings_sky130.rst
+	rm -rf build/crossings build/signoff/vct_sky130_crossings.sim.vct
+	mkdir -p build/crossings
+	tclsh benches/crossings.tcl names signoff/vct_sky130_crossings.toml > build/crossings/names
+	( signoff sim signoff/vct_sky130_crossings.toml vct --samples 0 \
+	    --corner $$(cat build/crossings/names) -j $(JOBS); \
+	  echo $$? > build/crossings/sim.status ) 2>&1 | tee build/crossings/sim.log
+	tclsh benches/crossings.tcl report signoff/vct_sky130_crossings.toml \
+	    build/signoff/vct_sky130_crossings.sim.vct build/crossings doc/crossings_sky130.rst
 
 clean:
 	rm -rf build

@@ -1,247 +1,231 @@
 # ------------------------------------------------------------------------
-# crossings.tcl    SKY130 VCT bench at every crossing
+# crossings.tcl    Crossings report from signoff sim output
 # ------------------------------------------------------------------------
 
-# tclsh benches/crossings.tcl ?-jobs N? NETLIST REPORT
+# tclsh benches/crossings.tcl names CONFIG
+# tclsh benches/crossings.tcl report CONFIG SIMDIR RUNDIR REPORT
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-lappend auto_path [file join $root tcl]
+namespace eval crossings {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable columns {row where value unit}
+    variable verdictColumns {Row Limit Worst Unit Where Status}
+}
+lappend auto_path [file join $crossings::root tcl]
 package require tonic
-tonic::kit sky130A
-source [file join $here report.tcl]
+source [file join $crossings::here report.tcl]
 
-proc fail {message} {
-    puts stderr "crossings: $message"
-    exit 1
+proc crossings::Fail {message} {
+    return -code error -level 2 -errorcode {TONIC CROSSINGS} $message
 }
 
-set usage "usage: tclsh benches/crossings.tcl ?-jobs N? NETLIST REPORT"
-set jobs 2
-set words {}
-for {set k 0} {$k < $argc} {incr k} {
-    set word [lindex $argv $k]
-    if {$word eq "-jobs"} {
-        set jobs [lindex $argv [incr k]]
-        if {![string is integer -strict $jobs] || $jobs < 1} {
-            fail "-jobs takes a count of one or more, not \"$jobs\""
-        }
-    } elseif {[string index $word 0] eq "-"} {
-        fail "unknown option $word\n$usage"
-    } else {
-        lappend words $word
+proc crossings::ReadText {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail "$what $path not found"
     }
-}
-if {[llength $words] != 2} {
-    fail $usage
-}
-lassign $words netlist report
-set netlist [file normalize $netlist]
-set report  [file normalize $report]
-
-set limits  [file join $root signoff vct_sky130.limits.toml]
-set config  [file join $root signoff vct_sky130.toml]
-set bench   vct
-set runs    [file join $root build crossings]
-
-# ------------------------------------------------------------------------
-# Inputs
-# ------------------------------------------------------------------------
-
-if {![file isfile $netlist]} {
-    fail "netlist $netlist not found (make build, then signoff extract signoff/vct_sky130.toml vct)"
-}
-set sizes [tonic::sizes::path vct]
-if {![file isfile $sizes]} {
-    fail "sizes $sizes not found"
-}
-if {[catch {
-    set corners   [tonic::corners::read $limits]
-    set rows      [tonic::specs::read $limits $config]
-    set crossings [tonic::specs::crossings $corners]
-} message]} {
-    fail $message
-}
-if {![llength $crossings]} {
-    fail "no crossing is left outside the sign-off corners"
-}
-
-# Headers are all written before any run starts, so that a kit fault
-# stops the driver before it spends any simulation time.
-file delete -force $runs
-foreach crossing $crossings {
-    if {[catch {tonic::corners::write $crossing [file join $runs [dict get $crossing name]]} text]} {
-        fail "[dict get $crossing name]: $text"
-    }
-}
-
-# ------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------
-
-cd $root
-set waiting [lmap crossing $crossings {dict get $crossing name}]
-set running 0
-set finished 0
-array set output {}
-array set started {}
-array set result {}
-
-proc start {name} {
-    global runs crossings netlist
-    set crossing [tonic::corners::find $crossings $name]
-    set dir [file join $runs $name]
-
-    # bench environment
-    set ::env(SIGNOFF_HEADER)  [file join $dir header.spice]
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set ::env(SIGNOFF_DIR)     $dir
-    set ::env(SIGNOFF_CORNER)  $name
-    set ::env(SIGNOFF_PROCESS) [dict get $crossing process]
-    set ::env(SIGNOFF_TEMP)    [dict get $crossing temp]
-    set ::env(SIGNOFF_VDD)     [dict get $crossing vdd]
-    set ::env(SIGNOFF_SEED)    ""
-
-    set command [list [info nameofexecutable] benches/vct.tcl 2> [file join $dir bench.err]]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    set ::output($name) ""
-    set ::started($name) [clock milliseconds]
-    fileevent $channel readable [list collect $name $channel]
-    incr ::running
-}
-
-proc collect {name channel} {
-    append ::output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message options]
-    set seconds [expr {([clock milliseconds] - $::started($name)) / 1000.0}]
-    set dir [file join $::runs $name]
-    set channel [open [file join $dir bench.out] w]
-    puts -nonewline $channel $::output($name)
+    set channel [open $path]
+    set text [read $channel]
     close $channel
+    return $text
+}
 
-    set ::result($name) [finish $name $status $options $::output($name)]
-    dict set ::result($name) seconds $seconds
+# ------------------------------------------------------------------------
+# Crossings of the configuration
+# ------------------------------------------------------------------------
 
-    incr ::running -1
-    incr ::finished
-    set line [format "crossings: %2d/%d  %-20s %5.0f s  " \
-        $::finished [llength $::crossings] $name $seconds]
-    if {[dict get $::result($name) status] eq "failed"} {
-        append line "failed, [dict get $::result($name) reason]"
-    } else {
-        set missed [llength [dict get $::result($name) judged missed]]
-        append line [expr {$missed ? "$missed missed" : "met"}]
+proc crossings::corners {config} {
+    if {[catch {tonic::corners::read $config} corners]} {
+        Fail $corners
     }
-    puts $line
-    flush stdout
+    return $corners
+}
 
-    if {[llength $::waiting]} {
-        set ::waiting [lassign $::waiting next]
-        start $next
-    } elseif {!$::running} {
-        set ::done 1
+proc crossings::names {corners} {
+    lmap corner $corners {dict get $corner name}
+}
+
+# ------------------------------------------------------------------------
+# values.csv
+# ------------------------------------------------------------------------
+
+# Fields of one CSV line. Quoted fields may hold commas and doubled quotes.
+proc crossings::Fields {line} {
+    set fields {}
+    set rest $line
+    while {1} {
+        if {[regexp {^"((?:[^"]|"")*)"(.*)$} $rest -> field rest]} {
+            set field [string map {{""} {"}} $field]
+        } elseif {![regexp {^([^,"]*)(.*)$} $rest -> field rest]} {
+            return -code error "cannot read"
+        }
+        lappend fields $field
+        if {$rest eq ""} {
+            return $fields
+        }
+        if {[string index $rest 0] ne ","} {
+            return -code error "cannot read"
+        }
+        set rest [string range $rest 1 end]
     }
 }
 
-# Status and figures of one finished run
-proc finish {name status options text} {
-    set errors [file join $::runs $name bench.err]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        switch [lindex $code 0] {
-            CHILDSTATUS {set reason "exit [lindex $code 2]"}
-            CHILDKILLED {set reason "killed by [lindex $code 2]"}
-            default     {set reason [lindex [split [dict get $options -errorinfo] \n] 0]}
+# Values of values.csv at the crossings NAMES, as a dict of rows (row
+# names in file order), units (by row) and values (by row and crossing).
+proc crossings::values {path names} {
+    variable columns
+    set text [ReadText $path "values file"]
+    set lines [split [string trimright $text \n] \n]
+    if {[catch {Fields [lindex $lines 0]} header] || ![llength $header]} {
+        Fail "$path:1: cannot read the header: [lindex $lines 0]"
+    }
+    foreach column $columns {
+        set index($column) [lsearch -exact $header $column]
+        if {$index($column) < 0} {
+            Fail "$path: no column $column in the header: [lindex $lines 0]"
         }
-        if {![catch {open $errors} channel]} {
-            set first [lindex [split [string trim [read $channel]] \n] 0]
-            close $channel
-            if {$first ne ""} {
-                append reason ", $first"
-            }
-        }
-        # paths in the report are given from the repository root
-        set reason [string map [list $::root/ ""] $reason]
-        return [dict create status failed reason $reason]
     }
 
-    set figures {}
-    foreach line [split $text \n] {
+    set rows {}
+    set units {}
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {Fields $line} fields] || [llength $fields] != [llength $header]} {
+            Fail "$path:$number: cannot read line: $line"
+        }
+        foreach column $columns {
+            set $column [lindex $fields $index($column)]
+        }
+        if {$row eq "" || ![tonic::isnumber $value]} {
+            Fail "$path:$number: cannot read line: $line"
+        }
+        if {$where ni $names} {
+            Fail "$path:$number: $row has a value at $where, which is not a crossing asked for"
+        }
+        if {[dict exists $values $row $where]} {
+            Fail "$path:$number: $row is given twice at $where"
+        }
+        if {[dict exists $units $row] && [dict get $units $row] ne $unit} {
+            Fail "$path:$number: $row is given in [dict get $units $row] and in $unit"
+        }
+        if {$row ni $rows} {
+            lappend rows $row
+        }
+        dict set units $row $unit
+        dict set values $row $where $value
+    }
+    if {![llength $rows]} {
+        Fail "$path holds no value at any crossing; signoff leaves out every\
+            value of a row when a run gave none, and its printed lines say which"
+    }
+    return [dict create rows $rows units $units values $values]
+}
+
+# ------------------------------------------------------------------------
+# table.md and the printed lines
+# ------------------------------------------------------------------------
+
+# Cells of the table that signoff writes, one list a row, header first
+proc crossings::verdicts {path} {
+    variable verdictColumns
+    set text [ReadText $path "verdict table"]
+    set table {}
+    set number 0
+    set width 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
         set line [string trim $line]
-        if {$line eq ""} {
+        if {![regexp {^\|(.*)\|$} $line -> inner]} {
+            Fail "$path:$number: cannot read line: $line"
+        }
+        if {[regexp {^[-|\s:]+$} $inner]} {
             continue
         }
-        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value] || ![tonic::isnumber $value]} {
-            return [dict create status failed reason "unread line from the bench: $line"]
+        set cells [lmap cell [split $inner |] {string trim $cell}]
+        if {$width && [llength $cells] != $width} {
+            Fail "$path:$number: [llength $cells] cells where the header has $width: $line"
         }
-        if {[dict exists $figures $key]} {
-            return [dict create status failed reason "$key printed twice"]
+        set width [llength $cells]
+        lappend table $cells
+    }
+    if {[llength $table] < 2} {
+        Fail "$path holds no row"
+    }
+    foreach column $verdictColumns {
+        if {$column ni [lindex $table 0]} {
+            Fail "$path: no column $column in the header"
         }
-        dict set figures $key $value
     }
-    if {![dict exists $figures code]} {
-        return [dict create status failed reason "the bench printed no code"]
-    }
-    set judged [tonic::specs::judge $::rows $::bench $figures $name]
-    return [dict create status done figures $figures judged $judged]
+    return $table
 }
 
-# first runs, then one more as each ends
-set begun [clock milliseconds]
-puts "crossings: [llength $crossings] runs, $jobs at a time, in $runs"
-flush stdout
-while {$running < $jobs && [llength $waiting]} {
-    set waiting [lassign $waiting next]
-    start $next
+# Lines signoff sim printed: each crossing's testbench line by name, and
+# every row statement as {row status text}.
+proc crossings::printed {path names} {
+    set text [ReadText $path "sim log"]
+    set benches {}
+    set statements {}
+    foreach line [split $text \n] {
+        if {[regexp {^\S+ (\S+): (.*)$} $line -> name rest] && $name in $names} {
+            if {[dict exists $benches $name]} {
+                Fail "$path: two lines for $name"
+            }
+            dict set benches $name $rest
+        } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row status rest]} {
+            lappend statements [list $row $status $line]
+        }
+    }
+    return [dict create benches $benches statements $statements]
 }
-vwait done
-set wall [expr {([clock milliseconds] - $begun) / 1000.0}]
+
+proc crossings::missedStatements {statements} {
+    lmap statement $statements {
+        if {![string match missed* [lindex $statement 1]]} {
+            continue
+        }
+        lindex $statement 2
+    }
+}
 
 # ------------------------------------------------------------------------
-# Results
+# Tables of the report
 # ------------------------------------------------------------------------
 
-set failed {}
-set misses {}
-set columns {}
-set unmeasured {}
-set skipped {}
-foreach crossing $crossings {
-    set name [dict get $crossing name]
-    set outcome $result($name)
-    if {[dict get $outcome status] eq "failed"} {
-        lappend failed $name
-        continue
+proc crossings::figures {corners values} {
+    set rows [dict get $values rows]
+    set header [list Crossing Process "Temp (C)" "Supply (V)" Passives]
+    foreach row $rows {
+        lappend header "$row ([dict get $values units $row])"
     }
-    foreach key [dict keys [dict get $outcome figures]] {
-        if {$key ni $columns} {
-            lappend columns $key
+    set table {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set line [list $name [dict get $corner process] [dict get $corner temp] \
+            [dict get $corner vdd] [dict get $corner res]]
+        foreach row $rows {
+            if {[dict exists $values values $row $name]} {
+                lappend line [dict get $values values $row $name]
+            } else {
+                lappend line "no value"
+            }
+        }
+        lappend table $line
+    }
+    ::report::table "20 6 6 6 6[string repeat { 9} [llength $rows]]" $header $table
+}
+
+proc crossings::outputs {corners benches} {
+    set table {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {[dict exists $benches $name]} {
+            lappend table [list $name [dict get $benches $name]]
+        } else {
+            lappend table [list $name "no line printed"]
         }
     }
-    set judged [dict get $outcome judged]
-    foreach miss [dict get $judged missed] {
-        lappend misses [dict replace $miss crossing $name]
-    }
-    foreach row [dict get $judged unmeasured] {
-        dict lappend unmeasured $row $name
-    }
-    foreach entry [dict get $judged skipped] {
-        dict set skipped {*}$entry
-    }
-}
-
-proc pendingKey {name} {
-    return "tonic:crossing:$name"
-}
-
-proc missText {miss} {
-    format "%s %s = %s, %s" [dict get $miss row] [dict get $miss figure] \
-        [dict get $miss value] [dict get $miss limit]
+    ::report::table "20 70" {Crossing "Printed by signoff sim"} $table
 }
 
 # ------------------------------------------------------------------------
@@ -249,7 +233,7 @@ proc missText {miss} {
 # ------------------------------------------------------------------------
 
 # text flowed to 72 columns, as one list element a line
-proc paragraph {text} {
+proc crossings::paragraph {text} {
     set lines {}
     set line ""
     foreach word [regexp -all -inline {\S+} $text] {
@@ -264,165 +248,150 @@ proc paragraph {text} {
     return $lines
 }
 
-set commit [report::commit $root]
+proc crossings::report {config simdir rundir} {
+    set all [corners $config]
 
-set text {}
-lappend text "============================" "SKY130 VCT crossings report" "============================" ""
-lappend text "This file is generated by benches/crossings.tcl (make crossings) and is" \
-    "not edited by hand." ""
-
-lappend text "1 Run" "=====" ""
-lappend text {*}[paragraph "The VCT testbench benches/vct.tcl is run once, without mismatch, at
-    each crossing of the specification's ranges on the netlist that
-    ``signoff extract`` wrote from the drawn layout. A crossing combines one
-    process ([join $tonic::specs::processes {, }]), one end of the temperature
-    range ([join $tonic::specs::temps { and }] C), one end of the supply range
-    ([join $tonic::specs::supplies { and }] V) and resistors and capacitors both
-    low or both high. Combinations that match a sign-off corner of
-    vct_sky130.limits.toml in process, temperature, supply and resistor
-    corner are left out, because sign-off runs them already. Each crossing
-    has its own model header and run folder. The run is identified in the
-    following table."]
-lappend text [report::table "24 60" {Item Value} [list \
-    [list Commit $commit] \
-    [list "Extracted netlist" "[file tail $netlist], sha1 [report::digest $netlist]"] \
-    [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest $sizes]"] \
-    [list "Specification rows" "signoff/vct_sky130.limits.toml and signoff/vct_sky130.toml"] \
-    [list "Run folders" "build/crossings/CROSSING"] \
-    [list Runs "[llength $crossings], [llength $failed] failed, $jobs at a time"] \
-    [list "Wall time" "[format %.0f $wall] s"] \
-    [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
-
-lappend text "2 Figures" "=========" ""
-lappend text "Every crossing is listed in the following table with the trimmed code" \
-    "and each figure that the testbench printed, as printed. A run that" \
-    "failed has no figures and is listed in section 5." ""
-set header [list Crossing Process "Temp (C)" "Supply (V)" Passives]
-foreach key $columns {
-    lappend header [expr {$key eq "code" ? "Code" : $key}]
-}
-lappend header Result
-set table {}
-foreach crossing $crossings {
-    set name [dict get $crossing name]
-    set row [list $name [dict get $crossing process] [dict get $crossing temp] \
-        [dict get $crossing vdd] [dict get $crossing res]]
-    set outcome $result($name)
-    if {[dict get $outcome status] eq "failed"} {
-        foreach key $columns {
-            lappend row ""
+    # crossings asked for
+    set asked [split [string trim [ReadText [file join $rundir names] "crossing list"]] ,]
+    if {![llength $asked]} {
+        Fail "[file join $rundir names] names no crossing"
+    }
+    foreach name $asked {
+        if {$name ni [names $all]} {
+            Fail "$name is not a crossing of $config"
         }
-        lappend row failed
+    }
+    set corners [lmap corner $all {
+        if {[dict get $corner name] ni $asked} {
+            continue
+        }
+        set corner
+    }]
+    set left [lmap name [names $all] {
+        if {$name in $asked} {
+            continue
+        }
+        set name
+    }]
+    set status [string trim [ReadText [file join $rundir sim.status] "exit status"]]
+    if {![string is integer -strict $status]} {
+        Fail "[file join $rundir sim.status] holds no exit status"
+    }
+    if {$status ni {0 1}} {
+        Fail "signoff sim exited with status $status"
+    }
+
+    # signoff output
+    set values   [values [file join $simdir spec values.csv] $asked]
+    set verdicts [verdicts [file join $simdir spec table.md]]
+    set printed  [printed [file join $rundir sim.log] $asked]
+    set missed   [missedStatements [dict get $printed statements]]
+    set header   [lindex $verdicts 0]
+    set column   [lsearch -exact $header Status]
+    set flagged  0
+    foreach cells [lrange $verdicts 1 end] {
+        if {[string match missed* [lindex $cells $column]]} {
+            incr flagged
+        }
+    }
+    if {$flagged != [llength $missed]} {
+        Fail "table.md and the sim log disagree on the rows missed ($flagged against [llength $missed])"
+    }
+
+    set text {}
+    lappend text "============================" "SKY130 VCT crossings report" \
+        "============================" ""
+    lappend text "This file is generated by benches/crossings.tcl (make crossings) and is" \
+        "not edited by hand." ""
+
+    lappend text "1 Run" "=====" ""
+    lappend text {*}[paragraph "The VCT testbench benches/vct.tcl is run by ``signoff
+        sim`` once, without mismatch, at each crossing of the specification's
+        ranges that is not a sign-off corner, on the netlist that signoff
+        extracts from the drawn layout. The crossings are the corners of
+        [file tail $config], which signoff/crossings.tcl writes. Every figure
+        and verdict below is copied from signoff's own output (values.csv,
+        table.md and its printed lines), and no figure is compared with a
+        limit by this report. The run is identified in the following table."]
+    set simfolder [string map [list $crossings::root/ ""] [file normalize $simdir]]
+    set configPath [string map [list $crossings::root/ ""] [file normalize $config]]
+    lappend text [::report::table "24 60" {Item Value} [list \
+        [list Commit [::report::commit $crossings::root]] \
+        [list Configuration $configPath] \
+        [list Command "signoff sim $configPath vct --samples 0 --corner CROSSINGS"] \
+        [list Crossings "[llength $asked] of [llength $all]"] \
+        [list "Exit status" $status] \
+        [list "Output folder" $simfolder] \
+        [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
+    if {[llength $left]} {
+        lappend text {*}[paragraph "The following crossings of the configuration were
+            not run: [join $left {, }]."]
+    }
+
+    lappend text "2 Figures" "=========" ""
+    lappend text "Each crossing run is listed in the following table with the value of" \
+        "every row that signoff wrote to values.csv, as written." ""
+    lappend text [figures $corners $values] ""
+    lappend text "The testbench's own figures at each crossing, the trim code among them," \
+        "are given in the following table as signoff sim printed them." ""
+    lappend text [outputs $corners [dict get $printed benches]] ""
+
+    lappend text "3 Verdicts" "==========" ""
+    lappend text "The verdict of signoff on each row over the crossings run is given in" \
+        "the following table, copied from table.md." ""
+    set indexes [lmap name $crossings::verdictColumns {lsearch -exact $header $name}]
+    set table [lmap cells [lrange $verdicts 1 end] {
+        lmap index $indexes {lindex $cells $index}
+    }]
+    lappend text [::report::table "36 14 9 7 20 10" $crossings::verdictColumns $table] ""
+
+    lappend text "4 Misses" "========" ""
+    if {[llength $missed]} {
+        lappend text "For each row that it found missed, signoff printed the following" \
+            "statement." ""
+        lappend text "::" ""
+        foreach line $missed {
+            lappend text "    $line"
+        }
+        lappend text ""
+        lappend text {*}[paragraph "A statement names only the crossing with the worst
+            value and counts the values outside the limits. It does not say at
+            which other crossings the row was missed, and this report does not
+            work that out. The value at each crossing is given in section 2."]
     } else {
-        set figures [dict get $outcome figures]
-        foreach key $columns {
-            lappend row [expr {[dict exists $figures $key] ? [dict get $figures $key] : "not printed"}]
-        }
-        set missed [llength [dict get $outcome judged missed]]
-        lappend row [expr {$missed ? "$missed missed" : "met"}]
+        lappend text "signoff found no row missed at the crossings run." ""
     }
-    lappend table $row
-}
-lappend text [report::table "20 6 6 6 6 [string repeat {7 } [llength $columns]]8" $header $table] ""
 
-lappend text "3 Misses" "========" ""
-set judgedRows {}
-foreach row $rows {
-    foreach name [array names result] {
-        set outcome $result($name)
-        if {[dict get $outcome status] ne "failed"} {
-            set judged [dict get $outcome judged]
-            if {[dict get $row name] in [concat [dict get $judged met] \
-                    [lmap miss [dict get $judged missed] {dict get $miss row}]]} {
-                lappend judgedRows [dict get $row name]
-                break
-            }
-        }
-    }
+    return [join $text \n]
 }
-if {[llength $judgedRows] > 1} {
-    set listed "[join [lrange $judgedRows 0 end-1] {, }] and [lindex $judgedRows end]"
-    lappend text {*}[paragraph "The rows judged at the crossings are $listed. A figure
-        exactly on its limit meets it."]
-} elseif {[llength $judgedRows]} {
-    lappend text {*}[paragraph "The only row judged at the crossings is $judgedRows. A
-        figure exactly on its limit meets it."]
-} else {
-    lappend text "No row was judged, because no run finished." ""
-}
-if {[llength $misses]} {
-    lappend text "Each row missed at a crossing is given in the following table under its" \
-        "pending key, one miss a line." ""
-    set table {}
-    foreach miss $misses {
-        lappend table [list [pendingKey [dict get $miss crossing]] [dict get $miss row] \
-            [dict get $miss figure] [dict get $miss value] [dict get $miss limit]]
-    }
-    lappend text [report::table "36 18 20 10 10" {"Pending key" Row Figure Value Limit} $table] ""
-} elseif {[llength $judgedRows]} {
-    lappend text "No row is missed at any crossing that ran." ""
-}
-
-lappend text "4 Rows not judged" "=================" ""
-lappend text "The rows in the following table are not judged at the crossings." \
-    "Stretch rows are printed only, mismatch rows need samples, and the rows" \
-    "of other testbenches are not run here. A row whose figure the testbench" \
-    "does not print is counted as not measured, never as met." ""
-set table {}
-foreach row $rows {
-    set name [dict get $row name]
-    set figure [dict get $row figure]
-    if {![string match $bench.* $figure]} {
-        lappend table [list $name $figure "other testbench"]
-    } elseif {[dict exists $skipped $name]} {
-        set reason [dict get {
-            stretch "stretch row"
-            samples "mismatch row"
-            corners "named sign-off corners only"
-        } [dict get $skipped $name]]
-        lappend table [list $name $figure $reason]
-    } elseif {[dict exists $unmeasured $name]} {
-        set where [dict get $unmeasured $name]
-        set count [expr {[llength $crossings] - [llength $failed]}]
-        if {[llength $where] == $count} {
-            set where "any crossing"
-        } else {
-            set where [join $where {, }]
-        }
-        lappend table [list $name $figure "not printed at $where"]
-    }
-}
-lappend text [report::table "24 24 40" {Row Figure Reason} $table] ""
-
-lappend text "5 Failed runs" "=============" ""
-if {[llength $failed]} {
-    lappend text "The runs in the following table failed. Their rows are neither met nor" \
-        "missed. The bench's own output is in bench.out and bench.err in the run" \
-        "folder." ""
-    set table {}
-    foreach name $failed {
-        lappend table [list $name [dict get $result($name) reason]]
-    }
-    lappend text [report::table "24 60" {Crossing Reason} $table] ""
-} else {
-    lappend text "No run failed." ""
-}
-
-file mkdir [file dirname $report]
-set channel [open $report w]
-puts -nonewline $channel [join $text \n]
-close $channel
 
 # ------------------------------------------------------------------------
-# Summary
+# Command line
 # ------------------------------------------------------------------------
 
-foreach miss $misses {
-    puts "[pendingKey [dict get $miss crossing]]  [missText $miss]"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh benches/crossings.tcl names CONFIG\n\
+       tclsh benches/crossings.tcl report CONFIG SIMDIR RUNDIR REPORT"
+    set command [lindex $argv 0]
+    if {$command eq "names" && $argc == 2} {
+        set status [catch {join [crossings::names [crossings::corners [lindex $argv 1]]] ,} result]
+    } elseif {$command eq "report" && $argc == 5} {
+        lassign $argv - config simdir rundir output
+        set status [catch {crossings::report $config $simdir $rundir} result]
+        if {!$status} {
+            file mkdir [file dirname $output]
+            set channel [open $output w]
+            puts -nonewline $channel $result
+            close $channel
+            set result "crossings: report written to $output"
+        }
+    } else {
+        set status 1
+        set result $usage
+    }
+    if {$status} {
+        puts stderr "crossings: $result"
+        exit 1
+    }
+    puts $result
 }
-foreach name $failed {
-    puts stderr "crossings: $name failed, [dict get $result($name) reason]"
-}
-puts "crossings: [llength $crossings] runs, [llength $failed] failed,\
-    [llength $misses] misses, [format %.0f $wall] s, wrote $report"
-exit [expr {[llength $failed] > 0}]

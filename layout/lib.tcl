@@ -973,3 +973,15 @@ proc layout::label_ports {labels ports} {
         port make
     }
 }
+
+# Inner nets are labelled the same way but are no ports, so that the
+# project's own extraction names every net as the schematic does.
+proc layout::label_nets {labels ports} {
+    dict for {net box} $labels {
+        if {$net in $ports} {
+            continue
+        }
+        setbox {*}$box
+        label $net c metal3
+    }
+}

@@ -128,10 +128,13 @@ proc vct_build {root floorplan partial} {
         set ports [lmap net $ports {expr {[dict exists $labels $net] ? $net : [continue]}}]
     }
     layout::label_ports $labels $ports
+    layout::label_nets $labels $::ports
     select top cell
     puts "vct layout: [llength $used] devices, bounding box [box size] (internal units)"
-    save [file join $output vct.mag]
+
+    # The GDS goes first, because save renames the cell to its path.
     gds write [file join $output vct.gds]
+    save [file join $output vct.mag]
 }
 
 set vct_root [file normalize [file join [file dirname [info script]] ..]]

@@ -59,7 +59,7 @@ source [file join $::tonic::here hand.tcl]
 source [file join $::tonic::here sizes.tcl]
 source [file join $::tonic::here emit.tcl]
 source [file join $::tonic::here corners.tcl]
-source [file join $::tonic::here specs.tcl]
 source [file join $::tonic::here extracted.tcl]
+source [file join $::tonic::here pex.tcl]
 
 package provide tonic 0.1

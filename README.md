@@ -77,8 +77,6 @@ The commands of this release are listed below.
 | `tonic::extracted::nets`| an extracted netlist                   | its nodes, wire pieces included |
 | `tonic::extracted::breakGate` | a netlist and transistor instances | the netlist with their gates on a loop probe |
 | `tonic::hand::loopGain` | operating-point parameters of a column | the source regulation's loop gain |
-| `tonic::specs::read`    | limits and configuration files         | their `[[spec]]` rows          |
-| `tonic::specs::judge`   | rows and one run's figures             | rows met, missed and not measured |
 
 `make report` extracts the drawn cell with `signoff extract` and runs
 benches/sizing.tcl on it at the seven sign-off corners. It writes
@@ -100,10 +98,17 @@ and stays on the open list while it is missed (see doc/design_review.rst,
 sections 3 and 10).
 
 Two longer runs stand outside CI and are repeated at each design
-review. `make crossings` runs the vct bench at the 34 crossings of the
-specification's ranges that are not sign-off corners (processes tt, ss,
-ff, sf and fs, -40 and 85 C, 1.71 and 1.89 V, passives low and high)
-and writes doc/crossings_sky130.rst. The mismatch run is
+review. `make crossings` runs `signoff sim` on the vct bench at the 34
+crossings of the specification's ranges that are not sign-off corners
+(processes tt, ss, ff, sf and fs, -40 and 85 C, 1.71 and 1.89 V,
+passives low and high). The crossings are the corners of
+signoff/vct_sky130_crossings.toml, which signoff/crossings.tcl writes.
+The report writer benches/crossings.tcl then copies the figures of
+values.csv, the verdicts of table.md and the missed rows that signoff
+printed into doc/crossings_sky130.rst, and judges nothing itself. Note
+that signoff names only the crossing with the worst value of a missed
+row, with the number of values outside its limits.
+The mismatch run is
 `signoff sim signoff/vct_sky130.toml vct --corner tt --samples 300`.
 Each crossing and each sample beyond the 40 sign-off seeds that misses
 a row stands on the open list as a `tonic:crossing:` or `tonic:mc:` row.
