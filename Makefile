@@ -44,22 +44,24 @@ test:
 signoff: build
 	$(SIGNOFF) signoff/vct_sky130.toml
 
-# headroom and current budget of the drawn cell
+# headroom, current budget and loop of the drawn cell, and the own
+# extraction against signoff's full one
 report: build
-	signoff extract signoff/vct_sky130.toml vct
-	tclsh benches/sizing.tcl build/extracted/vct.spice doc/sizing_sky130.rst
+	rm -rf build/extracted_full
+	signoff extract signoff/vct_sky130.toml vct -D extracted= --to build/extracted_full
+	tclsh benches/sizing.tcl -jobs $(JOBS) build/pex/vct.spice build/extracted_full/vct.spice doc/sizing_sky130.rst
 
-# extremes of the ranges outside the sign-off corners
-# signoff sim exits 1 on a missed row, so its status is kept for the report
+# extremes of the ranges outside the sign-off corners, one signoff sim a crossing
+# CROSSINGS="NAME ..." runs only those, CROSSINGS_REPORT=build/FILE writes elsewhere
+CROSSINGS        =
+CROSSINGS_REPORT = doc/crossings_sky130.rst
+
 crossings: build
-	rm -rf build/crossings build/signoff/vct_sky130_crossings.sim.vct
-	mkdir -p build/crossings
-	tclsh benches/crossings.tcl names signoff/vct_sky130_crossings.toml > build/crossings/names
-	( signoff sim signoff/vct_sky130_crossings.toml vct --samples 0 \
-	    --corner $$(cat build/crossings/names) -j $(JOBS); \
-	  echo $$? > build/crossings/sim.status ) 2>&1 | tee build/crossings/sim.log
+	rm -rf build/crossings
+	tclsh benches/crossings.tcl run signoff/vct_sky130_crossings.toml \
+	    build/crossings $(JOBS) $(CROSSINGS)
 	tclsh benches/crossings.tcl report signoff/vct_sky130_crossings.toml \
-	    build/signoff/vct_sky130_crossings.sim.vct build/crossings doc/crossings_sky130.rst
+	    build/crossings $(CROSSINGS_REPORT)
 
 clean:
 	rm -rf build

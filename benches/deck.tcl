@@ -11,6 +11,16 @@ namespace eval deck {
 
     # code of the operating point that seeds the extracted runs
     variable seedcode 8
+
+    # ends of the input common-mode range
+    variable vcmrange {0.60 0.70}
+
+    # Print steps of the 1 us and 1 ms supply ramps, which also bound
+    # ngspice's own step. They stay this short because a 20 us step on the
+    # 1 ms ramp ended at ss_cold with the bias resistor at -26 mV, a false
+    # solution, on signoff's full extraction.
+    variable faststep 0.5u
+    variable slowstep 5u
 }
 
 proc deck::read {name} {
@@ -57,6 +67,37 @@ proc deck::opmode {figures code} {
         return "option noopiter gminsteps=0"
     }
     return ""
+}
+
+# ------------------------------------------------------------------------
+# Trimmed code
+# ------------------------------------------------------------------------
+
+# Operating point, Gm at three common modes and the start-up ramps at
+# CODE, run from vct_point.ctl in DIR.
+proc deck::point {circuit units vcm code vdd opmode dir} {
+    variable vcmrange
+    variable faststep
+    variable slowstep
+    set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmrange 0] \
+        @VCMHI@ [lindex $vcmrange 1] @BITS@ [bits $code $vdd] \
+        @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep @OPMODE@ $opmode]
+    tonic::spice::run "$circuit\n[string map $map [read vct_point.ctl]]" -dir $dir \
+        -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}
+}
+
+# Start-up in percent of the operating point's bias, judged by the case
+# farthest from it.
+proc deck::startup {point} {
+    set bias [dict get $point bias]
+    if {$bias <= 0} {
+        return -code error "bias resistor voltage $bias at the operating point"
+    }
+    set ratios {}
+    foreach name {bias_fast bias_enable bias_slow} {
+        lappend ratios [expr {100.0 * [dict get $point $name] / $bias}]
+    }
+    tonic::farthest 100 $ratios
 }
 
 # resistor units in the trim string

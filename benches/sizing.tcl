@@ -2,10 +2,13 @@
 # sizing.tcl    SKY130 VCT headroom and current budget report
 # ------------------------------------------------------------------------
 
-# tclsh benches/sizing.tcl NETLIST REPORT
+# tclsh benches/sizing.tcl ?-jobs N? NETLIST FULL REPORT
 #
-# NETLIST is the extracted cell from `signoff extract`, REPORT the .rst
-# file written. Every corner of the locked limits file is run.
+# NETLIST is the cell as sign-off simulates it (build/pex/vct.spice), and
+# FULL is signoff's own extraction of the same layout with the supply
+# meshes, which section 8 compares with it. REPORT is the .rst written.
+# Every corner of the locked limits file is run. The runs are split into
+# tasks, each a child tclsh given -task, N at a time.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -15,11 +18,43 @@ tonic::kit sky130A
 source [file join $here deck.tcl]
 source [file join $here report.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh benches/sizing.tcl NETLIST REPORT"
+proc fail {message} {
+    puts stderr "sizing: $message"
     exit 1
 }
-lassign $argv netlist report
+
+set usage "usage: tclsh benches/sizing.tcl ?-jobs N? NETLIST FULL REPORT"
+set jobs 2
+set task {}
+set words {}
+for {set k 0} {$k < $argc} {incr k} {
+    set word [lindex $argv $k]
+    if {$word eq "-jobs"} {
+        set jobs [lindex $argv [incr k]]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            fail "-jobs takes a count of one or more, not \"$jobs\""
+        }
+    } elseif {$word eq "-task"} {
+        set task [lrange $argv [expr {$k + 1}] [expr {$k + 2}]]
+        incr k 2
+    } elseif {[string index $word 0] eq "-"} {
+        fail "unknown option $word\n$usage"
+    } else {
+        lappend words $word
+    }
+}
+if {[llength $task] == 2} {
+    if {[llength $words] != 2} {
+        fail "usage: tclsh benches/sizing.tcl -task KIND NAME NETLIST RESULT"
+    }
+    lassign $words netlist result
+} elseif {[llength $task] == 0 && [llength $words] == 3} {
+    lassign $words netlist full report
+    set full [file normalize $full]
+    set report [file normalize $report]
+} else {
+    fail $usage
+}
 set netlist [file normalize $netlist]
 
 set target     20e-6
@@ -41,35 +76,32 @@ set groups {
     capacitors {MGC}
 }
 
-proc fail {message} {
-    puts stderr "sizing: $message"
-    exit 1
-}
-
 # ------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------
 
-if {![file readable $netlist]} {
-    fail "netlist $netlist not found"
-}
 set sizes [tonic::sizes::read [tonic::sizes::path vct]]
 proc sizes {key} {tonic::sizes::of $::sizes $key}
 source [file join $root xschem sky130A vct.net.tcl]
 
 set units [deck::units $sizes]
 
-if {[catch {
-    set extracted [tonic::extracted::devices [deck::readFile $netlist] vct]
-    set drawn [tonic::extracted::match $extracted $devices]
-} message]} {
-    fail $message
-}
-
-# the nodes that each extracted device touches
-set terminals {}
-foreach device $extracted {
-    dict set terminals [lindex $device 0] [lindex $device 3]
+# Devices of NETLIST matched to the net table, with the nodes that each
+# extracted device touches
+proc cell {netlist} {
+    if {![file readable $netlist]} {
+        fail "netlist $netlist not found"
+    }
+    if {[catch {
+        set extracted [tonic::extracted::devices [deck::readFile $netlist] vct]
+        set ::drawn [tonic::extracted::match $extracted $::devices]
+    } message]} {
+        fail $message
+    }
+    set ::terminals {}
+    foreach device $extracted {
+        dict set ::terminals [lindex $device 0] [lindex $device 3]
+    }
 }
 
 set table {}
@@ -182,8 +214,8 @@ proc tableControl {vdd} {
 # ------------------------------------------------------------------------
 
 set corners [tonic::corners::read [file join $root signoff vct_sky130.limits.toml]]
+set nominal [tonic::corners::find $corners tt]
 set runs [file join $root build sizing]
-file delete -force $runs
 
 # the extracted netlist started from the schematic's operating point
 proc seed {corner header dir} {
@@ -207,34 +239,49 @@ proc unitTable {corner header dir netlist sizes} {
     return [list [tonic::trim::rises [dict get $figures gm]] [dict get $figures runit]]
 }
 
-set results {}
-foreach corner $corners {
-    set name [dict get $corner name]
-    set vdd  [dict get $corner vdd]
-    set dir  [file join $runs $name]
+# The body card of res_xhigh_po in the combined library, which ngspice
+# does not apply. The heads keep their own small coefficient in the runs.
+set card {tc1 -2.47e-3 tc2 2.7e-6 tnom 25}
+proc cardFactor {temp} {
+    tonic::hand::resistorFactor [dict get $::card tc1] [dict get $::card tc2] \
+        [dict get $::card tnom] $temp
+}
+
+# Second simulation of the hand window at tt and -40 C. The model's body
+# is 0.0592 um shorter than the drawn L.
+set checkTemp -40
+set length [sizes runit_l]
+set longer [format %.3f [expr {0.0592 + ($length - 0.0592) * [cardFactor $checkTemp]}]]
+
+# ------------------------------------------------------------------------
+# Tasks
+# ------------------------------------------------------------------------
+
+# Trimmed code, headroom, budget and loop at one corner
+proc cornerTask {name} {
+    global target columns drawn budget
+    set corner [tonic::corners::find $::corners $name]
+    set vdd [dict get $corner vdd]
+    set dir [file join $::runs $name]
     set header [tonic::corners::write $corner $dir]
 
-    if {[catch {
-        set nodeset [seed $corner $header $dir]
-        set run [gmTable $corner $header $nodeset $dir]
-        set gms [dict get $run gm]
-        set code [tonic::trim::pick $gms $target]
-        array unset ::supply
-        set point [tonic::spice::run \
-            "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $run $code]]" \
-            -dir [file join $dir point]]
-    } message]} {
-        fail "$name: $message"
-    }
+    set nodeset [seed $corner $header $dir]
+    set run [gmTable $corner $header $nodeset $dir]
+    set gms [dict get $run gm]
+    set code [tonic::trim::pick $gms $target]
+    array unset ::supply
+    set point [tonic::spice::run \
+        "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $run $code]]" \
+        -dir [file join $dir point]]
 
     # The two readings of VDS must agree, to catch a device mapped to
     # the wrong terminals.
-    foreach name $columns {
+    foreach device $columns {
         foreach index {1 2 3} {
-            set model [dict get $point vds_[string tolower $name]_$index]
-            set nodes [dict get $point nodes_[string tolower $name]_$index]
+            set model [dict get $point vds_[string tolower $device]_$index]
+            set nodes [dict get $point nodes_[string tolower $device]_$index]
             if {abs($model - $nodes) > 2e-3} {
-                fail "[dict get $corner name] $name: VDS $model from the model, $nodes from the nodes"
+                error "$device: VDS $model from the model, $nodes from the nodes"
             }
         }
     }
@@ -242,15 +289,15 @@ foreach corner $corners {
     # Gm of one column from the small-signal parameters of M1, M3, MSH1
     # and MB1 at the operating point, as a second reading of Gm from .ac.
     # M3's bulk is tied to its source, so its gmb term is left out.
-    foreach name {M1 M3 MSH1 MB1} {
+    foreach device {M1 M3 MSH1 MB1} {
         foreach parameter {gm gmbs gds} {
             set sum 0.0
             set k 0
-            foreach pair [dict get $drawn $name] {
-                set key [string tolower $name]_${parameter}_[incr k]
+            foreach pair [dict get $drawn $device] {
+                set key [string tolower $device]_${parameter}_[incr k]
                 set sum [expr {$sum + abs([dict get $point $key])}]
             }
-            set small($name,$parameter) $sum
+            set small($device,$parameter) $sum
         }
     }
     set conductance [tonic::hand::sourceConductance $small(M3,gm) $small(M3,gds) \
@@ -258,28 +305,23 @@ foreach corner $corners {
     set hand [tonic::hand::gm $conductance $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
     set measured [dict get $point gm]
     if {abs($hand - $measured) > 0.1 * $measured} {
-        fail "[dict get $corner name]: Gm $measured from .ac, $hand from the operating point"
+        error "Gm $measured from .ac, $hand from the operating point"
     }
     dict set point gm_hand $hand
 
     # Loop gain of column 1, and by hand from the same operating point.
     # A factor of 2 is 6 dB, so 1.5 dB apart fails.
     set shunts [lmap pair [dict get $drawn MSH1] {lindex $pair 0}]
-    if {[catch {
-        set loop [deck::loop $header $netlist $vcm $sizes $nodeset $shunts $code $vdd \
-            [deck::opmode $run $code] [file join $dir loop]]
-    } message]} {
-        fail "[dict get $corner name] loop: $message"
-    }
+    set loop [deck::loop $header $::netlist $::vcm $::sizes $nodeset $shunts $code $vdd \
+        [deck::opmode $run $code] [file join $dir loop]]
     set handLoop [tonic::hand::loopGain $small(MSH1,gm) $small(M3,gm) $small(M3,gds) \
         $small(MB1,gds) $small(MSH1,gds) $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
     dict set loop loop_hand_db [expr {20.0 * log10($handLoop)}]
     if {abs([dict get $loop loop_hand_db] - [dict get $loop loop_dc_db]) > 1.5} {
-        fail "[dict get $corner name]: loop gain [dict get $loop loop_dc_db] dB simulated,\
-            [dict get $loop loop_hand_db] dB by hand"
+        error "loop gain [dict get $loop loop_dc_db] dB simulated, [dict get $loop loop_hand_db] dB by hand"
     }
-    if {[dict get $loop loop_pm] < $leastPhase} {
-        fail "[dict get $corner name]: phase margin [dict get $loop loop_pm] degrees, at least $leastPhase needed"
+    if {[dict get $loop loop_pm] < $::leastPhase} {
+        error "phase margin [dict get $loop loop_pm] degrees, at least $::leastPhase needed"
     }
 
     # The groups must add up to the supply current.
@@ -295,27 +337,205 @@ foreach corner $corners {
     }
     set idd [dict get $point idd]
     if {abs($total - $idd) > 0.01 * $idd} {
-        fail "[dict get $corner name]: supply groups add to $total, the supply gives $idd"
+        error "supply groups add to $total, the supply gives $idd"
     }
-    dict set results [dict get $corner name] [dict create \
-        corner $corner code $code gms $gms point $point sums $sums loop $loop]
+    dict create corner $corner code $code gms $gms point $point sums $sums loop $loop
 }
 
-# Trim steps over temperature at tt, from the Gm table alone
-set nominal [tonic::corners::find $corners tt]
+# Gm table and unit resistance at tt and TEMP, from the table alone
+proc stepsTask {temp} {
+    set corner [dict replace $::nominal name tt_$temp temp $temp]
+    set dir [file join $::runs steps_$temp]
+    set header [tonic::corners::write $corner $dir]
+    lassign [unitTable $corner $header $dir $::netlist $::sizes] gms resistance
+    dict create gms $gms resistance $resistance
+}
+
+# The same table with every unit of the bias resistor and the string
+# lengthened by the card's factor at checkTemp
+proc checkTask {} {
+    global length longer checkTemp
+    set dir [file join $::runs hand_check]
+    set scaled [file join $dir vct.spice]
+    file mkdir $dir
+    set count 0
+    set lines {}
+    foreach line [split [deck::readFile $::netlist] \n] {
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+l=(\S+)$} $line -> - one two model value]
+                && $model eq [tonic::kitfact trim_resistor] && $value == $length} {
+            if {[tonic::extracted::Base $one] ne "vss" || [tonic::extracted::Base $two] ne "vss"} {
+                incr count
+            }
+            set line [regsub {l=\S+$} $line l=$longer]
+        }
+        lappend lines $line
+    }
+    set expected [expr {[sizes rb_units] + $::units}]
+    if {$count != $expected} {
+        error "lengthened $count units of the bias resistor and string, expected $expected"
+    }
+    set channel [open $scaled w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+
+    set corner [dict replace $::nominal name tt_check temp $checkTemp]
+    set header [tonic::corners::write $corner $dir]
+    lassign [unitTable $corner $header [file join $dir long] $scaled \
+        [dict replace $::sizes runit_l $longer]] gms resistance
+    dict create gms $gms resistance $resistance
+}
+
+# Section 8: the figures that sign-off reads, on NETLIST, which is the
+# project's netlist or signoff's full one, at corner NAME
+proc compareTask {name which} {
+    global target vcm
+    set corner [tonic::corners::find $::corners $name]
+    set vdd [dict get $corner vdd]
+    set dir [file join $::runs compare_${name}_$which]
+    set header [tonic::corners::write $corner $dir]
+
+    set nodeset [seed $corner $header $dir]
+    set run [gmTable $corner $header $nodeset $dir]
+    set gms [dict get $run gm]
+    set code [tonic::trim::pick $gms $target]
+    set opmode [deck::opmode $run $code]
+    set circuit [circuit $header $nodeset]
+    set point [deck::point $circuit $::units $vcm $code $vdd $opmode [file join $dir point]]
+    set startup [deck::startup $point]
+
+    # output current with no input, where an IR drop on the supplies
+    # would show as offset
+    set control [list .control {set num_threads=1} {option noacct} $opmode [deck::bits $code $vdd] \
+        op {let iout = i(vo)} {print iout} .endc .end]
+    set rest [tonic::spice::run "$circuit\n[join $control \n]" -dir [file join $dir offset] -expect iout]
+
+    set shunts [lmap pair [dict get $::drawn MSH1] {lindex $pair 0}]
+    set loop [deck::loop $header $::netlist $vcm $::sizes $nodeset $shunts $code $vdd $opmode \
+        [file join $dir loop]]
+    dict create code $code gms $gms idd [dict get $point idd] istring [dict get $point istring] \
+        startup $startup iout [dict get $rest iout] loop_pm [dict get $loop loop_pm] \
+        loop_fu [dict get $loop loop_fu]
+}
+
+# ------------------------------------------------------------------------
+# One task, in a child
+# ------------------------------------------------------------------------
+
+if {[llength $task] == 2} {
+    lassign $task kind name
+    cell $netlist
+    switch -- $kind {
+        corner  {set command [list cornerTask $name]}
+        steps   {set command [list stepsTask $name]}
+        check   {set command checkTask}
+        own     -
+        full    {set command [list compareTask $name $kind]}
+        default {fail "unknown task $kind"}
+    }
+    if {[catch $command figures]} {
+        fail "$kind $name: $figures"
+    }
+    set channel [open $result w]
+    puts $channel $figures
+    close $channel
+    exit 0
+}
+
+# ------------------------------------------------------------------------
+# Every task, N at a time
+# ------------------------------------------------------------------------
+
+# Every task fails alone and all are reported, so the runs go on where
+# one corner fails.
+# Both netlists must match the net table before any run starts.
+file delete -force $runs
+file mkdir $runs
+cell $full
+cell $netlist
+
+# longest first: signoff's full netlist is the slowest to solve
+set waiting {}
+foreach name {tt ss_cold} {
+    lappend waiting [list full $name $full]
+}
+foreach corner $corners {
+    lappend waiting [list corner [dict get $corner name] $netlist]
+}
+foreach temp {-40 27 85} {
+    lappend waiting [list steps $temp $netlist]
+}
+lappend waiting [list check window $netlist]
+foreach name {tt ss_cold} {
+    lappend waiting [list own $name $netlist]
+}
+
+set running 0
+set failures {}
+array set outcome {}
+
+proc start {entry} {
+    lassign $entry kind name path
+    set key $kind,$name
+    set result [file join $::runs tasks $kind-$name.result]
+    set errors [file join $::runs tasks $kind-$name.err]
+    file mkdir [file dirname $result]
+    set command [list [info nameofexecutable] [file join $::here sizing.tcl] -task $kind $name \
+        $path $result 2> $errors]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    set ::started($key) [clock milliseconds]
+    fileevent $channel readable [list finish $key $channel $result $errors]
+    incr ::running
+}
+
+proc finish {key channel result errors} {
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set seconds [expr {([clock milliseconds] - $::started($key)) / 1000.0}]
+    if {$status || ![file readable $result]} {
+        set text [string trim [deck::readFile $errors]]
+        lappend ::failures "$key: [expr {$text eq "" ? $message : $text}]"
+        puts [format "sizing: %-16s %5.0f s  failed" $key $seconds]
+    } else {
+        set ::outcome($key) [string trim [deck::readFile $result]]
+        puts [format "sizing: %-16s %5.0f s" $key $seconds]
+    }
+    flush stdout
+    incr ::running -1
+    if {[llength $::waiting]} {
+        set ::waiting [lassign $::waiting next]
+        start $next
+    } elseif {!$::running} {
+        set ::done 1
+    }
+}
+
+set begun [clock milliseconds]
+puts "sizing: [llength $waiting] tasks, $jobs at a time, in $runs"
+while {$running < $jobs && [llength $waiting]} {
+    set waiting [lassign $waiting next]
+    start $next
+}
+vwait done
+set wall [expr {([clock milliseconds] - $begun) / 1000.0}]
+if {[llength $failures]} {
+    fail "[llength $failures] tasks failed\n  [join $failures "\n  "]"
+}
+
+set results {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    dict set results $name $outcome(corner,$name)
+}
 set steps {}
 set unit {}
 foreach temp {-40 27 85} {
-    set corner [dict replace $nominal name tt_$temp temp $temp]
-    set dir [file join $runs steps_$temp]
-    set header [tonic::corners::write $corner $dir]
-    if {[catch {
-        lassign [unitTable $corner $header $dir $netlist $sizes] gms resistance
-        dict set steps $temp $gms
-        dict set unit $temp $resistance
-    } message]} {
-        fail "tt at $temp C: $message"
-    }
+    dict set steps $temp [dict get $outcome(steps,$temp) gms]
+    dict set unit $temp [dict get $outcome(steps,$temp) resistance]
 }
 
 # The hand coefficient below is added to runs that leave the body's
@@ -338,53 +558,10 @@ foreach first [dict get $results tt gms] second [dict get $steps 27] {
 # Window with the model card's coefficient
 # ------------------------------------------------------------------------
 
-# The combined library's card for the body of res_xhigh_po, which ngspice
-# does not apply. The heads keep their own small coefficient in the runs.
-set card {tc1 -2.47e-3 tc2 2.7e-6 tnom 25}
-proc cardFactor {temp} {
-    tonic::hand::resistorFactor [dict get $::card tc1] [dict get $::card tc2] \
-        [dict get $::card tnom] $temp
-}
-
-# Second simulation at tt and -40 C: every unit of the bias resistor and
-# the string is lengthened by the hand factor, and the window must follow
-# one over the resistance that the unit then reads.
-# The model's body is 0.0592 um shorter than the drawn L.
-set checkTemp -40
-set length [sizes runit_l]
-set longer [format %.3f [expr {0.0592 + ($length - 0.0592) * [cardFactor $checkTemp]}]]
-set scaled [file join $runs hand_check vct.spice]
-file mkdir [file dirname $scaled]
-set count 0
-set lines {}
-foreach line [split [deck::readFile $netlist] \n] {
-    if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+l=(\S+)$} $line -> - one two model value]
-            && $model eq [tonic::kitfact trim_resistor] && $value == $length} {
-        if {[tonic::extracted::Base $one] ne "vss" || [tonic::extracted::Base $two] ne "vss"} {
-            incr count
-        }
-        set line [regsub {l=\S+$} $line l=$longer]
-    }
-    lappend lines $line
-}
-set expected [expr {[sizes rb_units] + $units}]
-if {$count != $expected} {
-    fail "hand check: lengthened $count units of the bias resistor and string, expected $expected"
-}
-set channel [open $scaled w]
-puts -nonewline $channel [join $lines \n]
-close $channel
-
-set corner [dict replace $nominal name tt_check temp $checkTemp]
-set dir [file join $runs hand_check]
-set header [tonic::corners::write $corner $dir]
-set longSizes [dict replace $sizes runit_l $longer]
-if {[catch {
-    lassign [unitTable $corner $header [file join $dir long] $scaled $longSizes] longGms longUnit
-} message]} {
-    fail "hand check: $message"
-}
-set ratio [expr {$longUnit / [dict get $unit $checkTemp]}]
+# The window with longer units must follow one over the resistance that
+# the unit then reads.
+set longGms [dict get $outcome(check,window) gms]
+set ratio [expr {[dict get $outcome(check,window) resistance] / [dict get $unit $checkTemp]}]
 lassign [tonic::trim::window [dict get $steps $checkTemp]] baseLow baseHigh
 lassign [tonic::trim::window $longGms] longLow longHigh
 foreach {base long} [list $baseLow $longLow $baseHigh $longHigh] {
@@ -392,6 +569,40 @@ foreach {base long} [list $baseLow $longLow $baseHigh $longHigh] {
     if {abs($long / $hand - 1.0) > 0.05} {
         fail "hand check: Gm $long with longer units, [format %.4g $hand] by hand"
     }
+}
+
+# ------------------------------------------------------------------------
+# Own extraction against signoff's
+# ------------------------------------------------------------------------
+
+# Relative difference in percent, and whether it is over the limit
+set agree 0.5
+proc apart {own full} {
+    expr {100.0 * ($own - $full) / $full}
+}
+set compared {}
+set misses {}
+foreach name {tt ss_cold} {
+    set own $outcome(own,$name)
+    set other $outcome(full,$name)
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend rows [list "Gm at code $code (uS)" [lindex [dict get $own gms] $code] \
+            [lindex [dict get $other gms] $code] 1e6]
+    }
+    lappend rows [list "Supply current (uA)" [dict get $own idd] [dict get $other idd] 1e6]
+    lappend rows [list "Start-up (%)" [dict get $own startup] [dict get $other startup] 1]
+    lappend rows [list "Phase margin (deg)" [dict get $own loop_pm] [dict get $other loop_pm] 1]
+    foreach row $rows {
+        lassign $row label one two scale
+        if {abs([apart $one $two]) > $agree} {
+            lappend misses "$name, $label: [format %.4g [apart $one $two]] %"
+        }
+    }
+    dict set compared $name $rows
+}
+if {[llength $misses]} {
+    fail "own extraction differs from signoff's by more than $agree %:\n  [join $misses "\n  "]"
 }
 
 # fine and coarse segments
@@ -418,17 +629,25 @@ lappend text "==========================" "SKY130 VCT sizing report" "==========
 lappend text "This file is generated by benches/sizing.tcl (make report) and is not" \
     "edited by hand." ""
 
+proc relative {path} {
+    string map [list $::root/ ""] $path
+}
+
 lappend text "1 Run" "=====" ""
 lappend text "The figures below come from one run of benches/sizing.tcl on the" \
-    "netlist that ``signoff extract`` wrote from the drawn layout. Each corner" \
-    "has its own model header, written from the sections of the kit's" \
-    "combined library named by the corner's process, resistor and capacitor" \
-    "corner. The run is identified in the following table." ""
+    "netlist that sign-off simulates, the project's own RC extraction of the" \
+    "drawn layout with vdd and vss lumped (make build). Section 8 compares" \
+    "it with the netlist that ``signoff extract`` writes with the supply" \
+    "meshes. Each corner has its own model header, written from the sections" \
+    "of the kit's combined library named by the corner's process, resistor" \
+    "and capacitor corner. The run is identified in the following table." ""
 lappend text [report::table "20 60" {Item Value} [list \
     [list Commit $commit] \
-    [list "Extracted netlist" "[file tail $netlist], sha1 [report::digest $netlist]"] \
+    [list "Extracted netlist" "[relative $netlist], sha1 [report::digest $netlist]"] \
+    [list "Full extraction" "[relative $full], sha1 [report::digest $full]"] \
     [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest [tonic::sizes::path vct]]"] \
     [list "Run folders" "build/sizing/CORNER/seed, table, point and loop"] \
+    [list Tasks "[llength [array names outcome]], $jobs at a time, [format %.0f $wall] s"] \
     [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
 
 lappend text "2 Trimmed Gm" "============" ""
@@ -603,6 +822,44 @@ lappend text [report::table "20 14 14 14" [list Window "Simulated (uS)" "Longer 
     "By hand (uS)"] [list \
     [list Lowest [us $baseLow] [us $longLow] [us [expr {$baseLow / $ratio}]]] \
     [list Highest [us $baseHigh] [us $longHigh] [us [expr {$baseHigh / $ratio}]]]]] ""
+
+lappend text "8 Own extraction against signoff's" "==================================" ""
+lappend text "Sign-off simulates the project's own RC extraction (layout/extract.tcl" \
+    "and tonic::pex). It keeps Magic's wire resistance on every signal net," \
+    "with the pieces that no device touches eliminated exactly, and all of" \
+    "Magic's capacitance, but lumps vdd and vss, whose meshes made most of" \
+    "the solver's fill-in. The figures that sign-off reads are run again on" \
+    "the netlist that ``signoff extract`` writes with the supply meshes, at" \
+    "tt and ss_cold with the code trimmed on each netlist, and the run fails" \
+    "where any of them differs by more than $agree %. The output current with" \
+    "no input is given as well, because an IR drop on the supplies would" \
+    "show there first, and it is not judged. The two runs are identified in" \
+    "the following table." ""
+lappend text [report::table "20 60" {Netlist Runs} [list \
+    [list "[relative $netlist]" "build/sizing/compare_CORNER_own"] \
+    [list "[relative $full]" "build/sizing/compare_CORNER_full"]]] ""
+foreach name {tt ss_cold} {
+    lappend text "The figures at $name are given in the following table." ""
+    set rows {}
+    foreach row [dict get $compared $name] {
+        lassign $row label one two scale
+        lappend rows [list $label [format %.4f [expr {$one * $scale}]] \
+            [format %.4f [expr {$two * $scale}]] [format %+.3f [apart $one $two]]]
+    }
+    foreach which {own full} {
+        set outcome_$which $outcome($which,$name)
+    }
+    lappend rows [list "Trimmed code" [dict get $outcome_own code] [dict get $outcome_full code] ""]
+    lappend rows [list "Unity gain of the loop (MHz)" \
+        [format %.3f [expr {[dict get $outcome_own loop_fu] / 1e6}]] \
+        [format %.3f [expr {[dict get $outcome_full loop_fu] / 1e6}]] \
+        [format %+.3f [apart [dict get $outcome_own loop_fu] [dict get $outcome_full loop_fu]]]]
+    lappend rows [list "Output current with no input (nA)" \
+        [format %.3f [expr {[dict get $outcome_own iout] * 1e9}]] \
+        [format %.3f [expr {[dict get $outcome_full iout] * 1e9}]] ""]
+    lappend text [report::table "30 14 14 14" [list Figure "Own netlist" "signoff extract" \
+        "Difference (%)"] $rows] ""
+}
 
 set channel [open $report w]
 puts -nonewline $channel [join $text \n]

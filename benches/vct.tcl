@@ -10,13 +10,8 @@ source [file join $here deck.tcl]
 
 set target 20e-6
 
-# input common mode, nominal and the ends of its range
-set vcm     0.65
-set vcmlist {0.60 0.70}
-
-# transient steps of the 1 us and 1 ms supply ramps
-set faststep 0.5u
-set slowstep 5u
+# input common mode, nominal
+set vcm 0.65
 
 # ------------------------------------------------------------------------
 # Inputs
@@ -85,12 +80,8 @@ lassign [tonic::trim::window $gms] gmlo gmhi
 # Trimmed code
 # ------------------------------------------------------------------------
 
-set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmlist 0] @VCMHI@ [lindex $vcmlist 1] \
-    @BITS@ [deck::bits $code $vdd] @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep \
-    @OPMODE@ [deck::opmode $table $code]]
-set deck "$circuit\n[string map $map [deck::read vct_point.ctl]]"
-set point [tonic::spice::run $deck -dir [file join $env(SIGNOFF_DIR) point] \
-    -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}]
+set point [deck::point $circuit $units $vcm $code $vdd [deck::opmode $table $code] \
+    [file join $env(SIGNOFF_DIR) point]]
 
 set gm [dict get $point gm]
 set chosen [lindex $gms $code]
@@ -106,17 +97,10 @@ if {$idd <= 0 || $istring < 0} {
     exit 1
 }
 
-# Start-up is judged by the case farthest from the operating point.
-set bias [dict get $point bias]
-if {$bias <= 0} {
-    puts stderr "vct bench: bias resistor voltage $bias at the operating point"
+if {[catch {deck::startup $point} startup]} {
+    puts stderr "vct bench: $startup"
     exit 1
 }
-set ratios {}
-foreach name {bias_fast bias_enable bias_slow} {
-    lappend ratios [expr {100.0 * [dict get $point $name] / $bias}]
-}
-set startup [tonic::farthest 100 $ratios]
 
 # The code is trimmed at the nominal common mode. Gm at both ends of the
 # input range is judged by the project's own row gm_common_mode.

@@ -1,6 +1,6 @@
 # Three crossings in the form that signoff/crossings.tcl writes
 
-include = "signoff/vct_sky130.toml"
+include = "tests/cases/crossings_rows.toml"
 
 [[corner]]
 name    = "tt_m40c_1v71_rlow"

@@ -77,18 +77,45 @@ The commands of this release are listed below.
 | `tonic::extracted::nets`| an extracted netlist                   | its nodes, wire pieces included |
 | `tonic::extracted::breakGate` | a netlist and transistor instances | the netlist with their gates on a loop probe |
 | `tonic::hand::loopGain` | operating-point parameters of a column | the source regulation's loop gain |
+| `tonic::pex::write vct` | `build/pex/vct.rc.spice` and `vct.c.spice` | `build/pex/vct.spice`, checked against both |
+| `tonic::pex::check`     | a merged netlist and Magic's two passes | its figures, or the fault found |
 
-`make report` extracts the drawn cell with `signoff extract` and runs
-benches/sizing.tcl on it at the seven sign-off corners. It writes
+Every row is judged on the project's own Magic RC extraction, which
+signoff/vct_sky130.toml names as the cell's `extracted` netlist. `make
+build` writes it. layout/extract.tcl reads the layout's GDS into Magic
+and extracts it twice, once for capacitance and once for wire resistance
+with vdd and vss left out (`extresist ignore`). `tonic::pex::write`
+then keeps every wire resistor of the signal nets, eliminates exactly
+the pieces that no device touches, spreads each of Magic's capacitors
+over the pieces of its two nets, and checks the result: a signal net
+that lost its wire resistance, a network that no longer gives Magic's
+node voltages, or capacitance more than 1 % off in total or on any net
+fails the build. signoff holds the netlist to the schematic and to
+Magic's capacitance in its pex check.
+
+This way was taken rather than redrawing the supply wiring because the
+cost sat in the supply meshes and nothing else. signoff's full
+extraction of the regulated cell gave 14,532 wire resistors, 10,752 of
+them on vss and 645 on vdd, and lumping only those two nets cut a tt
+operating point with its .ac from about 2.2 s to about 0.45 s while Gm
+moved by 0.02 %. A redraw would have had to remove thousands of pieces
+of guard ring and tap wiring that Magic splits at every contact. Section
+8 of doc/sizing_sky130.rst compares the two netlists at tt and ss_cold
+in every run of the report.
+
+Each bench run first takes the operating point of the schematic netlist
+at the same corner and seeds the extracted netlist with it through
+`.nodeset`. Gm is read from `.ac` at 1 Hz.
+
+`make report` runs benches/sizing.tcl on the same netlist at the seven
+sign-off corners, in parallel tasks (`JOBS`, 2 by default). It writes
 doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
 the headroom at the top code, the current budget, the loop gain and phase
-margin of the source regulation, and the trim steps over temperature.
-
-Every row is judged on the netlist that Magic extracts with wire
-resistance and capacitance (`parasitics = "rc"`). That netlist has
-about 2400 equations, so each bench run first takes the operating point
-of the schematic netlist at the same corner and seeds the extracted
-netlist with it through `.nodeset`. Gm is read from `.ac` at 1 Hz.
+margin of the source regulation, the trim steps over temperature, and
+the comparison with the netlist that `signoff extract` writes with the
+supply meshes (`-D extracted=`), which fails where a figure that
+sign-off reads differs by more than 0.5 %. CI runs the same report after
+`signoff run`.
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
 project's own, gm_common_mode, which judges Gm at the trimmed code at
@@ -103,11 +130,22 @@ crossings of the specification's ranges that are not sign-off corners
 (processes tt, ss, ff, sf and fs, -40 and 85 C, 1.71 and 1.89 V,
 passives low and high). The crossings are the corners of
 signoff/vct_sky130_crossings.toml, which signoff/crossings.tcl writes.
-The report writer benches/crossings.tcl then copies the figures of
-values.csv, the verdicts of table.md and the missed rows that signoff
-printed into doc/crossings_sky130.rst, and judges nothing itself. Note
-that signoff names only the crossing with the worst value of a missed
-row, with the number of values outside its limits.
+Each crossing is a run of its own,
+`signoff sim signoff/vct_sky130_crossings.toml vct --samples 0 --corner NAME -j 1 --out build/crossings/NAME`,
+and benches/crossings.tcl starts at most `JOBS` of them at a time. It
+keeps each run's exit status and printed lines in its folder (`status`
+and `sim.log`), so a failed run leaves the other crossings whole. The
+report writer in the same file then copies each crossing's values.csv,
+its testbench line and the rows that its table.md gives the status
+missed, with signoff's worst value and limit, into
+doc/crossings_sky130.rst, and judges nothing itself. A run that failed
+is listed with the first lines it printed, and crossings that were not
+run are named. The report ends with one `tonic:crossing:NAME` row for
+each crossing with a missed row, built from the statuses and values
+that signoff wrote, for signoff/pending. `make crossings
+CROSSINGS="NAME ..." CROSSINGS_REPORT=build/FILE` runs some crossings
+only and leaves the committed report alone. The command fails after
+writing the report when a run failed.
 The mismatch run is
 `signoff sim signoff/vct_sky130.toml vct --corner tt --samples 300`.
 Each crossing and each sample beyond the 40 sign-off seeds that misses
@@ -128,7 +166,7 @@ The folders are listed below.
 | `kits/`         | one file of facts a kit                                  |
 | `designs/KIT/`  | sizes files                                              |
 | `xschem/KIT/`   | schematics, the net table and the schematic generator    |
-| `layout/`       | Magic Tcl generators                                     |
+| `layout/`       | Magic Tcl generators and the RC extraction script        |
 | `benches/`      | ngspice decks and the Tcl drivers that `signoff` runs    |
 | `signoff/`      | configurations, the locked limits copies and `pending`   |
 | `tests/`        | tcltest suites, `cases/`, `fixtures/` and `faults/`      |
