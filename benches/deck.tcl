@@ -74,16 +74,53 @@ proc deck::opmode {figures code} {
 # ------------------------------------------------------------------------
 
 # Operating point, Gm at three common modes and the start-up ramps at
-# CODE, run from vct_point.ctl in DIR.
-proc deck::point {circuit units vcm code vdd opmode dir} {
+# CODE, run from vct_point.ctl in DIR. NETS are the inner nets that must
+# lie within the supply where each ramp's bias is read.
+proc deck::point {circuit units vcm code vdd opmode nets dir} {
     variable vcmrange
     variable faststep
     variable slowstep
     set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmrange 0] \
         @VCMHI@ [lindex $vcmrange 1] @BITS@ [bits $code $vdd] \
-        @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep @OPMODE@ $opmode]
+        @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep \
+        @FASTRETRY@ [Shorter $faststep] @SLOWRETRY@ [Shorter $slowstep] \
+        @FASTCHECK@ [inside $nets $vdd {40u 99u}] @SLOWCHECK@ [inside $nets $vdd {1.03m}] \
+        @OPMODE@ $opmode]
     tonic::spice::run "$circuit\n[string map $map [read vct_point.ctl]]" -dir $dir \
-        -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow}
+        -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow ramp_retries}
+}
+
+# A step ten times shorter, in the unit given
+proc deck::Shorter {step} {
+    if {![regexp {^([0-9.]+)([a-z]*)$} $step -> number unit]} {
+        return -code error "step $step is not a number and a unit"
+    }
+    return [expr {$number / 10.0}]$unit
+}
+
+# Control lines that count, as the vector outside, the nets of NETS that
+# lie more than 0.1 V outside 0 to VDD at the transient times TIMES.
+proc deck::inside {nets vdd times} {
+    if {![llength $nets]} {
+        return -code error "no net to hold within the supply"
+    }
+    set top [format %.6g [expr {$vdd + 0.1}]]
+    set lines {{let outside = 0}}
+    set k 0
+    foreach time $times {
+        incr k
+        lappend lines "let at$k = floor(length(time) - mean(time ge $time) * length(time) + 0.5)"
+        foreach net $nets {
+            set value "v(xdut.$net)\[at$k\]"
+            lappend lines "let outside = outside + ($value gt $top) + ($value lt -0.1)"
+        }
+    }
+    join $lines \n
+}
+
+# inner nets of a .nodeset written by seed
+proc deck::nets {nodeset} {
+    dict keys [values $nodeset]
 }
 
 # Start-up in percent of the operating point's bias, judged by the case

@@ -400,7 +400,8 @@ proc compareTask {name which} {
     set code [tonic::trim::pick $gms $target]
     set opmode [deck::opmode $run $code]
     set circuit [circuit $header $nodeset]
-    set point [deck::point $circuit $::units $vcm $code $vdd $opmode [file join $dir point]]
+    set point [deck::point $circuit $::units $vcm $code $vdd $opmode [deck::nets $nodeset] \
+        [file join $dir point]]
     set startup [deck::startup $point]
 
     # output current with no input, where an IR drop on the supplies
@@ -414,7 +415,7 @@ proc compareTask {name which} {
         [file join $dir loop]]
     dict create code $code gms $gms idd [dict get $point idd] istring [dict get $point istring] \
         startup $startup iout [dict get $rest iout] loop_pm [dict get $loop loop_pm] \
-        loop_fu [dict get $loop loop_fu]
+        loop_fu [dict get $loop loop_fu] retries [dict get $point ramp_retries]
 }
 
 # ------------------------------------------------------------------------
@@ -825,8 +826,8 @@ lappend text [report::table "20 14 14 14" [list Window "Simulated (uS)" "Longer 
 
 lappend text "8 Own extraction against signoff's" "==================================" ""
 lappend text "Sign-off simulates the project's own RC extraction (layout/extract.tcl" \
-    "and tonic::pex). It keeps Magic's wire resistance on every signal net," \
-    "with the pieces that no device touches eliminated exactly, and all of" \
+    "and tonic::pex). It keeps Magic's wire networks on every signal net," \
+    "reduced exactly where that does not fill in the matrix, and all of" \
     "Magic's capacitance, but lumps vdd and vss, whose meshes made most of" \
     "the solver's fill-in. The figures that sign-off reads are run again on" \
     "the netlist that ``signoff extract`` writes with the supply meshes, at" \

@@ -81,7 +81,11 @@ lassign [tonic::trim::window $gms] gmlo gmhi
 # ------------------------------------------------------------------------
 
 set point [deck::point $circuit $units $vcm $code $vdd [deck::opmode $table $code] \
-    [file join $env(SIGNOFF_DIR) point]]
+    [deck::nets $nodeset] [file join $env(SIGNOFF_DIR) point]]
+set retries [expr {int(round([dict get $point ramp_retries]))}]
+if {$retries} {
+    puts stderr "vct bench: $retries of the supply ramps ended outside the supply and ran again with shorter steps"
+}
 
 set gm [dict get $point gm]
 set chosen [lindex $gms $code]

@@ -41,8 +41,24 @@ alter Vcm dc = @VCM@
 * taken first ended once on a false point that the ramp then kept. Gear
 * integration, because the trapezoidal rule rang at the re-enable edge
 * at fs_cold and the step collapsed for over ten minutes.
+*
+* A ramp can also jump to a false solution with nodes volts outside the
+* supply (on a 1 ms ramp at fs_cold, vc2r ended at 3.1 V). A ramp with any
+* inner node outside the supply where the bias is read is run once more
+* with steps ten times shorter, and the count of such runs is printed.
+set fastretry = 0
+set slowretry = 0
 option method=gear
 tran @FASTSTEP@ 100u uic
+@FASTCHECK@
+if outside > 0
+  set fastretry = 1
+  reset
+  option method=gear
+  @OPMODE@
+  @BITS@
+  tran @FASTRETRY@ 100u uic
+end
 meas tran bias_fast find v(xdut.nr) at=40u
 meas tran bias_enable find v(xdut.nr) at=100u
 
@@ -53,6 +69,17 @@ option method=gear
 @OPMODE@
 @BITS@
 tran @SLOWSTEP@ 1.039m uic
+@SLOWCHECK@
+if outside > 0
+  set slowretry = 1
+  reset
+  option method=gear
+  @OPMODE@
+  @BITS@
+  tran @SLOWRETRY@ 1.039m uic
+end
 meas tran bias_slow find v(xdut.nr) at=1.039m
+let ramp_retries = $fastretry + $slowretry
+print ramp_retries
 .endc
 .end

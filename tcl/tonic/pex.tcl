@@ -124,6 +124,136 @@ proc ::tonic::pex::net {node} {
     return $node
 }
 
+# Positions of the pieces that extresist wrote to CELL_flat.res.ext, as a
+# dict of node names to "x y" in Magic's units
+proc ::tonic::pex::positions {path} {
+    if {![file isfile $path]} {
+        Fail "resistance file $path not found"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set positions {}
+    foreach line [split $text \n] {
+        if {![string match rnode* $line]} {
+            continue
+        }
+        if {![regexp {^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?[0-9]+)\s+(-?[0-9]+)\s} $line -> node x y]} {
+            Fail "unread line in $path: $line"
+        }
+        dict set positions $node "$x $y"
+    }
+    if {![dict size $positions]} {
+        Fail "$path holds no node"
+    }
+    return $positions
+}
+
+# ------------------------------------------------------------------------
+# Names of the pieces
+# ------------------------------------------------------------------------
+
+# canonical RC POSITIONS
+#
+# Magic numbers the pieces of a net differently from one run to the next,
+# and the reduction and the placing of capacitance follow the names, so
+# the same layout gave a different netlist on every build. Each piece is
+# therefore named again from what does not change: the device terminals
+# it carries, or else its position, refined by the names of its
+# neighbours and the resistance to each until no two pieces of a net
+# share a name. Returns RC with every piece named NET.nK, K counted in
+# that order. Pieces that stay alike keep Magic's order among them.
+proc ::tonic::pex::canonical {rc positions} {
+    set keys {}
+    set terminals {}
+    foreach device [dict get $rc devices] {
+        lassign $device name nodes
+        set k 0
+        foreach node $nodes {
+            dict lappend terminals $node $name:$k
+            incr k
+        }
+    }
+    set links {}
+    foreach resistor [dict get $rc resistors] {
+        lassign $resistor a b ohms
+        set value [format %.6g $ohms]
+        dict lappend links $a [list $b $value]
+        dict lappend links $b [list $a $value]
+    }
+    set pieces {}
+    foreach node [lsort -unique [concat [dict keys $terminals] [dict keys $links]]] {
+        if {$node eq [net $node]} {
+            continue
+        }
+        if {[dict exists $terminals $node]} {
+            set key "d [lsort [dict get $terminals $node]]"
+        } elseif {[dict exists $positions $node]} {
+            set key "p [dict get $positions $node]"
+        } else {
+            Fail "piece $node has no device and no position"
+        }
+        dict set keys $node $key
+        lappend pieces $node
+    }
+
+    # refinement by neighbours, limited by count
+    set distinct [llength [lsort -unique [dict values $keys]]]
+    for {set round 0} {$round < 20 && $distinct < [llength $pieces]} {incr round} {
+        set next {}
+        foreach node $pieces {
+            set around {}
+            if {[dict exists $links $node]} {
+                foreach link [dict get $links $node] {
+                    lassign $link other value
+                    set name [expr {[dict exists $keys $other] ? [dict get $keys $other] : $other}]
+                    lappend around "{$name} $value"
+                }
+            }
+            dict set next $node [list [dict get $keys $node] [lsort $around]]
+        }
+        set keys $next
+        set count [llength [lsort -unique [dict values $keys]]]
+        if {$count == $distinct} {
+            break
+        }
+        set distinct $count
+    }
+
+    # names counted by key within each net
+    set bynet {}
+    foreach node $pieces {
+        dict lappend bynet [net $node] [list [dict get $keys $node] $node]
+    }
+    set names {}
+    dict for {base entries} $bynet {
+        set k 0
+        foreach entry [lsort -index 0 $entries] {
+            dict set names [lindex $entry 1] $base.n[incr k]
+        }
+    }
+    set rename {{node names} {expr {[dict exists $names $node] ? [dict get $names $node] : $node}}}
+
+    set devices {}
+    foreach device [dict get $rc devices] {
+        lassign $device name nodes model parameters
+        lappend devices [list $name [lmap node $nodes {apply $rename $node $names}] $model $parameters]
+    }
+    set resistors {}
+    foreach resistor [dict get $rc resistors] {
+        lassign $resistor a b ohms
+        lappend resistors [list [apply $rename $a $names] [apply $rename $b $names] $ohms]
+    }
+    set capacitors {}
+    foreach capacitor [dict get $rc capacitors] {
+        lassign $capacitor a b farads floating
+        lappend capacitors [list [apply $rename $a $names] [apply $rename $b $names] \
+            [format %.4g $farads] $floating]
+    }
+    dict replace $rc devices $devices resistors [lsort -index 0 [lsort -index 1 $resistors]] \
+        capacitors [lsort -index 0 [lsort -index 1 $capacitors]]
+}
+
 # ------------------------------------------------------------------------
 # Merging
 # ------------------------------------------------------------------------
@@ -408,12 +538,23 @@ proc ::tonic::pex::check {netlist rc c supplies {dir ""}} {
             Fail "net $base has wire resistance that Magic's pass does not"
         }
     }
+
+    # every device on the pieces that Magic gave it
+    foreach one [dict get $netlist devices] two [dict get $rc devices] {
+        lassign $two name nodes model parameters
+        set two [list $name [lmap node $nodes {Node $node $supplies}] $model $parameters]
+        if {$one ne $two} {
+            Fail "device [lindex $one 0] reads \"[join [concat {*}$one]]\", Magic's pass\
+                \"[join [concat {*}$two]]\""
+        }
+    }
     set worst [Equivalent $wires(magic) $wires(netlist) $dir]
 
-    # capacitance in total and by net
+    # capacitance in total, by net and by pair of nets
     foreach {name parsed} [list magic $c netlist $netlist] {
         set total($name) 0.0
         set bynet($name) {}
+        set bypair($name) {}
         foreach capacitor [dict get $parsed capacitors] {
             lassign $capacitor a b farads
             if {[net $a] eq [net $b]} {
@@ -423,6 +564,8 @@ proc ::tonic::pex::check {netlist rc c supplies {dir ""}} {
             foreach base [list [net $a] [net $b]] {
                 dict set bynet($name) $base [expr {[Sum $bynet($name) $base] + $farads}]
             }
+            set pair [lsort [list [net $a] [net $b]]]
+            dict set bypair($name) $pair [expr {[Sum $bypair($name) $pair] + $farads}]
         }
     }
     if {$total(magic) <= 0} {
@@ -432,9 +575,13 @@ proc ::tonic::pex::check {netlist rc c supplies {dir ""}} {
     dict for {base farads} $bynet(magic) {
         Within "capacitance on $base" [Sum $bynet(netlist) $base] $farads $capacitance
     }
-    dict for {base farads} $bynet(netlist) {
-        if {![dict exists $bynet(magic) $base]} {
-            Fail "net $base has capacitance that Magic's pass does not"
+    dict for {pair farads} $bypair(magic) {
+        Within "capacitance between [join $pair { and }]" [Sum $bypair(netlist) $pair] \
+            $farads $capacitance
+    }
+    dict for {pair farads} $bypair(netlist) {
+        if {![dict exists $bypair(magic) $pair]} {
+            Fail "capacitance between [join $pair { and }] that Magic's pass does not have"
         }
     }
 
@@ -587,7 +734,8 @@ proc ::tonic::pex::write {cell {dir ""} {supplies {vdd vss}}} {
     close $channel
 
     set flat ${cell}_flat
-    set rc [read [file join $dir $cell.rc.spice] $flat]
+    set rc [canonical [read [file join $dir $cell.rc.spice] $flat] \
+        [positions [file join $dir $flat.res.ext]]]
     set c  [read [file join $dir $cell.c.spice] $flat]
     set text [merge $rc $c $cell $ports $supplies]
     set path [file join $dir $cell.spice]

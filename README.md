@@ -85,13 +85,19 @@ signoff/vct_sky130.toml names as the cell's `extracted` netlist. `make
 build` writes it. layout/extract.tcl reads the layout's GDS into Magic
 and extracts it twice, once for capacitance and once for wire resistance
 with vdd and vss left out (`extresist ignore`). `tonic::pex::write`
-then keeps every wire resistor of the signal nets, eliminates exactly
-the pieces that no device touches, spreads each of Magic's capacitors
-over the pieces of its two nets, and checks the result: a signal net
-that lost its wire resistance, a network that no longer gives Magic's
-node voltages, or capacitance more than 1 % off in total or on any net
-fails the build. signoff holds the netlist to the schematic and to
-Magic's capacitance in its pex check.
+then names every piece again from the device terminals it carries or
+its position, because Magic numbers the pieces differently on every
+run, so that one layout always gives the same netlist. It keeps the
+signal nets' wire networks, eliminating exactly each piece that no
+device touches wherever that adds no more links than it removes, and
+spreads each of Magic's capacitors over up to four pieces of its two
+nets. The result is checked against Magic's two passes: every device on
+the pieces that Magic gave it, wire resistance on every signal net that
+has it in Magic's pass, the same node voltages as Magic's unreduced
+networks when ngspice solves both, and the capacitance of each pair of
+nets within 1 %. The capacitance check guards the bookkeeping of the
+merge, which keeps every capacitor by construction. signoff holds the
+netlist to the schematic and to Magic's capacitance in its pex check.
 
 This way was taken rather than redrawing the supply wiring because the
 cost sat in the supply meshes and nothing else. signoff's full
