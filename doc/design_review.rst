@@ -13,9 +13,11 @@ not built yet is marked as not covered yet. Section 3 answers the cases
 of a second review of the plan, section 4 gives the open weaknesses,
 sections 5 to 7 give the reviews of the changes made since, section 8
 the review of the first drawn cell, section 9 the review of the
-change of the trim string and bias resistor to res_xhigh_po, and
-section 10 the review of the regulated source nodes. The SG13G2 cell,
-the gyrator and the ramp are not built in this release.
+change of the trim string and bias resistor to res_xhigh_po, section 10
+the review of the regulated source nodes, and section 11 the review of
+the netlist that sign-off simulates, made to bring CI back inside its
+budget. The SG13G2 cell, the gyrator and the ramp are not built in this
+release.
 
 2 Findings of the plan review
 =============================
@@ -1171,3 +1173,282 @@ The findings of the change are listed in the following table.
        the table does not rise (finding 21). The reviewer's decks took
        the tt nodeset at every corner.
      - trim-8.1 to 8.7, corners-5.1 to 5.5.
+
+11 Review of the netlist that sign-off simulates
+================================================
+
+Sign-off now simulates the project's own Magic RC extraction of the
+drawn cell, named as the cell's ``extracted`` netlist in
+signoff/vct_sky130.toml. The circuit is unchanged. The changes to the
+flow are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - layout/extract.tcl reads the layout's GDS into Magic and writes a
+       capacitance pass and a resistance pass with ``extresist ignore``
+       on vdd and vss. tonic::pex merges them into build/pex/vct.spice
+       during ``make build``.
+     - The supply meshes made most of the solver's fill-in (finding 39).
+       Every signal net keeps Magic's wire network and every capacitor
+       of the capacitance pass is kept.
+   * - Pieces that no device touches are eliminated by star-mesh
+       reduction wherever that adds no more links than it removes.
+     - Exact at DC, and at any frequency for a piece left without
+       capacitance. In a trial on commit 2944ec4, eliminating every such
+       piece left 2332 equations but 76,417 fill-in non-zeros, and the
+       16-code table at tt took 43 s against 6.9 s.
+   * - Every piece is named again from the device terminals it carries,
+       or else from its position, refined by its neighbours.
+     - Magic numbers the pieces differently on every run (finding 50).
+   * - Every net is labelled on its metal3 track, and the GDS is written
+       before the .mag is saved.
+     - Magic then names every net as the schematic does, which the
+       benches' probes and seeds need, and the GDS's top cell is vct
+       rather than the build folder's path (finding 53).
+   * - benches/sizing.tcl runs as parallel tasks after ``signoff run`` in
+       CI, and compares the two netlists in its section 8.
+     - The report took 18 minutes ahead of the sign-off (finding 39).
+   * - ``make crossings`` runs ``signoff sim`` once for each crossing on
+       signoff/vct_sky130_crossings.toml. tonic::specs is removed.
+     - signoff judges the crossings as it judges the corners
+       (finding 54).
+   * - A supply ramp that ends with an inner net more than 0.1 V outside
+       the supply where the bias is read runs once more with steps ten
+       times shorter.
+     - The 1 ms ramp jumped to false solutions (finding 49).
+
+The runs of the change are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Run
+     - Result
+   * - ``.ci/run`` on a fresh clone of commit 8a75078, CI=true, an empty
+       HOME, ``taskset -c 0,1``, with the crossings and mismatch runs
+       below on other cores for part of the time
+     - Exit 0 in 983 s: views 12 s, tests 5 s (302 passed, 0 failed),
+       ``signoff run`` 639 s (spec 532 s, faults 106 s, no_startup
+       caught), sizing report 327 s. SIGNOFF OPEN with lock, drc, lvs,
+       pex and faults passing. gm_trimmed_mc: 19 of 280 samples miss,
+       10 at ss_cold_rlow on code 1, 6 at ss_cold on code 14 and 3 at
+       ff_hot on code 11, as on the full netlist of commit 7e23a0d.
+       gm_common_mode -4.08 % at ss_cold_rlow.
+   * - ``make crossings JOBS=4`` on commit 8a75078
+     - 34 crossings in 291 s, none failed, 20 miss a row
+       (doc/crossings_sky130.rst). No ramp ran again.
+   * - ``signoff sim signoff/vct_sky130.toml vct --corner tt --samples
+       300 --seed 26`` on commit 8a75078
+     - No miss, -2.32 to +2.26 %.
+   * - ``signoff sim signoff/vct_sky130.toml vct --corner
+       ss_cold,ss_cold_rlow --samples 60 --seed 26`` on commit 8a75078
+     - 21 of 120 samples miss, 11 at ss_cold on code 14 (-3.31 to
+       -7.55 %) and 10 at ss_cold_rlow, nine on code 1 (+3.16 to
+       +12.03 %) and one on code 0 (-22.35 %, with code 1 at +28.7 %).
+       Each is a tonic:mc row.
+   * - Sizing report (make report) on commit 8a75078
+     - The own netlist against signoff's full one at tt and ss_cold: Gm
+       within 0.08 % at every code, supply current within 0.035 %,
+       start-up 100 % on both, phase margin 0.23 % lower on the own
+       netlist.
+
+The vct bench's work per run is given in the following table, counted
+on the .ci/run of commit 8a75078. Each figure the bench prints reads
+every analysis listed, or the check that guards it (the point's Gm
+against the table's, the law's rise, the ramps' supply check), so no
+analysis was cut. The cost sat in the netlist, where an operating point
+with its .ac at 1 Hz took 3.8 s on signoff's full netlist and 0.46 s on
+the own one (table decks of the sizing report at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 30
+
+   * - Item
+     - Each sign-off corner
+     - Each mismatch sample
+   * - ngspice starts
+     - 3 (seed on the schematic netlist, table, point)
+     - 2 (seed on the schematic netlist, walk)
+   * - Operating points
+     - 1 seed, 16 table codes (more where a code is solved again), 1 op
+       and 3 .ac at the point
+     - 1 seed, 3.1 to 6.5 walk codes on average by corner (9 at most)
+   * - Transient points
+     - about 360 and 250 on the 1 us and 1 ms ramps (tt), twice as many
+       on a ramp that runs again
+     - none
+   * - Time on one core
+     - 22 to 34 s
+     - 2.2 to 4.1 s on average by corner, 3.0 s over all 280
+
+One cut was tried and dropped. Steps of 2 and 20 us on the ramps read
+the same bias to seven digits at tt, ss_cold and fs_cold with about
+45 % fewer transient points, but the 20 us step ended the 1 ms ramp at
+ss_cold on signoff's full netlist with the bias resistor at -26 mV. A
+walk that starts from a code predicted from the seed was weighed and
+not tried. By estimate it would save about one walk code a sample, some
+70 s of the 532 s spec, which the budget does not need now.
+
+One reviewer who had no part in the change was given the specification
+and the change, and worked cases on a copy of commit 2944ec4. Cases
+that held were the devices and nets of the own
+netlist against the full one (all 309 devices on the same nets), the
+labels (drc, lvs and pex pass), the no_startup fault (start-up
+0.001 %, caught), the figures at ff_hot and ss_cold_rlow against the
+full netlist (Gm within 0.114 %, supply current within 0.028 %, phase
+margin within 0.22 %, start-up 100 % on both), Gm's phase at 1 and
+2 MHz within 0.04 degrees at tt, ff_hot and ss_cold_rlow, the input
+capacitance within 0.05 %, CMRR at ff_hot (36.25 against 36.27 dB),
+and the IR drop on the supplies (at most 1.93 nA of output current with
+no input, about 97 uV at the input). The IR drop is systematic, so by
+reasoning it is the same in every sample and drops out of the offset
+row, which takes 3 sigma about the mean. The
+reviewer did not run mismatch samples, sf_hot, fs_cold or ss_hot, or a
+whole ``signoff run``.
+
+The findings are listed in the following table. Findings 39, 42, 46 and
+47 are those of the outside review of the regulated cell, in the
+project's words. Findings 48, 49 and 53 come from the designers' own
+runs, 50 to 52 from the review, and 54 and 55 from the work on the
+crossings run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 39
+     - high
+     - .ci/run took about 80 minutes on two cores on commit d2b00c8,
+       against 60, with one block of six. The sizing report took 18
+       minutes ahead of ``signoff run``, whose spec took 2942 s. The
+       full RC netlist had 3202 equations and 101,125 fill-in
+       non-zeros, 10,750 of its 14,373 wire resistors on vss, and a
+       mismatch sample took 19 s.
+     - Fixed. The own extraction lumps vdd and vss, so a sample takes
+       3.0 s on average, and the sizing report runs after the sign-off
+       as parallel tasks. ``signoff run`` took 639 s and the whole run
+       983 s on two cores.
+     - The stage times that .ci/run prints at every landing, section 8
+       of the sizing report, pex-1.1 to pex-4.6.
+   * - 42
+     - low
+     - ``option klu`` made one mismatch sample's walk twelve times slower
+       than SPARSE (204 s against 16 s).
+     - No action. The benches set no solver, so ngspice uses SPARSE
+       (its logs say "Using SPARSE 1.3 as Direct Linear Solver").
+     - None needed.
+   * - 46
+     - medium
+     - The plan had ``make`` run the whole session, the 615-run grid and
+       the trim among them, which would have put the characterisation
+       into CI.
+     - Fixed. ``make`` builds and signs off only. The crossings
+       (``make crossings``) and the mismatch runs beyond the sign-off
+       are runs of their own, and tonic::bench, which will run the
+       grid, is not built yet.
+     - The Makefile's default target, and the CI time of each landing.
+   * - 47
+     - rejected
+     - The outside reviewer took 3.5 to 3.9 s to load the SKY130
+       library at each ngspice start as most of a kit's sign-off time.
+     - No action. The header that signoff writes loads only the
+       sections named by the corner, and a sample's seed run on the
+       schematic netlist takes about 0.3 s. Loading the own extracted
+       netlist takes about 1.0 s (0.49 s loading, 0.40 s expansion and
+       0.14 s parsing at tt).
+     - None needed.
+   * - 48
+     - medium
+     - Extracted by Magic from the .mag instead of the GDS, the same
+       layout gave the columns 0.4 % less Gm than signoff's netlist
+       (19.86 against 19.94 uS at tt, code 9) and 0.46 % less supply
+       current, from more wire resistance on the signal nets.
+     - Fixed. layout/extract.tcl reads the GDS that sign-off judges,
+       which gave 19.936 against 19.939 uS.
+     - Section 8 of the sizing report.
+   * - 49
+     - high
+     - The 1 ms supply ramp jumped to false solutions. On .ci/run of
+       commit 2944ec4 the own netlist ended it at fs_cold with vc2r at
+       3.1 V, sbot at -1.57 V and 1.86 mA from the supply, so startup
+       read 360 % and the no_startup fault could catch nothing, and
+       signoff's full netlist ended it at ss_cold with the bias
+       resistor below zero (-265 %). A 20 us step did the same at
+       ss_cold on the full netlist (-26 mV). Shorter steps of 2, 1 and
+       0.5 us on the same deck ended at 100 %.
+     - Fixed. A ramp with any inner net more than 0.1 V outside the
+       supply where its bias is read runs once more with steps ten
+       times shorter, and the bench says so on standard error. On the
+       netlists of that build the fs_cold bench then read 100 % after
+       one retry, and so did the ss_cold run of the sizing report on
+       signoff's full netlist (11 minutes on one core, most of it the
+       retry). A false state that stays inside the supply would still
+       pass this check.
+     - deck-2.1 to deck-2.8, and both runs on the netlists of that
+       build.
+   * - 50
+     - low
+     - Review. Magic numbers the pieces of a net differently on every
+       run, and the reduction and the placing of capacitance followed
+       the names, so every build of one layout gave a different netlist
+       and moved up to 11.5 fF between pieces of x1 and x2. No printed
+       figure moved.
+     - Fixed. tonic::pex::canonical names the pieces from the device
+       terminals they carry or their position, refined by their
+       neighbours. Three extractions and a fresh clone gave the same
+       netlist to the byte.
+     - pex-4.1 to pex-4.3.
+   * - 51
+     - low
+     - Review. The check compared the devices by count and the
+       capacitance by net. A gate moved to another piece of its net,
+       and capacitance moved between pieces, passed it, and signoff's
+       pex and lvs as well.
+     - Fixed. Every device line must equal Magic's after the supply
+       pieces are joined, and the capacitance of every pair of nets
+       must lie within 1 % of Magic's. Capacitance moved between the
+       pieces of one net still passes, because no pass of Magic says
+       where it belongs.
+     - pex-3.14, pex-3.15.
+   * - 52
+     - low
+     - Review. README and the sizing report said that every piece with
+       no device is eliminated, where 891 stay because of the rule
+       against fill-in, and gave the capacitance check as a test of
+       the extraction, where the merge keeps the totals by
+       construction.
+     - Fixed in both texts.
+     - None needed.
+   * - 53
+     - low
+     - The GDS's top cell was named by the absolute path of the build
+       folder, because the .mag was saved before the GDS was written.
+     - Fixed. The GDS is written first.
+     - layout/extract.tcl loads the cell vct from the GDS and fails
+       without it.
+   * - 54
+     - medium
+     - One ``signoff sim`` over all 34 crossings names only the crossing
+       with the worst value of a missed row, and a crossing whose bench
+       fails blanks the values of every crossing.
+     - Fixed. Each crossing is a run of its own, and its table.md gives
+       each row's status there.
+     - crossings.test.
+   * - 55
+     - low
+     - A test input of the first crossings writer ended in .log, which
+       .gitignore hides, so the suite would have failed on a fresh
+       clone.
+     - Fixed. The printed lines of the cases end in .printed.
+     - ``make test`` on a fresh clone in .ci/run.

@@ -78,6 +78,7 @@ The commands of this release are listed below.
 | `tonic::extracted::breakGate` | a netlist and transistor instances | the netlist with their gates on a loop probe |
 | `tonic::hand::loopGain` | operating-point parameters of a column | the source regulation's loop gain |
 | `tonic::pex::write vct` | `build/pex/vct.rc.spice` and `vct.c.spice` | `build/pex/vct.spice`, checked against both |
+| `tonic::pex::canonical` | Magic's resistance pass and `vct_flat.res.ext` | the pass with every piece named from its terminals or position |
 | `tonic::pex::check`     | a merged netlist and Magic's two passes | its figures, or the fault found |
 
 Every row is judged on the project's own Magic RC extraction, which
@@ -101,17 +102,23 @@ netlist to the schematic and to Magic's capacitance in its pex check.
 
 This way was taken rather than redrawing the supply wiring because the
 cost sat in the supply meshes and nothing else. signoff's full
-extraction of the regulated cell gave 14,532 wire resistors, 10,752 of
-them on vss and 645 on vdd, and lumping only those two nets cut a tt
-operating point with its .ac from about 2.2 s to about 0.45 s while Gm
-moved by 0.02 %. A redraw would have had to remove thousands of pieces
-of guard ring and tap wiring that Magic splits at every contact. Section
-8 of doc/sizing_sky130.rst compares the two netlists at tt and ss_cold
-in every run of the report.
+extraction of the cell has 14,532 wire resistors, 10,752 of them on vss
+and 645 on vdd. Without those two meshes the solver's fill-in at tt fell
+from 107,023 to 31,759 non-zeros, and the 16-code Gm table from 63 s to
+8.5 s on one core (the table decks of the sizing report at tt, commit
+8a75078), while Gm moved by at most 0.08 % at tt and ss_cold. A redraw
+would have had to remove thousands of pieces of guard ring and tap
+wiring that Magic splits at every contact, and the same extraction
+would still have sat in every bench run. Section 8 of
+doc/sizing_sky130.rst compares the two netlists at tt and ss_cold in
+every run of the report.
 
 Each bench run first takes the operating point of the schematic netlist
 at the same corner and seeds the extracted netlist with it through
-`.nodeset`. Gm is read from `.ac` at 1 Hz.
+`.nodeset`. Gm is read from `.ac` at 1 Hz. A supply ramp that ends with
+an inner net more than 0.1 V outside the supply where the bias is read
+has jumped to a false solution, and runs once more with steps ten times
+shorter (doc/design_review.rst, finding 49).
 
 `make report` runs benches/sizing.tcl on the same netlist at the seven
 sign-off corners, in parallel tasks (`JOBS`, 2 by default). It writes
