@@ -28,8 +28,9 @@ proc pex_run {} {
     cd $pex_output
 
     # The GDS is read back, because sign-off judges the layout as the GDS
-    # that Magic writes. Contacts read from the .mag come out as single
-    # tiles, which gave the columns 0.4 % less Gm than signoff's netlist.
+    # that Magic writes. Extracted from the .mag, the same layout gave the
+    # columns 0.4 % less Gm than signoff's netlist, from more resistance
+    # on the signal nets.
     crashbackups stop
     drc off
     gds read $source

@@ -28,7 +28,7 @@ proc positions {name} {
 # RC CASE merged with the capacitance pass, pieces named again first
 proc merged {{rc pex_rc} {positions {}}} {
     if {$positions eq ""} {
-        set positions [positions $rc.res.ext]
+        set positions [positions $rc.positions]
     }
     set canonical [tonic::pex::canonical [parsed $rc.spice] $positions]
     tonic::pex::merge $canonical [parsed pex_c.spice] cell {vdd vss a out} {vdd vss}
@@ -40,7 +40,7 @@ proc checked {text {tag run}} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    set canonical [tonic::pex::canonical [parsed pex_rc.spice] [positions pex_rc.res.ext]]
+    set canonical [tonic::pex::canonical [parsed pex_rc.spice] [positions pex_rc.positions]]
     tonic::pex::check [tonic::pex::read $path cell] $canonical [parsed pex_c.spice] \
         {vdd vss} [file join $::scratch $tag]
 }
@@ -250,7 +250,7 @@ test pex-3.15 {capacitance moved between pairs of nets fails} -body {
 # ------------------------------------------------------------------------
 
 test pex-4.1 {pieces are named by device terminal, then by position} -body {
-    set rc [tonic::pex::canonical [parsed pex_rc.spice] [positions pex_rc.res.ext]]
+    set rc [tonic::pex::canonical [parsed pex_rc.spice] [positions pex_rc.positions]]
     list [lmap device [dict get $rc devices] {lindex $device 1}] \
         [lsort -unique [lmap resistor [dict get $rc resistors] {lindex $resistor 0}]]
 } -result {{{out.n1 a.n1 vss.n1 vss.n2} {out.n2 a.n2 vdd vdd}} {a a.n3 a.n4 out vss vss.n1}}
@@ -260,24 +260,24 @@ test pex-4.2 {Magic's numbering of the pieces does not change the netlist} -body
 } -result 1
 
 test pex-4.3 {pieces at one position are told apart by their neighbours} -body {
-    set one [positions pex_rc.res.ext]
+    set one [positions pex_rc.positions]
     dict set one a.n1 [dict get $one a.n0]
-    set two [positions pex_rc_renumbered.res.ext]
+    set two [positions pex_rc_renumbered.positions]
     dict set two a.n2 [dict get $two a.n5]
     expr {[merged pex_rc $one] eq [merged pex_rc_renumbered $two] && [merged pex_rc $one] eq [merged]}
 } -result 1
 
 test pex-4.4 {a piece with no device and no position fails} -body {
-    set some [dict remove [positions pex_rc.res.ext] a.n0]
+    set some [dict remove [positions pex_rc.positions] a.n0]
     tonic::pex::canonical [parsed pex_rc.spice] $some
 } -returnCodes error -result {piece a.n0 has no device and no position}
 
 test pex-4.5 {a missing resistance file fails} -body {
-    positions pex_absent.res.ext
+    positions pex_absent.positions
 } -returnCodes error -match glob -result {resistance file * not found}
 
 test pex-4.6 {a garbled node line fails} -body {
-    positions pex_garbled.res.ext
+    positions pex_garbled.positions
 } -returnCodes error -match glob -result {unread line in *: rnode "a.n0" 0 1.0 x0 0 0}
 
 cleanupTests

@@ -6,8 +6,13 @@ namespace eval ::tonic::pex {
     # A net's capacitance is spread over this many of its pieces at most.
     variable spread 4
 
-    # Capacitance kept, as a fraction of Magic's, in total and on each net
+    # Capacitance kept, as a fraction of Magic's, in total, on each net and
+    # between each pair of nets
     variable capacitance 0.01
+
+    # Node voltages of the reduced wire networks against Magic's, as a
+    # fraction of the largest voltage on the net
+    variable agree 1e-4
 }
 
 # ------------------------------------------------------------------------
@@ -89,13 +94,17 @@ proc ::tonic::pex::parse {text cell} {
 }
 
 proc ::tonic::pex::read {path cell} {
+    parse [Text $path netlist] $cell
+}
+
+proc ::tonic::pex::Text {path what} {
     if {![file isfile $path]} {
-        Fail "netlist $path not found"
+        Fail "$what $path not found"
     }
     set channel [open $path]
     set text [::read $channel]
     close $channel
-    parse $text $cell
+    return $text
 }
 
 # A SPICE value with an optional scale letter, as Magic writes it
@@ -127,14 +136,8 @@ proc ::tonic::pex::net {node} {
 # Positions of the pieces that extresist wrote to CELL_flat.res.ext, as a
 # dict of node names to "x y" in Magic's units
 proc ::tonic::pex::positions {path} {
-    if {![file isfile $path]} {
-        Fail "resistance file $path not found"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
     set positions {}
-    foreach line [split $text \n] {
+    foreach line [split [Text $path "resistance file"] \n] {
         if {![string match rnode* $line]} {
             continue
         }
@@ -488,12 +491,13 @@ proc ::tonic::pex::Pieces {pieces net count} {
 
 # check NETLIST RC C SUPPLIES ?DIR?
 #
-# Holds the merged netlist to Magic's two passes. Every net but the
-# supplies keeps wire resistance where Magic's pass has it, and the
-# network that is left must give every node that it keeps the voltage of
-# Magic's network, which ngspice solves for both in DIR. The capacitance
-# in total and on each net lies within `capacitance` of the first pass.
-# Returns a dict of the figures, or fails naming the fault.
+# Holds the merged netlist to Magic's two passes. Every device sits on the
+# pieces that Magic gave it, every net but the supplies keeps wire
+# resistance where Magic's pass has it, and the network that is left must
+# give every node that it keeps the voltage of Magic's network, which
+# ngspice solves for both in DIR. The capacitance in total, on each net
+# and between each pair of nets lies within `capacitance` of the first
+# pass. Returns a dict of the figures, or fails naming the fault.
 proc ::tonic::pex::check {netlist rc c supplies {dir ""}} {
     variable capacitance
 
@@ -607,7 +611,7 @@ proc ::tonic::pex::check {netlist rc c supplies {dir ""}} {
 # the node whose voltages differ most, relative to the largest voltage of
 # its net, with that difference. Over `agree` fails.
 proc ::tonic::pex::Equivalent {magic netlist dir} {
-    set agree 1e-4
+    variable agree
     set lines [list "* wire networks, Magic's (m_) and the netlist's (n_)"]
     set k 0
     set probes {}
