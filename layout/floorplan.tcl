@@ -14,8 +14,8 @@ set floorplan::rows {
     {RCA3 RCB1}
     {{array RB*} MXC2 MXC1 MXO1 MB1 MC1 MB2 MXO2 MCB MP2 MP1}
     {RCA1 RCB2}
-    {M1R MSH1 MGC MVC M1 M6 MC2 M2 MSH2}
-    {M3R M5 MF M3 M4}
+    {M1R MSH1 MGC MVC M1 M6 MC2 MC6 M2 MSH2}
+    {M3R M5 MF MC5 M3 M4}
 }
 
 # input pair, each well closed by a p+ ring to vss

@@ -38,8 +38,14 @@ dev M1   pfet_01v8     D d1  G g    S s1  B inp
 dev M2   pfet_01v8     D d2  G g    S s2  B inn
 dev MC1  pfet_01v8_lvt D e1  G vcas S d1  B d1
 dev MC2  pfet_01v8_lvt D out G vcas S d2  B d2
-dev M5   nfet_01v8_lvt D e1  G e1   S vss B vss
-dev M6   nfet_01v8_lvt D out G e1   S vss B vss
+dev M5   nfet_01v8_lvt D m5  G e1   S vss B vss
+dev M6   nfet_01v8_lvt D m6  G e1   S vss B vss
+
+# Cascodes of the mirror, so that the output voltage does not enter the
+# mirror's ratio. Their gates share n1, which sits one regular VGS above
+# ground and leaves M5 and M6 about 0.2 V.
+dev MC5  nfet_01v8_lvt D e1  G n1   S m5  B vss
+dev MC6  nfet_01v8_lvt D out G n1   S m6  B vss
 
 # constant-gm bias
 dev MP1  pfet_01v8     D p1  G p1   S vdd B vdd

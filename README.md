@@ -42,7 +42,7 @@ subcircuit.
 |------------|-----------|-----------------------------------------------------|
 | vdd, vss   | supply    | 1.8 V supply and ground                             |
 | inp, inn   | input     | differential input on the bulks of M1 and M2        |
-| out        | output    | output current, Gm (inp - inn)                      |
+| out        | output    | output current, Gm (inp - inn), into 0.35 to 0.62 V |
 | trim3..0   | input     | 4-bit trim code, trim3 the most significant         |
 | ibias_en   | input     | bias enable, high active                            |
 
