@@ -242,4 +242,26 @@ test corners-6.7 {no instance fails} -body {
     tonic::extracted::breakGate [readCase extracted_shunt.spice] cell {} loopgate
 } -returnCodes error -result {breakGate: no instance given}
 
+test corners-6.8 {breakGates puts each shunt on its own probe} -body {
+    lassign [tonic::extracted::breakGates [readCase extracted_shunts.spice] cell \
+        {loopgate1 {X0 X1} loopgate2 {X2 X3}}] text drivers
+    list $drivers [lsearch -all -inline -regexp [split $text \n] {^(X[0-3]|[VI]loop)}]
+} -result {{x1__a_10_20t0 x2__a_40_20t0} {{X0 s1 loopgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {X1 vdd loopgate1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {X2 s2 loopgate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {X3 vdd loopgate2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5} {Vloop1 loopgate1 x1__a_10_20t0 dc 0 ac 1} {Iloop1 0 loopgate1 dc 0 ac 0} {Vloop2 loopgate2 x2__a_40_20t0 dc 0 ac 1} {Iloop2 0 loopgate2 dc 0 ac 0}}}
+
+test corners-6.9 {an instance in two probes fails} -body {
+    tonic::extracted::breakGates [readCase extracted_shunts.spice] cell {loopgate1 {X0 X1} loopgate2 {X1 X2}}
+} -returnCodes error -result {breakGates: X1 is in two probes}
+
+test corners-6.10 {one node for two probes fails} -body {
+    tonic::extracted::breakGates [readCase extracted_shunts.spice] cell {loopgate {X0 X1} loopgate {X2 X3}}
+} -returnCodes error -result {breakGates: node loopgate given twice}
+
+test corners-6.11 {a node without its instances fails} -body {
+    tonic::extracted::breakGates [readCase extracted_shunts.spice] cell {loopgate1 {X0 X1} loopgate2}
+} -returnCodes error -result {breakGates: probes come in pairs of node and instances}
+
+test corners-6.12 {a probe's fault is breakGate's} -body {
+    tonic::extracted::breakGates [readCase extracted_shunts.spice] cell {loopgate1 {X0 X1} loopgate2 {X2 X9}}
+} -returnCodes error -result {breakGate: X9 is not in cell}
+
 cleanupTests

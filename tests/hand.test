@@ -172,4 +172,40 @@ test hand-4.9 {a zero factor in the scaling fails} -body {
     tonic::hand::scaleGm {20e-6} 0
 } -returnCodes error -match glob -result {*must be positive*}
 
+# ------------------------------------------------------------------------
+# Overshoot of a second-order loop
+# ------------------------------------------------------------------------
+
+# A damping of 0.5 gives a phase margin of
+# atan(2 x 0.5 / sqrt(sqrt(1 + 4 x 0.5^4) - 2 x 0.5^2)) = 51.8273 degrees
+# and an overshoot of exp(-pi 0.5 / sqrt(1 - 0.25)) = 16.3034 %; a damping
+# of 0.7 gives 65.1564 degrees and 4.5988 %.
+test hand-5.1 {overshoot at a damping of 0.5} -body {
+    tonic::hand::overshoot 51.827292372987756
+} -match near -result 16.303353482158048
+
+test hand-5.2 {overshoot at a damping of 0.7} -body {
+    tonic::hand::overshoot 65.15639347496258
+} -match near -result 4.598791026026775
+
+test hand-5.3 {less margin overshoots more} -body {
+    expr {[tonic::hand::overshoot 40] > [tonic::hand::overshoot 50]}
+} -result 1
+
+test hand-5.4 {no overshoot from a damping of 1 up} -body {
+    list [tonic::hand::overshoot 76.35] [tonic::hand::overshoot 89]
+} -result {0.0 0.0}
+
+test hand-5.5 {a margin that is not positive fails} -body {
+    tonic::hand::overshoot -5
+} -returnCodes error -result {tonic::hand::overshoot: phase margin -5 degrees, must be positive}
+
+test hand-5.6 {a missing margin fails} -body {
+    tonic::hand::overshoot {}
+} -returnCodes error -result {tonic::hand::overshoot: "" is not a number}
+
+test hand-5.7 {a garbled margin fails} -body {
+    tonic::hand::overshoot 6O
+} -returnCodes error -result {tonic::hand::overshoot: "6O" is not a number}
+
 cleanupTests

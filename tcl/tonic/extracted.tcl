@@ -287,3 +287,42 @@ proc ::tonic::extracted::breakGate {text cell instances node} {
     }
     return [list [join $lines \n] $driver]
 }
+
+# breakGates TEXT CELL PROBES
+#
+# PROBES holds pairs of a new node and transistor instances. Each group's
+# gates are moved onto its node as by breakGate, and the probe sources of
+# the k-th pair are named Vloopk and Iloopk. Returns the new text and the
+# old gate node of each group.
+proc ::tonic::extracted::breakGates {text cell probes} {
+    if {![llength $probes] || [llength $probes] % 2} {
+        return -code error -errorcode {TONIC EXTRACTED} \
+            "breakGates: probes come in pairs of node and instances"
+    }
+    set nodes {}
+    set seen {}
+    foreach {node instances} $probes {
+        if {$node in $nodes} {
+            return -code error -errorcode {TONIC EXTRACTED} "breakGates: node $node given twice"
+        }
+        lappend nodes $node
+        foreach instance $instances {
+            if {$instance in $seen} {
+                return -code error -errorcode {TONIC EXTRACTED} \
+                    "breakGates: $instance is in two probes"
+            }
+            lappend seen $instance
+        }
+    }
+
+    set drivers {}
+    set k 0
+    foreach {node instances} $probes {
+        incr k
+        lassign [breakGate $text $cell $instances $node] text driver
+        set text [string map [list "\nVloop $node " "\nVloop$k $node " \
+            "\nIloop 0 $node " "\nIloop$k 0 $node "] $text]
+        lappend drivers $driver
+    }
+    list $text $drivers
+}

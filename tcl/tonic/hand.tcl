@@ -80,3 +80,37 @@ proc ::tonic::hand::scaleGm {gmlist factor} {
     }
     lmap gm $gmlist {expr {$gm / double($factor)}}
 }
+
+# Step overshoot in percent of a second-order loop (an integrator and one
+# pole) with phase margin PM in degrees. Its damping is found by
+# bisection, because the margin has no closed inverse; from a damping of
+# 1 up (76.3 degrees) there is no overshoot.
+proc ::tonic::hand::overshoot {pm} {
+    ::tonic::numbers "tonic::hand::overshoot" $pm
+    if {$pm <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::overshoot: phase margin $pm degrees, must be positive"
+    }
+    set target [expr {$pm * acos(-1) / 180.0}]
+    if {$target >= [Margin 1.0]} {
+        return 0.0
+    }
+    set low 0.0
+    set high 1.0
+    for {set k 0} {$k < 60} {incr k} {
+        set zeta [expr {($low + $high) / 2.0}]
+        if {[Margin $zeta] < $target} {
+            set low $zeta
+        } else {
+            set high $zeta
+        }
+    }
+    set zeta [expr {($low + $high) / 2.0}]
+    expr {100.0 * exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}
+}
+
+# phase margin in radians of the second-order loop with damping ZETA
+proc ::tonic::hand::Margin {zeta} {
+    set crossing [expr {sqrt(sqrt(1.0 + 4.0 * $zeta ** 4) - 2.0 * $zeta ** 2)}]
+    expr {atan2(2.0 * $zeta, $crossing)}
+}
