@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# deck.tcl    Circuit text shared by the VCT benches
+# deck.tcl    Circuit text, figures and limits of the VCT benches
 # ------------------------------------------------------------------------
 
 namespace eval deck {
@@ -14,6 +14,10 @@ namespace eval deck {
 
     # ends of the input common-mode range
     variable vcmrange {0.60 0.70}
+
+    # held output voltages, the nominal one for every single-point run
+    variable outputs {0.35 0.50 0.65}
+    variable vout    0.50
 
     # Print steps of the 1 us and 1 ms supply ramps, which also bound
     # ngspice's own step. They stay this short because a 20 us step on the
@@ -35,11 +39,15 @@ proc deck::readFile {path} {
     return $text
 }
 
-# testbench circuit around the cell, from vct.cir
-proc deck::circuit {header netlist vcm sizes nodeset} {
+# Testbench circuit around the cell, from vct.cir. DRIVE is a transient
+# waveform of the differential input, such as pwl(...).
+proc deck::circuit {header netlist vcm sizes nodeset {drive ""}} {
+    variable vout
     string map [list \
         @HEADER@  $header \
         @VCM@     $vcm \
+        @VOUT@    $vout \
+        @DRIVE@   $drive \
         @NETLIST@ $netlist \
         @NODESET@ $nodeset \
         @RUNIT@   [unit $sizes]] [read vct.cir]
@@ -73,21 +81,30 @@ proc deck::opmode {figures code} {
 # Trimmed code
 # ------------------------------------------------------------------------
 
-# Operating point, Gm at three common modes and the start-up ramps at
-# CODE, run from vct_point.ctl in DIR. NETS are the inner nets that must
-# lie within the supply where each ramp's bias is read.
-proc deck::point {circuit units vcm code vdd opmode nets dir} {
+# Operating point, Gm at three common modes, CMRR, the port capacitances
+# and the start-up ramps at CODE, run from vct_point.ctl in DIR. NETS are
+# the inner nets that must lie within the supply where each ramp's bias
+# is read. PORTS 0 leaves out CMRR and the capacitances, whose 14
+# operating points take about two minutes on signoff's full extraction.
+proc deck::point {circuit units vcm code vdd opmode nets dir {ports 1}} {
     variable vcmrange
     variable faststep
     variable slowstep
     set map [list @UNITS@ $units @VCM@ $vcm @VCMLO@ [lindex $vcmrange 0] \
         @VCMHI@ [lindex $vcmrange 1] @BITS@ [bits $code $vdd] \
+        @PORTS@ [expr {$ports ? [portLines $vcm] : ""}] \
         @FASTSTEP@ $faststep @SLOWSTEP@ $slowstep \
         @FASTRETRY@ [Shorter $faststep] @SLOWRETRY@ [Shorter $slowstep] \
         @FASTCHECK@ [inside $nets $vdd {40u 99u}] @SLOWCHECK@ [inside $nets $vdd {1.03m}] \
         @OPMODE@ $opmode]
-    tonic::spice::run "$circuit\n[string map $map [read vct_point.ctl]]" -dir $dir \
-        -expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow ramp_retries}
+    set expect {idd istring bias gm gm_cmlo gm_cmhi bias_fast bias_enable bias_slow ramp_retries}
+    if {$ports} {
+        lappend expect cin cout
+        for {set k 1} {$k <= [llength [rangePoints]]} {incr k} {
+            lappend expect gdm_$k gcm_$k
+        }
+    }
+    tonic::spice::run "$circuit\n[string map $map [read vct_point.ctl]]" -dir $dir -expect $expect
 }
 
 # A step ten times shorter, in the unit given
@@ -135,6 +152,106 @@ proc deck::startup {point} {
         lappend ratios [expr {100.0 * [dict get $point $name] / $bias}]
     }
     tonic::farthest 100 $ratios
+}
+
+# ------------------------------------------------------------------------
+# Common-mode rejection and port capacitance
+# ------------------------------------------------------------------------
+
+# held output and input common mode over both ranges, in print order
+proc deck::rangePoints {} {
+    variable outputs
+    variable vcmrange
+    set points {}
+    foreach vout $outputs {
+        foreach vcm $vcmrange {
+            lappend points [list $vout $vcm]
+        }
+    }
+    return $points
+}
+
+# Control lines that print, for each point k, Gm to a differential input
+# (gdm_k) and to the input common mode (gcm_k) at 1 kHz.
+proc deck::cmrrLines {} {
+    set lines {}
+    set k 0
+    foreach point [rangePoints] {
+        lassign $point vout vcm
+        incr k
+        lappend lines "alter Vo dc = $vout" "alter Vcm dc = $vcm" \
+            "ac lin 1 1e3 1e3" "let gdm_$k = mag(i(vo))" "print gdm_$k" \
+            "alter @vid\[acmag\]=0" "alter @vcm\[acmag\]=1" \
+            "ac lin 1 1e3 1e3" "let gcm_$k = mag(i(vo))" "print gcm_$k" \
+            "alter @vcm\[acmag\]=0" "alter @vid\[acmag\]=1"
+    }
+    join $lines \n
+}
+
+# CMRR lines, then the capacitance at inp and at out at 10 kHz, each port
+# driven alone through its 0 V source, with the output nominal and the
+# input common mode at VCM
+proc deck::portLines {vcm} {
+    variable vout
+    set lines [list [cmrrLines] "alter Vo dc = $vout" "alter Vcm dc = $vcm" "alter @vid\[acmag\]=0"]
+    foreach {name source} {cin vinp cout vo} {
+        lappend lines "alter @$source\[acmag\]=1" "ac lin 1 1e4 1e4" \
+            "let $name = -imag(i($source)) / (2 * pi * 1e4)" "print $name" \
+            "alter @$source\[acmag\]=0"
+    }
+    lappend lines "alter @vid\[acmag\]=1"
+    join $lines \n
+}
+
+# Least CMRR over the points of FIGURES, as {dB output common-mode}
+proc deck::cmrr {figures} {
+    set entries {}
+    set k 0
+    foreach point [rangePoints] {
+        incr k
+        set gains {}
+        foreach name [list gdm_$k gcm_$k] {
+            if {![dict exists $figures $name]} {
+                return -code error "CMRR: $name is missing"
+            }
+            set value [dict get $figures $name]
+            if {![tonic::isnumber $value] || $value <= 0} {
+                return -code error "CMRR: $name is \"$value\", not a positive number"
+            }
+            lappend gains $value
+        }
+        lassign $gains differential common
+        lappend entries [list [expr {20.0 * log10($differential / $common)}] {*}$point]
+    }
+    least $entries
+}
+
+# capacitance NAME of FIGURES in pF
+proc deck::capacitance {figures name} {
+    if {![dict exists $figures $name]} {
+        return -code error "capacitance $name is missing"
+    }
+    set value [dict get $figures $name]
+    if {![tonic::isnumber $value] || $value <= 0} {
+        return -code error "capacitance $name is \"$value\", not a positive number"
+    }
+    expr {$value * 1e12}
+}
+
+# The entry of ENTRIES whose first element is least, the first on a tie.
+proc deck::least {entries} {
+    if {![llength $entries]} {
+        return -code error "no value to compare"
+    }
+    set worst {}
+    foreach entry $entries {
+        set value [lindex $entry 0]
+        tonic::numbers "value" $value
+        if {![llength $worst] || $value < [lindex $worst 0]} {
+            set worst $entry
+        }
+    }
+    return $worst
 }
 
 # resistor units in the trim string

@@ -2,19 +2,22 @@
 .include @HEADER@
 .include @NETLIST@
 
-.param vcm=@VCM@ vout=0.4 tramp=1u
+.param vcm=@VCM@ vout=@VOUT@ tramp=1u
 .param ten={tramp + 40u} tdis=10u
 
 * supply ramps from zero in tran; DC analyses take the dc value
 Vdd  vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Ven  en  0 dc {vdd} pwl(0 0 {tramp} {vdd} {ten} {vdd} {ten + 1n} 0 {ten + tdis} 0 {ten + tdis + 1n} {vdd})
 
-* inputs and held output
-Vcm  cm  0 {vcm}
-Vid  id  0 0 ac 1
-Ep   inp cm id 0 0.5
-En   inn cm id 0 -0.5
-Vo   out 0 {vout}
+* inputs and held output, each input through a 0 V source that can
+* take the ac drive alone
+Vcm  cm  0 dc {vcm} ac 0
+Vid  id  0 dc 0 ac 1 @DRIVE@
+Ep   ip  cm id 0 0.5
+En   in  cm id 0 -0.5
+Vinp inp ip dc 0 ac 0
+Vinn inn in dc 0 ac 0
+Vo   out 0 dc {vout} ac 0
 
 * trim code, set by alter
 V3   b3 0 0

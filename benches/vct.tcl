@@ -115,6 +115,15 @@ foreach name {gm_cmlo gm_cmhi} {
 }
 set cmerror [tonic::farthest 0 $errors]
 
+if {[catch {
+    lassign [deck::cmrr $point] cmrr cmrrout cmrrcm
+    set cin  [deck::capacitance $point cin]
+    set cout [deck::capacitance $point cout]
+} message]} {
+    puts stderr "vct bench: $message"
+    exit 1
+}
+
 # ------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------
@@ -129,3 +138,8 @@ puts [format "gm_hi_us = %.4f" [expr {$gmhi * 1e6}]]
 puts [format "idd_ua = %.4f" [expr {($idd - $istring) * 1e6}]]
 puts [format "istring_ua = %.4f" [expr {$istring * 1e6}]]
 puts [format "startup_pct = %.3f" $startup]
+puts [format "cmrr_db = %.2f" $cmrr]
+puts [format "cmrr_out_v = %.2f" $cmrrout]
+puts [format "cmrr_cm_v = %.2f" $cmrrcm]
+puts [format "cin_pf = %.4f" $cin]
+puts [format "cout_pf = %.4f" $cout]

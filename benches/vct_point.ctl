@@ -1,4 +1,4 @@
-* operating point, Gm and start-up at the trimmed code
+* operating point, Gm, CMRR, port capacitance and start-up at the trimmed code
 .control
 set num_threads=1
 option noacct
@@ -34,6 +34,10 @@ ac lin 1 1 1
 let gm_cmhi = real(i(vo))
 print gm_cmhi
 alter Vcm dc = @VCM@
+
+* CMRR at 1 kHz over the held outputs and both ends of the input range,
+* then the input and output capacitance at 10 kHz
+@PORTS@
 
 * supply ramp of 1 us, then ibias_en pulsed low; the bias current is
 * read as the voltage on the bias resistor. Each ramp starts from a dead

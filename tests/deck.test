@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# deck.test    Bench deck pieces: start-up figure and supply check
+# deck.test    Bench deck pieces, figures and limits
 # ------------------------------------------------------------------------
 
 package require tcltest
@@ -12,6 +12,15 @@ source [file join $root benches deck.tcl]
 set scratch [file join [tonic::root] build tests deck]
 file delete -force $scratch
 file mkdir $scratch
+
+set cases [file join $root tests cases]
+proc readCase {name} {
+    deck::readFile [file join $::cases $name]
+}
+
+proc within {expected tolerance actual} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
 
 # A node of Xdut that ramps to END / 2 at 100 us through a divider to the
 # grounded port, checked at 40 and 99 us against a 1.8 V supply.
@@ -86,5 +95,116 @@ test deck-2.7 {a node just inside the margin does not} -body {
 test deck-2.8 {a node below ground counts} -body {
     ramped -0.3 below
 } -result 1.0
+
+# ------------------------------------------------------------------------
+# Output range and least values
+# ------------------------------------------------------------------------
+
+test deck-3.1 {every held output at both common-mode ends, outputs first} -body {
+    deck::rangePoints
+} -result {{0.35 0.60} {0.35 0.70} {0.50 0.60} {0.50 0.70} {0.65 0.60} {0.65 0.70}}
+
+test deck-3.2 {the nominal output is one of the held outputs} -body {
+    expr {$deck::vout in $deck::outputs}
+} -result 1
+
+test deck-3.3 {least value, least one last} -body {
+    deck::least {{3 a} {2 b} {1 c}}
+} -result {1 c}
+
+test deck-3.4 {least value, least one first} -body {
+    deck::least {{1 c} {2 b} {3 a}}
+} -result {1 c}
+
+test deck-3.5 {a tie keeps the first} -body {
+    deck::least {{2 first} {2 second}}
+} -result {2 first}
+
+test deck-3.6 {no value fails} -body {
+    deck::least {}
+} -returnCodes error -result {no value to compare}
+
+test deck-3.7 {a garbled value fails} -body {
+    deck::least {{1 a} {2x b}}
+} -returnCodes error -result {value: "2x" is not a number}
+
+# ------------------------------------------------------------------------
+# CMRR and port capacitance
+# ------------------------------------------------------------------------
+
+# Differential Gm of 20 uS at every point, common-mode Gm of 20 nS
+# (60 dB) but for one point of 200 nS (40 dB).
+proc cmrrFigures {worst} {
+    set figures {}
+    for {set k 1} {$k <= 6} {incr k} {
+        dict set figures gdm_$k 20e-6
+        dict set figures gcm_$k [expr {$k == $worst ? 200e-9 : 20e-9}]
+    }
+    return $figures
+}
+
+test deck-4.1 {least CMRR at the last point} -body {
+    lassign [deck::cmrr [cmrrFigures 6]] db vout vcm
+    list [format %.3f $db] $vout $vcm
+} -result {40.000 0.65 0.70}
+
+test deck-4.2 {least CMRR at the first point} -body {
+    lassign [deck::cmrr [cmrrFigures 1]] db vout vcm
+    list [format %.3f $db] $vout $vcm
+} -result {40.000 0.35 0.60}
+
+test deck-4.3 {a missing common-mode Gm fails} -body {
+    deck::cmrr [dict remove [cmrrFigures 1] gcm_4]
+} -returnCodes error -result {CMRR: gcm_4 is missing}
+
+test deck-4.4 {a garbled Gm fails} -body {
+    deck::cmrr [dict replace [cmrrFigures 1] gdm_2 2e-5e]
+} -returnCodes error -result {CMRR: gdm_2 is "2e-5e", not a positive number}
+
+test deck-4.5 {a zero common-mode Gm fails rather than reading infinite} -body {
+    deck::cmrr [dict replace [cmrrFigures 1] gcm_3 0]
+} -returnCodes error -result {CMRR: gcm_3 is "0", not a positive number}
+
+test deck-4.6 {every point takes a differential and a common-mode run} -body {
+    set lines [split [deck::cmrrLines] \n]
+    list [llength [lsearch -all $lines {ac lin 1 1e3 1e3}]] [lrange $lines 0 1] [lindex $lines end-7]
+} -result {12 {{alter Vo dc = 0.35} {alter Vcm dc = 0.60}} {print gdm_6}}
+
+# 20 log10(20u / (2n x vout x vcm)) is 86.84 dB at 0.65 and 0.70 V, the
+# least of the six points.
+test deck-4.7 {CMRR lines in ngspice find the least point} -body {
+    set deck "[readCase deck_cmrr.cir]\n.control\n[deck::cmrrLines]\n.endc\n.end"
+    set figures [tonic::spice::run $deck -dir [file join $scratch cmrr]]
+    lassign [deck::cmrr $figures] db vout vcm
+    list [format %.2f $db] $vout $vcm
+} -result {86.84 0.65 0.70}
+
+test deck-4.8 {port lines drive each port alone after the CMRR points} -body {
+    set lines [split [deck::portLines 0.65] \n]
+    list [lrange $lines 72 75] [lsearch -all -inline $lines {let c*}] [lindex $lines end]
+} -result {{{alter Vo dc = 0.50} {alter Vcm dc = 0.65} {alter @vid[acmag]=0} {alter @vinp[acmag]=1}} {{let cin = -imag(i(vinp)) / (2 * pi * 1e4)} {let cout = -imag(i(vo)) / (2 * pi * 1e4)}} {alter @vid[acmag]=1}}
+
+test deck-4.9 {capacitance in pF} -body {
+    deck::capacitance {cin 4.5e-13} cin
+} -match glob -result 0.45*
+
+test deck-4.10 {a missing capacitance fails} -body {
+    deck::capacitance {cin 4.5e-13} cout
+} -returnCodes error -result {capacitance cout is missing}
+
+test deck-4.11 {a garbled capacitance fails} -body {
+    deck::capacitance {cin 4.5e-1e} cin
+} -returnCodes error -result {capacitance cin is "4.5e-1e", not a positive number}
+
+test deck-4.12 {a negative capacitance, from a swapped sign, fails} -body {
+    deck::capacitance {cout -6e-14} cout
+} -returnCodes error -result {capacitance cout is "-6e-14", not a positive number}
+
+# The resistors add to the real part alone.
+test deck-4.13 {port lines in ngspice read each capacitance with its sign} -body {
+    set deck "[readCase deck_ports.cir]\n.control\n[deck::portLines 0.65]\n.endc\n.end"
+    set figures [tonic::spice::run $deck -dir [file join $scratch ports]]
+    list [format %.4f [deck::capacitance $figures cin]] [format %.4f [deck::capacitance $figures cout]]
+} -result {0.3000 0.0500}
 
 cleanupTests
