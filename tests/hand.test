@@ -208,4 +208,37 @@ test hand-5.7 {a garbled margin fails} -body {
     tonic::hand::overshoot 6O
 } -returnCodes error -result {tonic::hand::overshoot: "6O" is not a number}
 
+# With a damping of 0.5 the closed loop rises from 10 to 90 % in
+# 1.6375 / wn, and its loop gain falls through 1 at 0.78615 wn, so a
+# unity gain of 1 MHz gives wn = 7.9925 Mrad/s and 204.893 ns. A damping
+# of 2 (86.4306 degrees) rises in 5.3166 / wn with the unity gain at
+# 0.24254 wn, which gives 326.796 ns.
+test hand-5.8 {rise time at a damping of 0.5} -body {
+    tonic::hand::riseTime 51.827292372987756 1e6
+} -match near -result 2.0489292703963678e-07
+
+test hand-5.9 {rise time of an overdamped loop} -body {
+    tonic::hand::riseTime 86.43058538510034 1e6
+} -match near -result 3.267956827215451e-07
+
+test hand-5.10 {a faster loop rises sooner in proportion} -body {
+    expr {[tonic::hand::riseTime 60 1e6] / [tonic::hand::riseTime 60 2e6]}
+} -match near -result 2.0
+
+test hand-5.11 {a margin of 90 degrees or more fails} -body {
+    tonic::hand::riseTime 90 1e6
+} -returnCodes error -result {tonic::hand::riseTime: phase margin 90 degrees, must lie between 0 and 90}
+
+test hand-5.12 {a unity gain that is not positive fails} -body {
+    tonic::hand::riseTime 60 0
+} -returnCodes error -result {tonic::hand::riseTime: unity-gain frequency 0, must be positive}
+
+test hand-5.13 {a missing unity gain fails} -body {
+    tonic::hand::riseTime 60 {}
+} -returnCodes error -result {tonic::hand::riseTime: "" is not a number}
+
+test hand-5.14 {a garbled margin fails} -body {
+    tonic::hand::riseTime 6O 1e6
+} -returnCodes error -result {tonic::hand::riseTime: "6O" is not a number}
+
 cleanupTests

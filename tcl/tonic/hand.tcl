@@ -82,22 +82,68 @@ proc ::tonic::hand::scaleGm {gmlist factor} {
 }
 
 # Step overshoot in percent of a second-order loop (an integrator and one
-# pole) with phase margin PM in degrees. Its damping is found by
-# bisection, because the margin has no closed inverse; from a damping of
-# 1 up (76.3 degrees) there is no overshoot.
+# pole) with phase margin PM in degrees. From a damping of 1 up
+# (76.3 degrees) there is no overshoot.
 proc ::tonic::hand::overshoot {pm} {
     ::tonic::numbers "tonic::hand::overshoot" $pm
     if {$pm <= 0} {
         return -code error -errorcode {TONIC HAND} \
             "tonic::hand::overshoot: phase margin $pm degrees, must be positive"
     }
-    set target [expr {$pm * acos(-1) / 180.0}]
-    if {$target >= [Margin 1.0]} {
+    if {$pm * acos(-1) / 180.0 >= [Margin 1.0]} {
         return 0.0
     }
+    set zeta [Damping $pm]
+    expr {100.0 * exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}
+}
+
+# 10-90 % rise time in seconds of the closed second-order loop whose
+# loop gain falls through 1 at FU in Hz with phase margin PM in degrees
+proc ::tonic::hand::riseTime {pm fu} {
+    ::tonic::numbers "tonic::hand::riseTime" $pm $fu
+    if {$pm <= 0 || $pm >= 90} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::riseTime: phase margin $pm degrees, must lie between 0 and 90"
+    }
+    if {$fu <= 0} {
+        return -code error -errorcode {TONIC HAND} \
+            "tonic::hand::riseTime: unity-gain frequency $fu, must be positive"
+    }
+    set zeta [Damping $pm]
+    set natural [expr {2.0 * acos(-1) * $fu / [Crossing $zeta]}]
+
+    # Times are in units of one over the natural frequency. The search
+    # ends at the first peak, up to which the response only rises.
+    set times {}
+    foreach level {0.1 0.9} {
+        set low 0.0
+        if {$zeta < 1.0} {
+            set high [expr {acos(-1) / sqrt(1.0 - $zeta * $zeta)}]
+        } else {
+            set high 1.0
+            while {[Step $zeta $high] < $level} {
+                set high [expr {2.0 * $high}]
+            }
+        }
+        for {set k 0} {$k < 60} {incr k} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[Step $zeta $middle] < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend times [expr {($low + $high) / 2.0 / $natural}]
+    }
+    expr {[lindex $times 1] - [lindex $times 0]}
+}
+
+# The margin has no closed inverse, so the damping is found by bisection.
+proc ::tonic::hand::Damping {pm} {
+    set target [expr {$pm * acos(-1) / 180.0}]
     set low 0.0
-    set high 1.0
-    for {set k 0} {$k < 60} {incr k} {
+    set high 1e3
+    for {set k 0} {$k < 100} {incr k} {
         set zeta [expr {($low + $high) / 2.0}]
         if {[Margin $zeta] < $target} {
             set low $zeta
@@ -105,12 +151,31 @@ proc ::tonic::hand::overshoot {pm} {
             set high $zeta
         }
     }
-    set zeta [expr {($low + $high) / 2.0}]
-    expr {100.0 * exp(-acos(-1) * $zeta / sqrt(1.0 - $zeta * $zeta))}
+    expr {($low + $high) / 2.0}
+}
+
+# unity-gain frequency of the second-order loop over its natural frequency
+proc ::tonic::hand::Crossing {zeta} {
+    expr {1.0 / sqrt(sqrt(1.0 + 4.0 * $zeta ** 4) + 2.0 * $zeta ** 2)}
 }
 
 # phase margin in radians of the second-order loop with damping ZETA
 proc ::tonic::hand::Margin {zeta} {
-    set crossing [expr {sqrt(sqrt(1.0 + 4.0 * $zeta ** 4) - 2.0 * $zeta ** 2)}]
-    expr {atan2(2.0 * $zeta, $crossing)}
+    expr {atan2(2.0 * $zeta, [Crossing $zeta])}
+}
+
+# closed-loop step response at TIME
+proc ::tonic::hand::Step {zeta time} {
+    if {$zeta < 1.0} {
+        set damped [expr {sqrt(1.0 - $zeta * $zeta)}]
+        return [expr {1.0 - exp(-$zeta * $time) * (cos($damped * $time)
+            + $zeta / $damped * sin($damped * $time))}]
+    }
+    if {$zeta == 1.0} {
+        return [expr {1.0 - exp(-$time) * (1.0 + $time)}]
+    }
+    set root [expr {sqrt($zeta * $zeta - 1.0)}]
+    set fast [expr {-($zeta + $root)}]
+    set slow [expr {-($zeta - $root)}]
+    expr {1.0 - ($fast * exp($slow * $time) - $slow * exp($fast * $time)) / ($fast - $slow)}
 }
