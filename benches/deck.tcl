@@ -19,6 +19,19 @@ namespace eval deck {
     variable outputs {0.35 0.50 0.65}
     variable vout    0.50
 
+    # Frequencies of Gm's phase by tag, the lag of each read against 1 Hz
+    variable frequencies {1hz 1 1meg 1e6 2meg 2e6}
+
+    # Differential step of the sizing report's transient, and the small
+    # sine that reads Gm's phase a second way
+    variable step          20e-3
+    variable stepStart     100e-9
+    variable stepEdge      1e-9
+    variable stepStop      0.8e-6
+    variable sine          5e-3
+    variable sineFrequency 1e6
+    variable sineSettle    2
+
     # Print steps of the 1 us and 1 ms supply ramps, which also bound
     # ngspice's own step. They stay this short because a 20 us step on the
     # 1 ms ramp ended at ss_cold with the bias resistor at -26 mV, a false
@@ -254,6 +267,150 @@ proc deck::least {entries} {
     return $worst
 }
 
+# ------------------------------------------------------------------------
+# Gm over frequency and in time
+# ------------------------------------------------------------------------
+
+# Control lines that print Gm's real and imaginary part at each of the
+# frequencies, as gm_re_TAG and gm_im_TAG
+proc deck::phaseLines {} {
+    variable frequencies
+    set lines {}
+    foreach {tag frequency} $frequencies {
+        lappend lines "ac lin 1 $frequency $frequency" \
+            "let gm_re_$tag = real(i(vo))" "print gm_re_$tag" \
+            "let gm_im_$tag = imag(i(vo))" "print gm_im_$tag"
+    }
+    join $lines \n
+}
+
+# Phase of Gm at TAG behind its phase at 1 Hz, in degrees from -180 to 180
+proc deck::lag {figures tag} {
+    set phases {}
+    foreach at [list 1hz $tag] {
+        set parts {}
+        foreach name [list gm_re_$at gm_im_$at] {
+            if {![dict exists $figures $name]} {
+                return -code error "Gm phase: $name is missing"
+            }
+            set value [dict get $figures $name]
+            tonic::numbers "Gm phase: $name" $value
+            lappend parts $value
+        }
+        lassign $parts real imaginary
+        if {$real == 0 && $imaginary == 0} {
+            return -code error "Gm phase: Gm is zero at $at"
+        }
+        lappend phases [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+    }
+    wrap [expr {[lindex $phases 0] - [lindex $phases 1]}]
+}
+
+proc deck::wrap {degrees} {
+    set degrees [expr {fmod($degrees, 360.0)}]
+    if {$degrees > 180.0} {
+        set degrees [expr {$degrees - 360.0}]
+    } elseif {$degrees <= -180.0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    return $degrees
+}
+
+# The supply and enable sources ramp in the bench's own transients, so a
+# transient from the operating point first holds both at VDD.
+proc deck::steady {vdd} {
+    join [list "alter @vdd\[pwl\] = \[ 0 $vdd 1 $vdd \]" \
+        "alter @ven\[pwl\] = \[ 0 $vdd 1 $vdd \]"] \n
+}
+
+# waveform of the differential input for the step
+proc deck::stepDrive {} {
+    variable step
+    variable stepStart
+    variable stepEdge
+    format "pwl(0 0 %g 0 %g %g)" $stepStart [expr {$stepStart + $stepEdge}] $step
+}
+
+# Control lines of the step from the operating point. The output current
+# is taken from its value before the step and scaled by its final value,
+# which is printed as step_final in A.
+proc deck::stepLines {vdd} {
+    variable stepStop
+    join [list [steady $vdd] \
+        "tran 1n [format %g $stepStop] 0 2n" \
+        "let rise = i(vo) - i(vo)\[0\]" \
+        "let step_final = rise\[length(rise) - 1\]" \
+        "let ratio = rise / step_final" \
+        "print step_final" \
+        "meas tran step_peak max ratio" \
+        "meas tran step_t10 when ratio=0.1 cross=1" \
+        "meas tran step_t90 when ratio=0.9 cross=1"] \n
+}
+
+# Overshoot in percent of the final value, 10-90 % rise time and final
+# output current of the step
+proc deck::stepFigures {figures} {
+    set values {}
+    foreach name {step_final step_peak step_t10 step_t90} {
+        if {![dict exists $figures $name]} {
+            return -code error "step: $name is missing"
+        }
+        tonic::numbers "step: $name" [dict get $figures $name]
+        dict set values $name [dict get $figures $name]
+    }
+    set rise [expr {[dict get $values step_t90] - [dict get $values step_t10]}]
+    if {$rise <= 0} {
+        return -code error "step: 90 % reached before 10 %"
+    }
+    dict create overshoot [expr {100.0 * ([dict get $values step_peak] - 1.0)}] \
+        rise $rise final [dict get $values step_final]
+}
+
+proc deck::sineDrive {} {
+    variable sine
+    variable sineFrequency
+    return "sin(0 $sine $sineFrequency)"
+}
+
+# Control lines of the sine from the operating point, whose input
+# falls through zero after sineSettle - 0.5 periods and rises after
+# sineSettle periods, by when the start has died away. Each output
+# crossing is the first after its input crossing, so a swapped sign
+# reads half a period late.
+proc deck::sineLines {vdd} {
+    variable sineFrequency
+    variable sineSettle
+    set period [expr {1.0 / $sineFrequency}]
+    set fall [expr {($sineSettle - 0.5) * $period}]
+    set rise [expr {$sineSettle * $period}]
+    set step [format %.6g [expr {$period / 125}]]
+    join [list [steady $vdd] \
+        "tran $step [format %.6g [expr {($sineSettle + 0.8) * $period}]] 0 $step" \
+        "let output = i(vo) - i(vo)\[0\]" \
+        "meas tran sine_in_fall when v(id)=0 fall=1 td=[format %.6g [expr {$fall - 0.05 * $period}]]" \
+        "meas tran sine_in_rise when v(id)=0 rise=1 td=[format %.6g [expr {$rise - 0.05 * $period}]]" \
+        "meas tran sine_out_fall when output=0 fall=1 td=[format %.6g $fall]" \
+        "meas tran sine_out_rise when output=0 rise=1 td=[format %.6g $rise]"] \n
+}
+
+# Lag of the output current behind the sine in degrees, from the mean of
+# the rising and falling crossings, so that an offset of the current
+# drops out
+proc deck::sineLag {figures} {
+    variable sineFrequency
+    set times {}
+    foreach name {sine_in_rise sine_in_fall sine_out_rise sine_out_fall} {
+        if {![dict exists $figures $name]} {
+            return -code error "sine: $name is missing"
+        }
+        tonic::numbers "sine: $name" [dict get $figures $name]
+        dict set times $name [dict get $figures $name]
+    }
+    set delay [expr {(([dict get $times sine_out_rise] - [dict get $times sine_in_rise])
+        + ([dict get $times sine_out_fall] - [dict get $times sine_in_fall])) / 2.0}]
+    wrap [expr {360.0 * $delay * $sineFrequency}]
+}
+
 # resistor units in the trim string
 proc deck::units {sizes} {
     tcl::mathop::+ {*}[tonic::sizes::of $sizes string]
@@ -360,20 +517,156 @@ proc deck::nodeset {values} {
 # Loop gain of the source regulation
 # ------------------------------------------------------------------------
 
-# The gates of SHUNTS, the fingers of column 1's shunt, are moved onto a
-# probe in a copy of NETLIST written to DIR. Returns the loop gain at
-# 1 kHz in dB, the unity-gain frequency and the phase margin.
-proc deck::loop {header netlist vcm sizes nodeset shunts code vdd opmode dir} {
+# Both columns' loops are broken at once in a copy of NETLIST written to
+# DIR: the gates of SHUNTS1, the fingers of column 1's shunt, go onto one
+# probe and those of SHUNTS2 onto another. Returns, for the antiphase
+# (dm) and in-phase (cm) modes, the loop gain at 1 kHz in dB, the
+# unity-gain frequency and the phase margin.
+proc deck::loop {header netlist vcm sizes nodeset shunts1 shunts2 code vdd opmode dir} {
     file mkdir $dir
-    lassign [tonic::extracted::breakGate [readFile $netlist] vct $shunts loopgate] text driver
+    lassign [tonic::extracted::breakGates [readFile $netlist] vct \
+        [list loopgate1 $shunts1 loopgate2 $shunts2]] text drivers
     set broken [file join $dir vct_loop.spice]
     set channel [open $broken w]
     puts $channel $text
     close $channel
 
-    set map [list @OPMODE@ $opmode @BITS@ [bits $code $vdd] @DRIVER@ [string tolower $driver]]
+    set map [list @OPMODE@ $opmode @BITS@ [bits $code $vdd] \
+        @DRIVER1@ [string tolower [lindex $drivers 0]] @DRIVER2@ [string tolower [lindex $drivers 1]]]
     set deck "[circuit $header $broken $vcm $sizes $nodeset]\n[string map $map [read vct_loop.ctl]]"
-    set figures [tonic::spice::run $deck -dir $dir -expect {loop_dc_db loop_fu loop_phase}]
-    dict set figures loop_pm [expr {180.0 + [dict get $figures loop_phase]}]
+    margins [tonic::spice::run $deck -dir $dir \
+        -expect {dm_dc_db dm_fu dm_phase cm_dc_db cm_fu cm_phase}]
+}
+
+# The loop figures of both modes with the phase margin of each added as
+# dm_pm and cm_pm
+proc deck::margins {figures} {
+    foreach mode {dm cm} {
+        foreach name [list ${mode}_dc_db ${mode}_fu ${mode}_phase] {
+            if {![dict exists $figures $name]} {
+                return -code error "loop: $name is missing"
+            }
+            tonic::numbers "loop: $name" [dict get $figures $name]
+        }
+        if {[dict get $figures ${mode}_fu] <= 0} {
+            return -code error "loop: ${mode}_fu is [dict get $figures ${mode}_fu], not a frequency"
+        }
+        dict set figures ${mode}_pm [expr {180.0 + [dict get $figures ${mode}_phase]}]
+    }
     return $figures
+}
+
+# ------------------------------------------------------------------------
+# Headroom at the trimmed code
+# ------------------------------------------------------------------------
+
+# Least VDS less VDSAT of each of DEVICES over the range points, printed
+# as vds_DEVICE_trimK and vdsat_DEVICE_trimK, as a dict of each device to
+# {margin output common-mode}
+proc deck::headroom {figures devices} {
+    set result {}
+    foreach device $devices {
+        set entries {}
+        set k 0
+        foreach point [rangePoints] {
+            incr k
+            set values {}
+            foreach kind {vds vdsat} {
+                set name ${kind}_[string tolower $device]_trim$k
+                if {![dict exists $figures $name]} {
+                    return -code error "headroom: $name is missing"
+                }
+                tonic::numbers "headroom: $name" [dict get $figures $name]
+                lappend values [dict get $figures $name]
+            }
+            lappend entries [list [expr {[lindex $values 0] - [lindex $values 1]}] {*}$point]
+        }
+        dict set result $device [least $entries]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# Limits and cross-checks
+# ------------------------------------------------------------------------
+
+# Every device of HEADROOM, from headroom, with less than LIMIT V above
+# VDSAT at CORNER fails, each named.
+proc deck::saturation {headroom corner limit} {
+    set misses {}
+    dict for {device entry} $headroom {
+        lassign $entry margin vout vcm
+        tonic::numbers "headroom of $device" $margin
+        if {$margin < $limit} {
+            lappend misses [format "%s at %s keeps %.1f mV above VDSAT with the output at %s V and the input common mode at %s V, %.0f mV needed" \
+                $device $corner [expr {$margin * 1e3}] $vout $vcm [expr {$limit * 1e3}]]
+        }
+    }
+    if {[llength $misses]} {
+        return -code error [join $misses "\n"]
+    }
+}
+
+# Both modes of LOOP, from margins, must keep LIMIT degrees of phase.
+proc deck::phaseMargins {loop corner limit} {
+    set misses {}
+    foreach mode {dm cm} label {antiphase "in phase"} {
+        if {![dict exists $loop ${mode}_pm]} {
+            return -code error "loop: ${mode}_pm is missing"
+        }
+        set margin [dict get $loop ${mode}_pm]
+        tonic::numbers "loop: ${mode}_pm" $margin
+        if {$margin < $limit} {
+            lappend misses [format "phase margin %.1f degrees %s at %s, at least %g needed" \
+                $margin $label $corner $limit]
+        }
+    }
+    if {[llength $misses]} {
+        return -code error [join $misses "\n"]
+    }
+}
+
+# The step's final current must lie within the fraction LIMIT of Gm
+# times the step.
+proc deck::stepFinal {final gm corner limit} {
+    variable step
+    tonic::numbers "step: final current and Gm" $final $gm
+    set expected [expr {$gm * $step}]
+    if {$expected == 0 || abs($final / $expected - 1.0) > $limit} {
+        return -code error [format "step at %s ends at %.4g A, Gm x %g V gives %.4g A, more than %g %% apart" \
+            $corner $final $step $expected [expr {100.0 * $limit}]]
+    }
+}
+
+# Gm's lag from .ac and from the sine must agree within LIMIT degrees.
+proc deck::lagAgrees {ac sine corner limit} {
+    tonic::numbers "Gm lag" $ac $sine
+    if {abs([wrap [expr {$ac - $sine}]]) > $limit} {
+        return -code error [format "Gm lags %.2f degrees at 1 MHz in .ac and %.2f by the sine at %s, more than %g apart" \
+            $ac $sine $corner $limit]
+    }
+}
+
+# The step's overshoot must lie within a factor RATIO or SPAN points of
+# percent of the second-order loop's overshoot.
+proc deck::overshootAgrees {measured predicted corner ratio span} {
+    tonic::numbers "overshoot" $measured $predicted
+    if {abs($measured - $predicted) <= $span} {
+        return
+    }
+    if {$measured > 0 && $predicted > 0 && $measured <= $ratio * $predicted && $predicted <= $ratio * $measured} {
+        return
+    }
+    return -code error [format "step at %s overshoots by %.1f %%, a second-order loop with its phase margin by %.1f %%" \
+        $corner $measured $predicted]
+}
+
+# The step's rise time must lie within a factor RATIO of the second-order
+# loop's.
+proc deck::riseAgrees {measured predicted corner ratio} {
+    tonic::numbers "rise time" $measured $predicted
+    if {$measured <= 0 || $predicted <= 0 || $measured > $ratio * $predicted || $predicted > $ratio * $measured} {
+        return -code error [format "step at %s rises in %.1f ns, a second-order loop with its unity gain and phase margin in %.1f ns" \
+            $corner [expr {$measured * 1e9}] [expr {$predicted * 1e9}]]
+    }
 }

@@ -59,11 +59,23 @@ set netlist [file normalize $netlist]
 
 set target     20e-6
 set vcm        0.65
-set vcmrange   {0.60 0.70}
-set outputs    {0.2 0.4 0.6}
+set vcmrange   $deck::vcmrange
+set outputs    $deck::outputs
 set margin     0.05
 set leastPhase 60
+set stepAgree  0.05
 set columns    {M1 M2 MC1 MC2 M3 M4 M5 M6 MSH1 MSH2 MB1 MB2}
+
+# Transients at the trimmed code: the step at two corners, and at tt the
+# sine that reads Gm's phase at 1 MHz a second way
+set stepCorners {ss_cold ff_hot}
+set sineCorner  tt
+
+# cross-checks, the step's at its first corner
+set lagAgree       2.0
+set overshootRatio 1.5
+set overshootSpan  5.0
+set riseRatio      1.5
 
 # Supply groups, by the devices whose channel ends on vdd
 set groups {
@@ -144,17 +156,36 @@ foreach device $devices {
 # Decks
 # ------------------------------------------------------------------------
 
-proc circuit {header nodeset} {
-    deck::circuit $header $::netlist $::vcm $::sizes $nodeset
+proc circuit {header nodeset {drive ""}} {
+    deck::circuit $header $::netlist $::vcm $::sizes $nodeset $drive
 }
 
 proc gmLines {name} {
     return "ac lin 1 1 1\nlet $name = real(i(vo))\nprint $name"
 }
 
-# Operating point and Gm at the trimmed code, then the top code at each
-# output voltage.
-proc pointControl {code vdd opmode} {
+# VDS of each column device from the model and from its nodes, and its
+# VDSAT, each name ending in TAG
+proc headroomLines {tag} {
+    set lines {}
+    foreach name $::columns {
+        set instance [lindex [dict get $::drawn $name] 0 0]
+        lassign [dict get $::terminals $instance] drain - source
+        set vds "v(xdut.$drain) - v(xdut.$source)"
+        set vds [string map {v(xdut.vdd) v(vdd) v(xdut.vss) 0 v(xdut.out) v(out)} $vds]
+        set device [string tolower $name]
+        lappend lines "let vds_${device}_$tag = abs([probe $instance $name]\[vds\])"
+        lappend lines "let vdsat_${device}_$tag = abs([probe $instance $name]\[vdsat\])"
+        lappend lines "let nodes_${device}_$tag = abs($vds)"
+        lappend lines "print vds_${device}_$tag vdsat_${device}_$tag nodes_${device}_$tag"
+    }
+    return $lines
+}
+
+# Operating point, Gm and its phase at the trimmed code, the headroom
+# there over the output and input ranges, the step or sine of corner
+# NAME, then the top code at each output voltage.
+proc pointControl {name code vdd opmode} {
     set lines [list .control {set num_threads=1} {option noacct} $opmode \
         [deck::bits $code $vdd] op]
     lappend lines "let idd = -i(vdd)"
@@ -163,46 +194,60 @@ proc pointControl {code vdd opmode} {
     lappend lines "print idd istring"
     set k 0
     dict for {group names} $::budget {
-        foreach name $names {
-            foreach pair [dict get $::drawn $name] {
-                lappend lines "let i_[incr k] = abs([probe [lindex $pair 0] $name]\[id\])"
+        foreach device $names {
+            foreach pair [dict get $::drawn $device] {
+                lappend lines "let i_[incr k] = abs([probe [lindex $pair 0] $device]\[id\])"
                 lappend lines "print i_$k"
                 lappend ::supply($group) i_$k
             }
         }
     }
-    foreach name {M1 M3 MSH1 MB1} {
+    foreach device {M1 M3 MSH1 MB1} {
         set k 0
-        foreach pair [dict get $::drawn $name] {
+        foreach pair [dict get $::drawn $device] {
             incr k
             foreach parameter {gm gmbs gds} {
-                lappend lines "let [string tolower $name]_${parameter}_$k = [probe [lindex $pair 0] $name]\[$parameter\]"
-                lappend lines "print [string tolower $name]_${parameter}_$k"
+                lappend lines "let [string tolower $device]_${parameter}_$k = [probe [lindex $pair 0] $device]\[$parameter\]"
+                lappend lines "print [string tolower $device]_${parameter}_$k"
             }
         }
     }
-    lappend lines [gmLines gm]
+    lappend lines [gmLines gm] [deck::phaseLines]
     foreach value $::vcmrange index {lo hi} {
         lappend lines "alter Vcm dc = $value" [gmLines gm_cm$index]
     }
-    lappend lines "alter Vcm dc = $::vcm" [deck::bits 15 $vdd]
 
+    # trimmed code over the output and input ranges
+    set k 0
+    foreach point [deck::rangePoints] {
+        lassign $point vout vcm
+        lappend lines "alter Vo dc = $vout" "alter Vcm dc = $vcm" op {*}[headroomLines trim[incr k]]
+    }
+    lappend lines "alter Vo dc = $deck::vout" "alter Vcm dc = $::vcm"
+
+    if {$name in $::stepCorners} {
+        lappend lines [deck::stepLines $vdd]
+    } elseif {$name eq $::sineCorner} {
+        lappend lines [deck::sineLines $vdd]
+    }
+
+    lappend lines [deck::bits 15 $vdd]
     foreach vout $::outputs index {1 2 3} {
-        lappend lines "alter Vo dc = $vout" op
-        foreach name $::columns {
-            set instance [lindex [dict get $::drawn $name] 0 0]
-            lassign [dict get $::terminals $instance] drain - source
-            set vds "v(xdut.$drain) - v(xdut.$source)"
-            set vds [string map {v(xdut.vdd) v(vdd) v(xdut.vss) 0 v(xdut.out) v(out)} $vds]
-            lappend lines "let vds_[string tolower $name]_$index = abs([probe $instance $name]\[vds\])"
-            lappend lines "let vdsat_[string tolower $name]_$index = abs([probe $instance $name]\[vdsat\])"
-            lappend lines "let nodes_[string tolower $name]_$index = abs($vds)"
-            lappend lines "print vds_[string tolower $name]_$index vdsat_[string tolower $name]_$index nodes_[string tolower $name]_$index"
-        }
-        lappend lines [gmLines gm_top_$index]
+        lappend lines "alter Vo dc = $vout" op {*}[headroomLines top$index] [gmLines gm_top_$index]
     }
     lappend lines .endc .end
     join $lines \n
+}
+
+# input waveform of corner NAME's transient
+proc drive {name} {
+    if {$name in $::stepCorners} {
+        return [deck::stepDrive]
+    }
+    if {$name eq $::sineCorner} {
+        return [deck::sineDrive]
+    }
+    return ""
 }
 
 proc tableControl {vdd} {
@@ -271,19 +316,27 @@ proc cornerTask {name} {
     set code [tonic::trim::pick $gms $target]
     array unset ::supply
     set point [tonic::spice::run \
-        "[circuit $header $nodeset]\n[pointControl $code $vdd [deck::opmode $run $code]]" \
+        "[circuit $header $nodeset [drive $name]]\n[pointControl $name $code $vdd [deck::opmode $run $code]]" \
         -dir [file join $dir point]]
 
     # The two readings of VDS must agree, to catch a device mapped to
     # the wrong terminals.
+    set tags {top1 top2 top3}
+    for {set k 1} {$k <= [llength [deck::rangePoints]]} {incr k} {
+        lappend tags trim$k
+    }
     foreach device $columns {
-        foreach index {1 2 3} {
-            set model [dict get $point vds_[string tolower $device]_$index]
-            set nodes [dict get $point nodes_[string tolower $device]_$index]
+        foreach tag $tags {
+            set model [dict get $point vds_[string tolower $device]_$tag]
+            set nodes [dict get $point nodes_[string tolower $device]_$tag]
             if {abs($model - $nodes) > 2e-3} {
                 error "$device: VDS $model from the model, $nodes from the nodes"
             }
         }
+    }
+    set headroom [deck::headroom $point $columns]
+    foreach tag {1meg 2meg} {
+        dict set point lag_$tag [deck::lag $point $tag]
     }
 
     # Gm of one column from the small-signal parameters of M1, M3, MSH1
@@ -309,19 +362,19 @@ proc cornerTask {name} {
     }
     dict set point gm_hand $hand
 
-    # Loop gain of column 1, and by hand from the same operating point.
-    # A factor of 2 is 6 dB, so 1.5 dB apart fails.
-    set shunts [lmap pair [dict get $drawn MSH1] {lindex $pair 0}]
-    set loop [deck::loop $header $::netlist $::vcm $::sizes $nodeset $shunts $code $vdd \
-        [deck::opmode $run $code] [file join $dir loop]]
+    # Loop gain of both columns, and of one column by hand from the same
+    # operating point, which the antiphase mode must match.
+    set loop [deck::loop $header $::netlist $::vcm $::sizes $nodeset [fingers MSH1] [fingers MSH2] \
+        $code $vdd [deck::opmode $run $code] [file join $dir loop]]
     set handLoop [tonic::hand::loopGain $small(MSH1,gm) $small(M3,gm) $small(M3,gds) \
         $small(MB1,gds) $small(MSH1,gds) $small(M1,gm) $small(M1,gmbs) $small(M1,gds)]
-    dict set loop loop_hand_db [expr {20.0 * log10($handLoop)}]
-    if {abs([dict get $loop loop_hand_db] - [dict get $loop loop_dc_db]) > 1.5} {
-        error "loop gain [dict get $loop loop_dc_db] dB simulated, [dict get $loop loop_hand_db] dB by hand"
-    }
-    if {[dict get $loop loop_pm] < $::leastPhase} {
-        error "phase margin [dict get $loop loop_pm] degrees, at least $::leastPhase needed"
+    dict set loop hand_db [expr {20.0 * log10($handLoop)}]
+
+    set transient {}
+    if {$name in $::stepCorners} {
+        set transient [deck::stepFigures $point]
+    } elseif {$name eq $::sineCorner} {
+        set transient [dict create lag [deck::sineLag $point]]
     }
 
     # The groups must add up to the supply current.
@@ -339,7 +392,13 @@ proc cornerTask {name} {
     if {abs($total - $idd) > 0.01 * $idd} {
         error "supply groups add to $total, the supply gives $idd"
     }
-    dict create corner $corner code $code gms $gms point $point sums $sums loop $loop
+    dict create corner $corner code $code gms $gms point $point sums $sums loop $loop \
+        headroom $headroom transient $transient
+}
+
+# fingers of a net-table transistor in the extracted netlist
+proc fingers {name} {
+    lmap pair [dict get $::drawn $name] {lindex $pair 0}
 }
 
 # Gm table and unit resistance at tt and TEMP, from the table alone
@@ -401,7 +460,7 @@ proc compareTask {name which} {
     set opmode [deck::opmode $run $code]
     set circuit [circuit $header $nodeset]
     set point [deck::point $circuit $::units $vcm $code $vdd $opmode [deck::nets $nodeset] \
-        [file join $dir point]]
+        [file join $dir point] 0]
     set startup [deck::startup $point]
 
     # output current with no input, where an IR drop on the supplies
@@ -410,12 +469,10 @@ proc compareTask {name which} {
         op {let iout = i(vo)} {print iout} .endc .end]
     set rest [tonic::spice::run "$circuit\n[join $control \n]" -dir [file join $dir offset] -expect iout]
 
-    set shunts [lmap pair [dict get $::drawn MSH1] {lindex $pair 0}]
-    set loop [deck::loop $header $::netlist $vcm $::sizes $nodeset $shunts $code $vdd $opmode \
-        [file join $dir loop]]
+    set loop [deck::loop $header $::netlist $vcm $::sizes $nodeset [fingers MSH1] [fingers MSH2] \
+        $code $vdd $opmode [file join $dir loop]]
     dict create code $code gms $gms idd [dict get $point idd] istring [dict get $point istring] \
-        startup $startup iout [dict get $rest iout] loop_pm [dict get $loop loop_pm] \
-        loop_fu [dict get $loop loop_fu] retries [dict get $point ramp_retries]
+        startup $startup iout [dict get $rest iout] loop $loop retries [dict get $point ramp_retries]
 }
 
 # ------------------------------------------------------------------------
@@ -556,6 +613,54 @@ foreach first [dict get $results tt gms] second [dict get $steps 27] {
 }
 
 # ------------------------------------------------------------------------
+# Limits and cross-checks at the trimmed code
+# ------------------------------------------------------------------------
+
+# Every miss is collected and listed in the report, which is written
+# before the run fails, so that the figures of a failing cell are kept.
+set missed {}
+proc judge {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        lappend ::missed {*}[split $message \n]
+    }
+}
+
+# A factor of 2 is 6 dB, so 1.5 dB apart fails.
+dict for {name result} $results {
+    set loop [dict get $result loop]
+    judge {deck::saturation [dict get $result headroom] $name $margin}
+    judge {deck::phaseMargins $loop $name $leastPhase}
+    if {abs([dict get $loop hand_db] - [dict get $loop dm_dc_db]) > 1.5} {
+        lappend missed [format "loop gain at %s %.1f dB in antiphase, %.1f dB by hand" \
+            $name [dict get $loop dm_dc_db] [dict get $loop hand_db]]
+    }
+}
+
+foreach name $stepCorners {
+    set result [dict get $results $name]
+    set step [dict get $result transient]
+    set loop [dict get $result loop]
+    judge {deck::stepFinal [dict get $step final] [dict get $result point gm] $name $stepAgree}
+    judge {
+        dict set results $name transient overshootOrder [tonic::hand::overshoot [dict get $loop dm_pm]]
+        dict set results $name transient riseOrder \
+            [tonic::hand::riseTime [dict get $loop dm_pm] [dict get $loop dm_fu]]
+    }
+}
+set name [lindex $stepCorners 0]
+set step [dict get $results $name transient]
+judge {
+    deck::overshootAgrees [dict get $step overshoot] [dict get $step overshootOrder] $name \
+        $overshootRatio $overshootSpan
+}
+judge {deck::riseAgrees [dict get $step rise] [dict get $step riseOrder] $name $riseRatio}
+
+judge {
+    deck::lagAgrees [dict get $results $sineCorner point lag_1meg] \
+        [dict get $results $sineCorner transient lag] $sineCorner $lagAgree
+}
+
+# ------------------------------------------------------------------------
 # Window with the model card's coefficient
 # ------------------------------------------------------------------------
 
@@ -593,7 +698,8 @@ foreach name {tt ss_cold} {
     }
     lappend rows [list "Supply current (uA)" [dict get $own idd] [dict get $other idd] 1e6]
     lappend rows [list "Start-up (%)" [dict get $own startup] [dict get $other startup] 1]
-    lappend rows [list "Phase margin (deg)" [dict get $own loop_pm] [dict get $other loop_pm] 1]
+    lappend rows [list "Phase margin in antiphase (deg)" [dict get $own loop dm_pm] [dict get $other loop dm_pm] 1]
+    lappend rows [list "Phase margin in phase (deg)" [dict get $own loop cm_pm] [dict get $other loop cm_pm] 1]
     foreach row $rows {
         lassign $row label one two scale
         if {abs([apart $one $two]) > $agree} {
@@ -649,11 +755,20 @@ lappend text [report::table "20 60" {Item Value} [list \
     [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest [tonic::sizes::path vct]]"] \
     [list "Run folders" "build/sizing/CORNER/seed, table, point and loop"] \
     [list Tasks "[llength [array names outcome]], $jobs at a time, [format %.0f $wall] s"] \
+    [list Result [expr {[llength $missed] ? "failed, [llength $missed] limits or cross-checks missed" : "passed"}]] \
     [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
+if {[llength $missed]} {
+    lappend text "The run failed on the limits and cross-checks listed below, and" \
+        "its figures are given as they were read." ""
+    foreach miss $missed {
+        lappend text "- $miss"
+    }
+    lappend text ""
+}
 
 lappend text "2 Trimmed Gm" "============" ""
 lappend text "The code is chosen from the 16-code table at an input common mode of" \
-    "$vcm V with the output at 0.4 V. Gm at the same code is also given at" \
+    "$vcm V with the output at $deck::vout V. Gm at the same code is also given at" \
     "both ends of the input common-mode range, which the project's own" \
     "row gm_common_mode judges. Gm is the real part of the output current" \
     "for 1 V of differential input in .ac at 1 Hz. Gm by hand is" \
@@ -673,25 +788,55 @@ lappend text [report::table "14 8 12 12 12 12 10 10" [list Corner Code "Gm (uS)"
     "Gm at [lindex $vcmrange 0] V (uS)" "Gm at [lindex $vcmrange 1] V (uS)" \
     "Lowest (uS)" "Highest (uS)"] $rows] ""
 
-lappend text "3 Headroom at the top code" "==========================" ""
-lappend text "At code 15 both references are at their widest, which is where the" \
-    "folded column runs out of supply at ss_cold. Each device of both" \
-    "columns is counted as saturated when its drain-source voltage exceeds" \
-    "the model's VDSAT by [mv $margin] mV or more. The following table gives" \
-    "Gm at the top code and the smallest margin of each device over the" \
-    "output voltages [join $outputs {, }] V." ""
+lappend text "3 Headroom" "==========" ""
+lappend text "Each device of both columns is counted as saturated when its" \
+    "drain-source voltage exceeds the model's VDSAT by [mv $margin] mV or more. At" \
+    "the trimmed code every column device must keep that margin at the" \
+    "output voltages [join $outputs {, }] V and at both ends of the input" \
+    "common-mode range, [join $vcmrange { and }] V, or the run fails. The" \
+    "following table gives the smallest margin of each device over those six" \
+    "points, and the point where the least of them was found." ""
+set header [list Corner Code]
+foreach name $columns {
+    lappend header "$name (mV)"
+}
+lappend header "Least at (out, cm)"
 set rows {}
-set header [list Corner "Gm at 0.4 V (uS)"]
+dict for {name result} $results {
+    set row [list $name [dict get $result code]]
+    set entries {}
+    dict for {device entry} [dict get $result headroom] {
+        lassign $entry value vout vcmEnd
+        set cell [mv $value]
+        if {$value < $margin} {
+            append cell " (not saturated)"
+        }
+        lappend row $cell
+        lappend entries [list $value $device $vout $vcmEnd]
+    }
+    lassign [deck::least $entries] - device vout vcmEnd
+    lappend row "$device ($vout V, $vcmEnd V)"
+    lappend rows $row
+}
+lappend text [report::table "12 6 [string repeat {8 } [llength $columns]]14" $header $rows] ""
+
+set middle [lsearch -exact $outputs $deck::vout]
+lappend text "At code 15 both references are at their widest, which is where the" \
+    "folded column runs out of supply at ss_cold. The following table gives" \
+    "Gm at the top code and the smallest margin of each device over the" \
+    "output voltages, with the input common mode at $vcm V. It is not judged." ""
+set rows {}
+set header [list Corner "Gm at $deck::vout V (uS)"]
 foreach name $columns {
     lappend header "$name (mV)"
 }
 dict for {name result} $results {
     set point [dict get $result point]
-    set row [list $name [us [dict get $point gm_top_2]]]
+    set row [list $name [us [dict get $point gm_top_[expr {$middle + 1}]]]]
     foreach device $columns {
         set least 1e9
         foreach index {1 2 3} {
-            set value [expr {[dict get $point vds_[string tolower $device]_$index] - [dict get $point vdsat_[string tolower $device]_$index]}]
+            set value [expr {[dict get $point vds_[string tolower $device]_top$index] - [dict get $point vdsat_[string tolower $device]_top$index]}]
             set least [expr {min($least, $value)}]
         }
         set cell [mv $least]
@@ -705,13 +850,13 @@ dict for {name result} $results {
 lappend text [report::table "12 10 [string repeat {9 } [llength $columns]]" $header $rows] ""
 
 set point [dict get $results ss_cold point]
-lappend text "The devices at ss_cold are given in full in the following table, with" \
-    "VDS and VDSAT in mV at each output voltage." ""
+lappend text "The devices at ss_cold and code 15 are given in full in the following" \
+    "table, with VDS and VDSAT in mV at each output voltage." ""
 set rows {}
 foreach device $columns {
     set row [list $device]
     foreach index {1 2 3} {
-        lappend row "[mv [dict get $point vds_[string tolower $device]_$index]] / [mv [dict get $point vdsat_[string tolower $device]_$index]]"
+        lappend row "[mv [dict get $point vds_[string tolower $device]_top$index]] / [mv [dict get $point vdsat_[string tolower $device]_top$index]]"
     }
     lappend rows $row
 }
@@ -751,26 +896,82 @@ lappend text [report::table "12 10 10 10 10 10 10 10 10 12" [list Corner "Column
 lappend text "The supply-current row allows 15 uA without the string." ""
 
 lappend text "5 Source regulation loop" "========================" ""
-lappend text "The loop that holds s1 (M3, MB1 and MSH1) is broken at the gates of" \
-    "MSH1's fingers, which are moved onto one probe node in a copy of the" \
-    "extracted netlist, so the wiring between those gates is left out. The" \
-    "return ratio is taken by voltage and current injection at that node" \
-    "(Middlebrook's double injection) at the trimmed code, from 1 kHz to" \
-    "1 GHz. The unity-gain frequency is the last fall through 0 dB, so a" \
-    "peak above it is not passed over. The loop gain by hand is" \
+lappend text "The loops that hold s1 (M3, MB1 and MSH1) and s2 (M4, MB2 and MSH2)" \
+    "couple through vc2m and g, so both are broken at once. The gates of" \
+    "MSH1's fingers are moved onto one probe node and those of MSH2's onto" \
+    "another in a copy of the extracted netlist, so the wiring between the" \
+    "gates of one shunt is left out. The return ratio is taken by voltage" \
+    "and current injection at both probes (Middlebrook's double injection)," \
+    "driven in antiphase, as a differential input drives the columns, and in" \
+    "phase, at the trimmed code from 1 kHz to 1 GHz. Each mode's ratio is" \
+    "formed from the difference or the sum of the two probes. The" \
+    "unity-gain frequency is the last fall through 0 dB, so a peak above it" \
+    "is not passed over. The run fails where the phase margin of either mode" \
+    "is under $leastPhase degrees." ""
+lappend text "The loop gain by hand is" \
     "gmsh (gm3 + gds3) / ((gdsb + gds3) (gm1 + gmb1 + gds1 + gdssh) + (gm3 + gds3) gdsb)" \
-    "from the operating point, and the run fails where it differs from the" \
-    "simulated gain at 1 kHz by more than 1.5 dB, or where the phase margin" \
-    "is under $leastPhase degrees. The results are given in the following table." ""
+    "from the operating point of one column, and the run fails where it" \
+    "differs from the antiphase gain at 1 kHz by more than 1.5 dB. Gm's" \
+    "phase at 1 and 2 MHz is given as its lag behind the phase at 1 Hz, on" \
+    "the unbroken netlist, and is not judged. The results are given in the" \
+    "following table." ""
 set rows {}
 dict for {name result} $results {
     set loop [dict get $result loop]
-    lappend rows [list $name [dict get $result code] [format %.1f [dict get $loop loop_dc_db]] \
-        [format %.1f [dict get $loop loop_hand_db]] \
-        [format %.2f [expr {[dict get $loop loop_fu] / 1e6}]] [format %.1f [dict get $loop loop_pm]]]
+    set point [dict get $result point]
+    lappend rows [list $name [dict get $result code] \
+        [format %.1f [dict get $loop dm_dc_db]] [format %.1f [dict get $loop hand_db]] \
+        [format %.2f [expr {[dict get $loop dm_fu] / 1e6}]] [format %.1f [dict get $loop dm_pm]] \
+        [format %.1f [dict get $loop cm_dc_db]] \
+        [format %.2f [expr {[dict get $loop cm_fu] / 1e6}]] [format %.1f [dict get $loop cm_pm]] \
+        [format %.1f [dict get $point lag_1meg]] [format %.1f [dict get $point lag_2meg]]]
 }
-lappend text [report::table "14 8 16 16 16 14" [list Corner Code "Loop gain at 1 kHz (dB)" \
-    "Loop gain by hand (dB)" "Unity gain (MHz)" "Phase margin (deg)"] $rows] ""
+lappend text [report::table "12 6 10 10 10 10 10 10 10 10 10" [list Corner Code \
+    "Antiphase gain at 1 kHz (dB)" "By hand (dB)" "Antiphase unity gain (MHz)" \
+    "Antiphase margin (deg)" "In-phase gain at 1 kHz (dB)" "In-phase unity gain (MHz)" \
+    "In-phase margin (deg)" "Gm lag at 1 MHz (deg)" "Gm lag at 2 MHz (deg)"] $rows] ""
+
+set sine [dict get $results $sineCorner]
+lappend text "Gm's lag at 1 MHz is read a second way at $sineCorner, from the zero" \
+    "crossings of the output current against a [mv $deck::sine] mV sine of 1 MHz on the" \
+    "differential input in a transient, taken as the mean of the rising and" \
+    "falling crossings so that an offset current drops out. The run fails" \
+    "where the two differ by more than $lagAgree degrees. The sine gives" \
+    "[format %.2f [dict get $sine transient lag]] degrees against" \
+    "[format %.2f [dict get $sine point lag_1meg]] degrees from .ac." ""
+
+lappend text "A differential step of 0 to [mv $deck::step] mV with a" \
+    "[format %.0f [expr {$deck::stepEdge * 1e9}]] ns edge is run at" \
+    "[join $stepCorners { and }] at the trimmed code, with the output held at" \
+    "$deck::vout V. The overshoot is given in percent of the output current's" \
+    "final value, read [format %.0f [expr {($deck::stepStop - $deck::stepStart) * 1e9}]] ns after the step. The final" \
+    "current is a second reading of Gm, and the run fails where it differs" \
+    "from Gm times the step by more than [format %.0f [expr {100 * $stepAgree}]] %." ""
+lappend text "The step is compared with the closed-loop step of a second-order loop" \
+    "(an integrator and one pole) that has the antiphase unity-gain frequency" \
+    "and phase margin. At [lindex $stepCorners 0] the run fails where the overshoot differs from the" \
+    "loop's by more than a factor of $overshootRatio and by more than" \
+    "[format %.0f $overshootSpan] points of percent, or where the rise time differs by more than" \
+    "a factor of $riseRatio. The results are given in the following table." ""
+set rows {}
+foreach name $stepCorners {
+    set result [dict get $results $name]
+    set step [dict get $result transient]
+    set order {}
+    foreach {key scale format} {overshootOrder 1 %.1f riseOrder 1e9 %.1f} {
+        lappend order [expr {[dict exists $step $key] ? [format $format [expr {[dict get $step $key] * $scale}]] : "none"}]
+    }
+    lappend rows [list $name [dict get $result code] [format %.1f [dict get $step overshoot]] \
+        [format %.1f [expr {[dict get $step rise] * 1e9}]] \
+        [format %.2f [expr {[dict get $step final] * 1e9}]] \
+        [format %.2f [expr {[dict get $result point gm] * $deck::step * 1e9}]] \
+        [format %.2f [expr {[dict get $result loop dm_fu] / 1e6}]] \
+        [format %.1f [dict get $result loop dm_pm]] {*}$order]
+}
+lappend text [report::table "12 6 10 10 12 12 10 10 12 12" [list Corner Code "Overshoot (%)" \
+    "Rise time 10-90 % (ns)" "Final current (nA)" "Gm x step (nA)" \
+    "Antiphase unity gain (MHz)" "Antiphase margin (deg)" \
+    "Second-order overshoot (%)" "Second-order rise time (ns)"] $rows] ""
 
 lappend text "6 Trim steps over temperature" "=============================" ""
 lappend text "The bias resistor and the trim string are made of one resistor unit," \
@@ -832,7 +1033,9 @@ lappend text "Sign-off simulates the project's own RC extraction (layout/extract
     "the solver's fill-in. The figures that sign-off reads are run again on" \
     "the netlist that ``signoff extract`` writes with the supply meshes, at" \
     "tt and ss_cold with the code trimmed on each netlist, and the run fails" \
-    "where any of them differs by more than $agree %. The output current with" \
+    "where any of them differs by more than $agree %. CMRR and the port" \
+    "capacitances are left out, because their 14 operating points take" \
+    "about two minutes on the full extraction. The output current with" \
     "no input is given as well, because an IR drop on the supplies would" \
     "show there first, and it is not judged. The two runs are identified in" \
     "the following table." ""
@@ -851,10 +1054,12 @@ foreach name {tt ss_cold} {
         set outcome_$which $outcome($which,$name)
     }
     lappend rows [list "Trimmed code" [dict get $outcome_own code] [dict get $outcome_full code] ""]
-    lappend rows [list "Unity gain of the loop (MHz)" \
-        [format %.3f [expr {[dict get $outcome_own loop_fu] / 1e6}]] \
-        [format %.3f [expr {[dict get $outcome_full loop_fu] / 1e6}]] \
-        [format %+.3f [apart [dict get $outcome_own loop_fu] [dict get $outcome_full loop_fu]]]]
+    foreach mode {dm cm} label {antiphase "in phase"} {
+        set own [dict get $outcome_own loop ${mode}_fu]
+        set other [dict get $outcome_full loop ${mode}_fu]
+        lappend rows [list "Unity gain of the loop $label (MHz)" [format %.3f [expr {$own / 1e6}]] \
+            [format %.3f [expr {$other / 1e6}]] [format %+.3f [apart $own $other]]]
+    }
     lappend rows [list "Output current with no input (nA)" \
         [format %.3f [expr {[dict get $outcome_own iout] * 1e9}]] \
         [format %.3f [expr {[dict get $outcome_full iout] * 1e9}]] ""]
@@ -866,3 +1071,6 @@ set channel [open $report w]
 puts -nonewline $channel [join $text \n]
 close $channel
 puts "sizing: wrote $report"
+if {[llength $missed]} {
+    fail "[llength $missed] limits or cross-checks missed, listed in section 1\n  [join $missed "\n  "]"
+}

@@ -207,4 +207,319 @@ test deck-4.13 {port lines in ngspice read each capacitance with its sign} -body
     list [format %.4f [deck::capacitance $figures cin]] [format %.4f [deck::capacitance $figures cout]]
 } -result {0.3000 0.0500}
 
+# ------------------------------------------------------------------------
+# Loop figures and phase margin
+# ------------------------------------------------------------------------
+
+set loopFigures {dm_dc_db 36.7 dm_fu 3.1e6 dm_phase -119.5 cm_dc_db 36.6 cm_fu 1.6e6 cm_phase -98.4}
+
+test deck-5.1 {phase margin of each mode} -body {
+    set figures [deck::margins $loopFigures]
+    list [format %.1f [dict get $figures dm_pm]] [format %.1f [dict get $figures cm_pm]]
+} -result {60.5 81.6}
+
+test deck-5.2 {a missing loop figure fails} -body {
+    deck::margins [dict remove $loopFigures cm_phase]
+} -returnCodes error -result {loop: cm_phase is missing}
+
+test deck-5.3 {a garbled loop figure fails} -body {
+    deck::margins [dict replace $loopFigures dm_fu 3.1e6x]
+} -returnCodes error -result {loop: dm_fu: "3.1e6x" is not a number}
+
+test deck-5.4 {a margin just under 60 degrees in antiphase fails} -body {
+    deck::phaseMargins {dm_pm 59.9 cm_pm 80} ss_cold 60
+} -returnCodes error -result {phase margin 59.9 degrees antiphase at ss_cold, at least 60 needed}
+
+test deck-5.5 {a margin just under 60 degrees in phase fails} -body {
+    deck::phaseMargins {dm_pm 70 cm_pm 59.9} tt 60
+} -returnCodes error -result {phase margin 59.9 degrees in phase at tt, at least 60 needed}
+
+test deck-5.6 {margins just over 60 degrees pass} -body {
+    deck::phaseMargins {dm_pm 60.1 cm_pm 60.1} tt 60
+} -result {}
+
+test deck-5.7 {a missing margin fails} -body {
+    deck::phaseMargins {dm_pm 70} tt 60
+} -returnCodes error -result {loop: cm_pm is missing}
+
+test deck-5.8 {a garbled margin fails} -body {
+    deck::phaseMargins {dm_pm 7O cm_pm 70} tt 60
+} -returnCodes error -result {loop: dm_pm: "7O" is not a number}
+
+# ------------------------------------------------------------------------
+# Gm's phase
+# ------------------------------------------------------------------------
+
+# 20 uS at 1 Hz; 20 degrees behind at 1 MHz, 200 degrees at 2 MHz
+proc phaseFigures {} {
+    set radians [expr {acos(-1) / 180.0}]
+    dict create gm_re_1hz 2e-5 gm_im_1hz 0.0 \
+        gm_re_1meg [expr {1.8e-5 * cos(-20 * $radians)}] gm_im_1meg [expr {1.8e-5 * sin(-20 * $radians)}] \
+        gm_re_2meg [expr {1e-5 * cos(-200 * $radians)}] gm_im_2meg [expr {1e-5 * sin(-200 * $radians)}]
+}
+
+test deck-6.1 {lag behind the phase at 1 Hz} -body {
+    format %.3f [deck::lag [phaseFigures] 1meg]
+} -result 20.000
+
+test deck-6.2 {a lag past 180 degrees wraps} -body {
+    format %.3f [deck::lag [phaseFigures] 2meg]
+} -result -160.000
+
+test deck-6.3 {a negative Gm at 1 Hz is the reference, not a lag} -body {
+    set figures [dict replace [phaseFigures] gm_re_1hz -2e-5 \
+        gm_re_1meg [expr {-[dict get [phaseFigures] gm_re_1meg]}] \
+        gm_im_1meg [expr {-[dict get [phaseFigures] gm_im_1meg]}]]
+    format %.3f [deck::lag $figures 1meg]
+} -result 20.000
+
+test deck-6.4 {a missing part fails} -body {
+    deck::lag [dict remove [phaseFigures] gm_im_1meg] 1meg
+} -returnCodes error -result {Gm phase: gm_im_1meg is missing}
+
+test deck-6.5 {a garbled part fails} -body {
+    deck::lag [dict replace [phaseFigures] gm_re_1hz nan] 1meg
+} -returnCodes error -result {Gm phase: gm_re_1hz: "nan" is not a number}
+
+test deck-6.6 {Gm of zero has no phase} -body {
+    deck::lag [dict replace [phaseFigures] gm_re_1meg 0 gm_im_1meg 0] 1meg
+} -returnCodes error -result {Gm phase: Gm is zero at 1meg}
+
+test deck-6.7 {the phase lines take each frequency} -body {
+    lsearch -all -inline [split [deck::phaseLines] \n] {ac *}
+} -result {{ac lin 1 1 1} {ac lin 1 1e6 1e6} {ac lin 1 2e6 2e6}}
+
+# ------------------------------------------------------------------------
+# Step
+# ------------------------------------------------------------------------
+
+test deck-7.1 {step figures} -body {
+    set step [deck::stepFigures {step_final 4e-7 step_peak 1.1 step_t10 1.2e-7 step_t90 1.8e-7}]
+    list [format %.2f [dict get $step overshoot]] [format %.1f [expr {[dict get $step rise] * 1e9}]] \
+        [dict get $step final]
+} -result {10.00 60.0 4e-7}
+
+test deck-7.2 {a missing step figure fails} -body {
+    deck::stepFigures {step_final 4e-7 step_peak 1.1 step_t10 1.2e-7}
+} -returnCodes error -result {step: step_t90 is missing}
+
+test deck-7.3 {a garbled step figure fails} -body {
+    deck::stepFigures {step_final 4e-7 step_peak 1.1.0 step_t10 1.2e-7 step_t90 1.8e-7}
+} -returnCodes error -result {step: step_peak: "1.1.0" is not a number}
+
+test deck-7.4 {90 % before 10 % fails} -body {
+    deck::stepFigures {step_final 4e-7 step_peak 1.1 step_t10 1.8e-7 step_t90 1.2e-7}
+} -returnCodes error -result {step: 90 % reached before 10 %}
+
+# Gm x 20 mV is 400 nA, so 5 % is 20 nA.
+test deck-7.5 {a final current just over 5 % high fails} -body {
+    deck::stepFinal 420.4e-9 20e-6 ss_cold 0.05
+} -returnCodes error -result {step at ss_cold ends at 4.204e-07 A, Gm x 0.02 V gives 4e-07 A, more than 5 % apart}
+
+test deck-7.6 {a final current just over 5 % low fails} -body {
+    deck::stepFinal 379.6e-9 20e-6 ff_hot 0.05
+} -returnCodes error -match glob -result {step at ff_hot ends at 3.796e-07 A*}
+
+test deck-7.7 {a final current just inside 5 % passes} -body {
+    list [deck::stepFinal 419.6e-9 20e-6 ss_cold 0.05] [deck::stepFinal 380.4e-9 20e-6 ss_cold 0.05]
+} -result {{} {}}
+
+test deck-7.8 {a step of the wrong sign fails} -body {
+    deck::stepFinal -400e-9 20e-6 ss_cold 0.05
+} -returnCodes error -match glob -result {step at ss_cold ends at -4e-07 A*}
+
+test deck-7.9 {a missing final current fails} -body {
+    deck::stepFinal {} 20e-6 ss_cold 0.05
+} -returnCodes error -result {step: final current and Gm: "" is not a number}
+
+test deck-7.10 {a garbled Gm fails} -body {
+    deck::stepFinal 400e-9 2O-6 ss_cold 0.05
+} -returnCodes error -result {step: final current and Gm: "2O-6" is not a number}
+
+test deck-7.11 {the step starts from the operating point with steady supplies} -body {
+    set lines [split [deck::stepLines 1.71] \n]
+    list [deck::stepDrive] [lrange $lines 0 2]
+} -result {{pwl(0 0 1e-07 0 1.01e-07 0.02)} {{alter @vdd[pwl] = [ 0 1.71 1 1.71 ]} {alter @ven[pwl] = [ 0 1.71 1 1.71 ]} {tran 1n 8e-07 0 2n}}}
+
+# One pole of 50 ns: no overshoot and a rise time of ln 9 x 50 ns.
+test deck-7.12 {step lines in ngspice, one pole} -body {
+    set deck "[string map [list @DRIVE@ [deck::stepDrive] @GM@ 20u] [readCase deck_rc.cir]]\n.control\n[deck::stepLines 1.8]\n.endc\n.end"
+    set step [deck::stepFigures [tonic::spice::run $deck -dir [file join $scratch step_rc]]]
+    list [within 0 0.05 [dict get $step overshoot]] [within 109.86 1.0 [expr {[dict get $step rise] * 1e9}]] \
+        [deck::stepFinal [dict get $step final] 20e-6 rc 0.001]
+} -result {1 1 {}}
+
+# Damping of 0.5 overshoots by 16.30 %.
+test deck-7.13 {step lines in ngspice, second order} -body {
+    set deck "[string map [list @DRIVE@ [deck::stepDrive]] [readCase deck_rlc.cir]]\n.control\n[deck::stepLines 1.8]\n.endc\n.end"
+    set step [deck::stepFigures [tonic::spice::run $deck -dir [file join $scratch step_rlc]]]
+    list [within 16.30 0.3 [dict get $step overshoot]] [deck::stepFinal [dict get $step final] 20e-6 rlc 0.001]
+} -result {1 {}}
+
+# ------------------------------------------------------------------------
+# Sine
+# ------------------------------------------------------------------------
+
+set sineFigures {sine_in_rise 2e-6 sine_in_fall 2.5e-6 sine_out_rise 2.05e-6 sine_out_fall 2.55e-6}
+
+test deck-8.1 {lag from the crossings} -body {
+    format %.2f [deck::sineLag $sineFigures]
+} -result 18.00
+
+test deck-8.2 {an offset that moves the crossings apart drops out} -body {
+    format %.2f [deck::sineLag [dict replace $sineFigures sine_out_rise 2.04e-6 sine_out_fall 2.56e-6]]
+} -result 18.00
+
+test deck-8.3 {a missing crossing fails} -body {
+    deck::sineLag [dict remove $sineFigures sine_in_fall]
+} -returnCodes error -result {sine: sine_in_fall is missing}
+
+test deck-8.4 {a garbled crossing fails} -body {
+    deck::sineLag [dict replace $sineFigures sine_out_rise 2.05u]
+} -returnCodes error -result {sine: sine_out_rise: "2.05u" is not a number}
+
+# atan(2 pi x 1 MHz x 50 ns) is 17.44 degrees.
+test deck-8.5 {sine lines in ngspice, one pole} -body {
+    set deck "[string map [list @DRIVE@ [deck::sineDrive] @GM@ 20u] [readCase deck_rc.cir]]\n.control\n[deck::sineLines 1.8]\n.endc\n.end"
+    within 17.44 0.1 [deck::sineLag [tonic::spice::run $deck -dir [file join $scratch sine_rc]]]
+} -result 1
+
+test deck-8.6 {sine lines in ngspice, swapped sign} -body {
+    set deck "[string map [list @DRIVE@ [deck::sineDrive] @GM@ -20u] [readCase deck_rc.cir]]\n.control\n[deck::sineLines 1.8]\n.endc\n.end"
+    within -162.56 0.1 [deck::sineLag [tonic::spice::run $deck -dir [file join $scratch sine_swapped]]]
+} -result 1
+
+test deck-8.7 {lags 2 degrees apart pass} -body {
+    deck::lagAgrees 20.0 18.0 tt 2
+} -result {}
+
+test deck-8.8 {lags just over 2 degrees apart fail} -body {
+    deck::lagAgrees 20.0 17.9 tt 2
+} -returnCodes error -result {Gm lags 20.00 degrees at 1 MHz in .ac and 17.90 by the sine at tt, more than 2 apart}
+
+test deck-8.9 {a swapped sign fails} -body {
+    deck::lagAgrees 20.0 -160.0 tt 2
+} -returnCodes error -match glob -result {Gm lags 20.00 degrees*}
+
+test deck-8.10 {a missing lag fails} -body {
+    deck::lagAgrees 20.0 {} tt 2
+} -returnCodes error -result {Gm lag: "" is not a number}
+
+test deck-8.11 {a garbled lag fails} -body {
+    deck::lagAgrees 2O.0 18 tt 2
+} -returnCodes error -result {Gm lag: "2O.0" is not a number}
+
+# ------------------------------------------------------------------------
+# Overshoot against a second-order loop
+# ------------------------------------------------------------------------
+
+test deck-9.1 {within a factor of 1.5 passes} -body {
+    list [deck::overshootAgrees 30 20.1 ss_cold 1.5 5] [deck::overshootAgrees 13.5 20 ss_cold 1.5 5]
+} -result {{} {}}
+
+test deck-9.2 {within 5 points passes} -body {
+    deck::overshootAgrees 2 6.9 ss_cold 1.5 5
+} -result {}
+
+test deck-9.3 {a factor of 2 fails} -body {
+    deck::overshootAgrees 40 20 ss_cold 1.5 5
+} -returnCodes error -result {step at ss_cold overshoots by 40.0 %, a second-order loop with its phase margin by 20.0 %}
+
+test deck-9.4 {half fails} -body {
+    deck::overshootAgrees 10 20 ff_hot 1.5 5
+} -returnCodes error -match glob -result {step at ff_hot overshoots by 10.0 %*}
+
+test deck-9.5 {just past both a factor of 1.5 and 5 points fails} -body {
+    deck::overshootAgrees 2 7.1 ss_cold 1.5 5
+} -returnCodes error -match glob -result {step at ss_cold overshoots by 2.0 %*}
+
+test deck-9.6 {a missing overshoot fails} -body {
+    deck::overshootAgrees {} 20 ss_cold 1.5 5
+} -returnCodes error -result {overshoot: "" is not a number}
+
+test deck-9.7 {a garbled overshoot fails} -body {
+    deck::overshootAgrees 20 2O ss_cold 1.5 5
+} -returnCodes error -result {overshoot: "2O" is not a number}
+
+test deck-9.8 {rise times just inside a factor of 1.5 pass} -body {
+    list [deck::riseAgrees 89.9e-9 60e-9 ss_cold 1.5] [deck::riseAgrees 40.1e-9 60e-9 ss_cold 1.5]
+} -result {{} {}}
+
+test deck-9.9 {rise times just over a factor of 1.5 apart fail} -body {
+    deck::riseAgrees 91e-9 60e-9 ss_cold 1.5
+} -returnCodes error -result {step at ss_cold rises in 91.0 ns, a second-order loop with its unity gain and phase margin in 60.0 ns}
+
+test deck-9.10 {a rise time half the loop's fails} -body {
+    deck::riseAgrees 30e-9 60e-9 ss_cold 1.5
+} -returnCodes error -match glob -result {step at ss_cold rises in 30.0 ns*}
+
+test deck-9.11 {a missing rise time fails} -body {
+    deck::riseAgrees 60e-9 {} ss_cold 1.5
+} -returnCodes error -result {rise time: "" is not a number}
+
+test deck-9.12 {a garbled rise time fails} -body {
+    deck::riseAgrees 6Oe-9 60e-9 ss_cold 1.5
+} -returnCodes error -result {rise time: "6Oe-9" is not a number}
+
+# ------------------------------------------------------------------------
+# Headroom at the trimmed code
+# ------------------------------------------------------------------------
+
+# VDS and VDSAT of M1 and MC2 at the six range points, MC2's margin
+# least at point WORST
+proc headroomFigures {worst} {
+    set figures {}
+    for {set k 1} {$k <= 6} {incr k} {
+        dict set figures vds_m1_trim$k 0.30
+        dict set figures vdsat_m1_trim$k 0.05
+        dict set figures vds_mc2_trim$k [expr {$k == $worst ? 0.09 : 0.20}]
+        dict set figures vdsat_mc2_trim$k 0.05
+    }
+    return $figures
+}
+
+proc rounded {headroom} {
+    dict map {device entry} $headroom {
+        lreplace $entry 0 0 [format %.3f [lindex $entry 0]]
+    }
+}
+
+test deck-10.1 {least margin of each device, at the last point} -body {
+    rounded [deck::headroom [headroomFigures 6] {M1 MC2}]
+} -result {M1 {0.250 0.35 0.60} MC2 {0.040 0.65 0.70}}
+
+test deck-10.2 {least margin of each device, at the first point} -body {
+    rounded [deck::headroom [headroomFigures 1] {M1 MC2}]
+} -result {M1 {0.250 0.35 0.60} MC2 {0.040 0.35 0.60}}
+
+test deck-10.3 {a missing VDSAT fails} -body {
+    deck::headroom [dict remove [headroomFigures 6] vdsat_mc2_trim3] {M1 MC2}
+} -returnCodes error -result {headroom: vdsat_mc2_trim3 is missing}
+
+test deck-10.4 {a garbled VDS fails} -body {
+    deck::headroom [dict replace [headroomFigures 6] vds_m1_trim2 0,3] {M1 MC2}
+} -returnCodes error -result {headroom: vds_m1_trim2: "0,3" is not a number}
+
+test deck-10.5 {a device just under 50 mV fails, named with its point} -body {
+    deck::saturation {M1 {0.25 0.35 0.60} MC2 {0.0499 0.65 0.70}} ff_hot 0.05
+} -returnCodes error -result {MC2 at ff_hot keeps 49.9 mV above VDSAT with the output at 0.65 V and the input common mode at 0.70 V, 50 mV needed}
+
+test deck-10.6 {a device just over 50 mV passes} -body {
+    deck::saturation {M1 {0.25 0.35 0.60} MC2 {0.0501 0.65 0.70}} ff_hot 0.05
+} -result {}
+
+test deck-10.7 {every device under the limit is named} -body {
+    llength [split [lindex [list [catch {
+        deck::saturation {M1 {0.01 0.35 0.60} MC2 {-0.02 0.65 0.70}} ss_hot 0.05
+    } message] $message] 1] \n]
+} -result 2
+
+test deck-10.8 {a missing margin fails} -body {
+    deck::saturation {M1 {{} 0.35 0.60}} tt 0.05
+} -returnCodes error -result {headroom of M1: "" is not a number}
+
+test deck-10.9 {a garbled margin fails} -body {
+    deck::saturation {M1 {O.1 0.35 0.60}} tt 0.05
+} -returnCodes error -result {headroom of M1: "O.1" is not a number}
+
 cleanupTests

@@ -1,0 +1,10 @@
+* Gm of 20 uS behind one pole of 50 ns, for the bench's step and sine lines
+Vdd  vdd 0 dc 1.8 pwl(0 0 1u 1.8)
+Ven  en  0 dc 1.8 pwl(0 0 1u 1.8)
+Rdd  vdd 0 1k
+Ren  en  0 1k
+Vid  id  0 dc 0 ac 1 @DRIVE@
+Rf   id  c  1k
+Cf   c   0  50p
+Vo   out 0 dc 0.5 ac 0
+Gout 0 out c 0 @GM@
