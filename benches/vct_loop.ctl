@@ -5,7 +5,6 @@ set num_threads=1
 option noacct
 @OPMODE@
 @BITS@
-op
 
 * probes only, input held
 alter @vid[acmag]=0
