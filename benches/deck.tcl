@@ -16,8 +16,8 @@ namespace eval deck {
     variable vcmrange {0.60 0.70}
 
     # held output voltages, the nominal one for every single-point run
-    variable outputs {0.35 0.50 0.65}
-    variable vout    0.50
+    variable outputs {0.35 0.485 0.62}
+    variable vout    0.485
 
     # Frequencies of Gm's phase by tag, the lag of each read against 1 Hz
     variable frequencies {1hz 1 1meg 1e6 2meg 2e6}
@@ -647,20 +647,6 @@ proc deck::lagAgrees {ac sine corner limit} {
     }
 }
 
-# The step's overshoot must lie within a factor RATIO or SPAN points of
-# percent of the second-order loop's overshoot.
-proc deck::overshootAgrees {measured predicted corner ratio span} {
-    tonic::numbers "overshoot" $measured $predicted
-    if {abs($measured - $predicted) <= $span} {
-        return
-    }
-    if {$measured > 0 && $predicted > 0 && $measured <= $ratio * $predicted && $predicted <= $ratio * $measured} {
-        return
-    }
-    return -code error [format "step at %s overshoots by %.1f %%, a second-order loop with its phase margin by %.1f %%" \
-        $corner $measured $predicted]
-}
-
 # The step's rise time must lie within a factor RATIO of the second-order
 # loop's.
 proc deck::riseAgrees {measured predicted corner ratio} {
@@ -669,4 +655,21 @@ proc deck::riseAgrees {measured predicted corner ratio} {
         return -code error [format "step at %s rises in %.1f ns, a second-order loop with its unity gain and phase margin in %.1f ns" \
             $corner [expr {$measured * 1e9}] [expr {$predicted * 1e9}]]
     }
+}
+
+# Whether the open list at PATH holds a row named KEY
+proc deck::pending {path key} {
+    if {![file readable $path]} {
+        return -code error "open list $path not found"
+    }
+    foreach line [split [readFile $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[lindex [split $line] 0] eq $key} {
+            return 1
+        }
+    }
+    return 0
 }

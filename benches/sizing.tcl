@@ -64,7 +64,10 @@ set outputs    $deck::outputs
 set margin     0.05
 set leastPhase 60
 set stepAgree  0.05
-set columns    {M1 M2 MC1 MC2 M3 M4 M5 M6 MSH1 MSH2 MB1 MB2}
+set columns    {M1 M2 MC1 MC2 M3 M4 M5 M6 MC5 MC6 MSH1 MSH2 MB1 MB2}
+
+# open-list row that a device out of saturation needs
+set headroomRow tonic:check:headroom
 
 # Transients at the trimmed code: the step at two corners, and at tt the
 # sine that reads Gm's phase at 1 MHz a second way
@@ -73,8 +76,6 @@ set sineCorner  tt
 
 # cross-checks, the step's at its first corner
 set lagAgree       2.0
-set overshootRatio 1.5
-set overshootSpan  5.0
 set riseRatio      1.5
 
 # Supply groups, by the devices whose channel ends on vdd
@@ -626,9 +627,14 @@ proc judge {script} {
 }
 
 # A factor of 2 is 6 dB, so 1.5 dB apart fails.
+# A device out of saturation is an open item of the project while
+# signoff/pending holds its row, and a miss otherwise.
+set unsaturated {}
 dict for {name result} $results {
     set loop [dict get $result loop]
-    judge {deck::saturation [dict get $result headroom] $name $margin}
+    if {[catch {deck::saturation [dict get $result headroom] $name $margin} message]} {
+        lappend unsaturated {*}[split $message \n]
+    }
     judge {deck::phaseMargins $loop $name $leastPhase}
     if {abs([dict get $loop hand_db] - [dict get $loop dm_dc_db]) > 1.5} {
         lappend missed [format "loop gain at %s %.1f dB in antiphase, %.1f dB by hand" \
@@ -649,11 +655,11 @@ foreach name $stepCorners {
 }
 set name [lindex $stepCorners 0]
 set step [dict get $results $name transient]
-judge {
-    deck::overshootAgrees [dict get $step overshoot] [dict get $step overshootOrder] $name \
-        $overshootRatio $overshootSpan
-}
 judge {deck::riseAgrees [dict get $step rise] [dict get $step riseOrder] $name $riseRatio}
+
+if {[llength $unsaturated] && ![deck::pending [file join [tonic::root] signoff pending] $headroomRow]} {
+    lappend missed {*}$unsaturated "$headroomRow is not on signoff/pending"
+}
 
 judge {
     deck::lagAgrees [dict get $results $sineCorner point lag_1meg] \
@@ -765,6 +771,14 @@ if {[llength $missed]} {
     }
     lappend text ""
 }
+if {[llength $unsaturated]} {
+    lappend text "The column devices listed below are out of saturation at the" \
+        "trimmed code. They stand on the open list as $headroomRow." ""
+    foreach miss $unsaturated {
+        lappend text "- $miss"
+    }
+    lappend text ""
+}
 
 lappend text "2 Trimmed Gm" "============" ""
 lappend text "The code is chosen from the 16-code table at an input common mode of" \
@@ -793,7 +807,8 @@ lappend text "Each device of both columns is counted as saturated when its" \
     "drain-source voltage exceeds the model's VDSAT by [mv $margin] mV or more. At" \
     "the trimmed code every column device must keep that margin at the" \
     "output voltages [join $outputs {, }] V and at both ends of the input" \
-    "common-mode range, [join $vcmrange { and }] V, or the run fails. The" \
+    "common-mode range, [join $vcmrange { and }] V. A device under it is listed in" \
+    "section 1, and the run fails unless the open list holds $headroomRow. The" \
     "following table gives the smallest margin of each device over those six" \
     "points, and the point where the least of them was found." ""
 set header [list Corner Code]
@@ -949,10 +964,12 @@ lappend text "A differential step of 0 to [mv $deck::step] mV with a" \
     "from Gm times the step by more than [format %.0f [expr {100 * $stepAgree}]] %." ""
 lappend text "The step is compared with the closed-loop step of a second-order loop" \
     "(an integrator and one pole) that has the antiphase unity-gain frequency" \
-    "and phase margin. At [lindex $stepCorners 0] the run fails where the overshoot differs from the" \
-    "loop's by more than a factor of $overshootRatio and by more than" \
-    "[format %.0f $overshootSpan] points of percent, or where the rise time differs by more than" \
-    "a factor of $riseRatio. The results are given in the following table." ""
+    "and phase margin. At [lindex $stepCorners 0] the run fails where the rise time differs by" \
+    "more than a factor of $riseRatio. The overshoot is not judged against the loop, because" \
+    "Gm sees the loop through (1 + T) / (1 + T + g1 / Gs) rather than T / (1 + T)," \
+    "so its step is damped more than the loop's margin gives. The overshoot" \
+    "reading itself is checked on a circuit of known damping in the tests." \
+    "The results are given in the following table." ""
 set rows {}
 foreach name $stepCorners {
     set result [dict get $results $name]

@@ -102,7 +102,7 @@ test deck-2.8 {a node below ground counts} -body {
 
 test deck-3.1 {every held output at both common-mode ends, outputs first} -body {
     deck::rangePoints
-} -result {{0.35 0.60} {0.35 0.70} {0.50 0.60} {0.50 0.70} {0.65 0.60} {0.65 0.70}}
+} -result {{0.35 0.60} {0.35 0.70} {0.485 0.60} {0.485 0.70} {0.62 0.60} {0.62 0.70}}
 
 test deck-3.2 {the nominal output is one of the held outputs} -body {
     expr {$deck::vout in $deck::outputs}
@@ -146,7 +146,7 @@ proc cmrrFigures {worst} {
 test deck-4.1 {least CMRR at the last point} -body {
     lassign [deck::cmrr [cmrrFigures 6]] db vout vcm
     list [format %.3f $db] $vout $vcm
-} -result {40.000 0.65 0.70}
+} -result {40.000 0.62 0.70}
 
 test deck-4.2 {least CMRR at the first point} -body {
     lassign [deck::cmrr [cmrrFigures 1]] db vout vcm
@@ -170,19 +170,19 @@ test deck-4.6 {every point takes a differential and a common-mode run} -body {
     list [llength [lsearch -all $lines {ac lin 1 1e3 1e3}]] [lrange $lines 0 1] [lindex $lines end-7]
 } -result {12 {{alter Vo dc = 0.35} {alter Vcm dc = 0.60}} {print gdm_6}}
 
-# 20 log10(20u / (2n x vout x vcm)) is 86.84 dB at 0.65 and 0.70 V, the
+# 20 log10(20u / (2n x vout x vcm)) is 87.25 dB at 0.62 and 0.70 V, the
 # least of the six points.
 test deck-4.7 {CMRR lines in ngspice find the least point} -body {
     set deck "[readCase deck_cmrr.cir]\n.control\n[deck::cmrrLines]\n.endc\n.end"
     set figures [tonic::spice::run $deck -dir [file join $scratch cmrr]]
     lassign [deck::cmrr $figures] db vout vcm
     list [format %.2f $db] $vout $vcm
-} -result {86.84 0.65 0.70}
+} -result {87.25 0.62 0.70}
 
 test deck-4.8 {port lines drive each port alone after the CMRR points} -body {
     set lines [split [deck::portLines 0.65] \n]
     list [lrange $lines 72 75] [lsearch -all -inline $lines {let c*}] [lindex $lines end]
-} -result {{{alter Vo dc = 0.50} {alter Vcm dc = 0.65} {alter @vid[acmag]=0} {alter @vinp[acmag]=1}} {{let cin = -imag(i(vinp)) / (2 * pi * 1e4)} {let cout = -imag(i(vo)) / (2 * pi * 1e4)}} {alter @vid[acmag]=1}}
+} -result {{{alter Vo dc = 0.485} {alter Vcm dc = 0.65} {alter @vid[acmag]=0} {alter @vinp[acmag]=1}} {{let cin = -imag(i(vinp)) / (2 * pi * 1e4)} {let cout = -imag(i(vo)) / (2 * pi * 1e4)}} {alter @vid[acmag]=1}}
 
 test deck-4.9 {capacitance in pF} -body {
     deck::capacitance {cin 4.5e-13} cin
@@ -410,36 +410,8 @@ test deck-8.11 {a garbled lag fails} -body {
 } -returnCodes error -result {Gm lag: "2O.0" is not a number}
 
 # ------------------------------------------------------------------------
-# Overshoot against a second-order loop
+# Rise time against a second-order loop
 # ------------------------------------------------------------------------
-
-test deck-9.1 {within a factor of 1.5 passes} -body {
-    list [deck::overshootAgrees 30 20.1 ss_cold 1.5 5] [deck::overshootAgrees 13.5 20 ss_cold 1.5 5]
-} -result {{} {}}
-
-test deck-9.2 {within 5 points passes} -body {
-    deck::overshootAgrees 2 6.9 ss_cold 1.5 5
-} -result {}
-
-test deck-9.3 {a factor of 2 fails} -body {
-    deck::overshootAgrees 40 20 ss_cold 1.5 5
-} -returnCodes error -result {step at ss_cold overshoots by 40.0 %, a second-order loop with its phase margin by 20.0 %}
-
-test deck-9.4 {half fails} -body {
-    deck::overshootAgrees 10 20 ff_hot 1.5 5
-} -returnCodes error -match glob -result {step at ff_hot overshoots by 10.0 %*}
-
-test deck-9.5 {just past both a factor of 1.5 and 5 points fails} -body {
-    deck::overshootAgrees 2 7.1 ss_cold 1.5 5
-} -returnCodes error -match glob -result {step at ss_cold overshoots by 2.0 %*}
-
-test deck-9.6 {a missing overshoot fails} -body {
-    deck::overshootAgrees {} 20 ss_cold 1.5 5
-} -returnCodes error -result {overshoot: "" is not a number}
-
-test deck-9.7 {a garbled overshoot fails} -body {
-    deck::overshootAgrees 20 2O ss_cold 1.5 5
-} -returnCodes error -result {overshoot: "2O" is not a number}
 
 test deck-9.8 {rise times just inside a factor of 1.5 pass} -body {
     list [deck::riseAgrees 89.9e-9 60e-9 ss_cold 1.5] [deck::riseAgrees 40.1e-9 60e-9 ss_cold 1.5]
@@ -486,7 +458,7 @@ proc rounded {headroom} {
 
 test deck-10.1 {least margin of each device, at the last point} -body {
     rounded [deck::headroom [headroomFigures 6] {M1 MC2}]
-} -result {M1 {0.250 0.35 0.60} MC2 {0.040 0.65 0.70}}
+} -result {M1 {0.250 0.35 0.60} MC2 {0.040 0.62 0.70}}
 
 test deck-10.2 {least margin of each device, at the first point} -body {
     rounded [deck::headroom [headroomFigures 1] {M1 MC2}]
@@ -521,5 +493,25 @@ test deck-10.8 {a missing margin fails} -body {
 test deck-10.9 {a garbled margin fails} -body {
     deck::saturation {M1 {O.1 0.35 0.60}} tt 0.05
 } -returnCodes error -result {headroom of M1: "O.1" is not a number}
+
+# ------------------------------------------------------------------------
+# Open list
+# ------------------------------------------------------------------------
+
+test deck-11.1 {a row on the open list is found} -body {
+    deck::pending [file join $root tests cases deck_pending.txt] tonic:check:headroom
+} -result 1
+
+test deck-11.2 {a row named only inside a reason is not found} -body {
+    deck::pending [file join $root tests cases deck_pending.txt] tonic:check:wells
+} -result 0
+
+test deck-11.3 {a commented row is not found} -body {
+    deck::pending [file join $root tests cases deck_pending.txt] tonic:check:latchup
+} -result 0
+
+test deck-11.4 {a missing open list fails} -body {
+    deck::pending [file join $root tests cases no_such_pending.txt] tonic:check:headroom
+} -returnCodes error -match glob -result {open list * not found}
 
 cleanupTests

@@ -46,6 +46,19 @@ subcircuit.
 | trim3..0   | input     | 4-bit trim code, trim3 the most significant         |
 | ibias_en   | input     | bias enable, high active                            |
 
+The load must hold the output between 0.35 and 0.62 V. That range is
+what the two blocks that use the cell impose. The gyrator's nodes are
+the outputs of one cell and the inputs of the other, so it holds them at
+a common mode of 0.60 V, the lowest that the inputs accept, and its
+signal moves each node by at most 20 mV. The ramp charges its capacitor
+from a reset level of 0.35 V and is compared up to 0.60 V. The vct bench
+holds the output at 0.485 V for every figure except CMRR. It prints
+`cmrr_db`, CMRR at 1 kHz as the least over the outputs 0.35, 0.485 and
+0.62 V and both ends of the input common-mode range, with the point
+where it was found (`cmrr_out_v`, `cmrr_cm_v`), and `cin_pf` and
+`cout_pf`, the capacitance at inp and at out at 10 kHz with each port
+driven alone.
+
 The inputs must sit at a common mode of 0.60 to 0.70 V. Two chains of
 1.33 Mohm each at tt, from inp and from inn, give the replica their
 average, so the cell loads a driving source with 2.65 Mohm between the
@@ -123,11 +136,19 @@ shorter (doc/design_review.rst, finding 49).
 `make report` runs benches/sizing.tcl on the same netlist at the seven
 sign-off corners, in parallel tasks (`JOBS`, 2 by default). It writes
 doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
-the headroom at the top code, the current budget, the loop gain and phase
-margin of the source regulation, the trim steps over temperature, and
-the comparison with the netlist that `signoff extract` writes with the
-supply meshes (`-D extracted=`), which fails where a figure that
-sign-off reads differs by more than 0.5 %. CI runs the same report after
+every column device's headroom at the trimmed code over the output range
+and both input common-mode ends and at the top code, the current budget,
+the two source loops broken together in antiphase and in phase with
+their gain and phase margin, Gm's phase lag at 1 and 2 MHz, a 20 mV
+differential step at ss_cold and ff_hot, the trim steps over
+temperature, and the comparison with the netlist that `signoff extract`
+writes with the supply meshes (`-D extracted=`). The report fails where
+a phase margin is under 60 degrees, where a figure that sign-off reads
+differs between the two netlists by more than 0.5 %, where a
+cross-check disagrees (the loop gain by hand, Gm's lag from a 1 MHz
+sine in a transient, the step's final current against Gm, its rise time
+against a second-order loop), and where a column device is out of
+saturation while signoff/pending holds no `tonic:check:headroom` row. CI runs the same report after
 `signoff run`.
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
