@@ -66,8 +66,9 @@ set leastPhase 60
 set stepAgree  0.05
 set columns    {M1 M2 MC1 MC2 M3 M4 M5 M6 MC5 MC6 MSH1 MSH2 MB1 MB2}
 
-# open-list row that a device out of saturation needs
-set headroomRow tonic:check:headroom
+# The column's saturation serves CMRR, so a device out of it is open
+# while the open list holds the cmrr row.
+set headroomRow vct_sky130:spec:cmrr
 
 # Transients at the trimmed code: the step at two corners, and at tt the
 # sine that reads Gm's phase at 1 MHz a second way
@@ -773,7 +774,8 @@ if {[llength $missed]} {
 }
 if {[llength $unsaturated]} {
     lappend text "The column devices listed below are out of saturation at the" \
-        "trimmed code. They stand on the open list as $headroomRow." ""
+        "trimmed code. They stand on the open list under $headroomRow, the row" \
+        "that their saturation serves." ""
     foreach miss $unsaturated {
         lappend text "- $miss"
     }

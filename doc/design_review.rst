@@ -14,9 +14,9 @@ of a second review of the plan, section 4 gives the open weaknesses,
 sections 5 to 7 give the reviews of the changes made since, section 8
 the review of the first drawn cell, section 9 the review of the
 change of the trim string and bias resistor to res_xhigh_po, section 10
-the review of the regulated source nodes, and section 11 the review of
+the review of the regulated source nodes, section 11 the review of
 the netlist that sign-off simulates, made to bring CI back inside its
-budget. The SG13G2 cell, the gyrator and the ramp are not built in this
+budget, and section 12 the review of the signal path. The SG13G2 cell, the gyrator and the ramp are not built in this
 release.
 
 2 Findings of the plan review
@@ -1452,3 +1452,316 @@ crossings run.
        clone.
      - Fixed. The printed lines of the cases end in .printed.
      - ``make test`` on a fresh clone in .ci/run.
+
+12 Review of the signal path
+============================
+
+The regulated cell met the supply row but left faults in the signal
+path. Gm lagged 18 to 23 degrees at 1 MHz, each bulk input took
+0.45 pF, CMRR was 36 dB at ff_hot with MC2 out of saturation, and Gm
+moved with the input common mode by more than 3 % at ss_cold_rlow. The
+column keeps its structure. The changes are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - M1 and M2 are pfet_01v8 90/0.35 with 10 fingers (were 320/0.5
+       with 32), and M1R 7.6/0.35 with one finger (was 28.5/0.5).
+     - The bulk carries the channel's depletion capacitance and the
+       source and drain junctions, which both scale with the device.
+       M1R keeps the fingers' length and centres the trim on the RC
+       netlist, whose Gm at one code came out about 20 % under the
+       schematic's at these sizes.
+   * - M3, M4 and M3R are nfet_01v8_lvt 20/2 with two fingers (were
+       40/4 with four).
+     - M3's gate capacitance, about 0.9 pF at 40/4, sat on s1 and set
+       the loop's second pole. At 10/1 the antiphase margin on the
+       schematic rose from 52 to 57 degrees to 82 to 91, and 20/2
+       keeps 70 to 80 with four times the area for matching (finding
+       58). M3 at 40/8 took the antiphase margin down to 6 degrees.
+   * - MXC1 and MXC2 3/3 (were 6/4), MVC 4/4 (was 16/4), MSH1 and MSH2
+       30/0.5 with six fingers (were 40/0.5 with eight).
+     - The smaller capacitance on x1 lets the loop cross over near
+       9 MHz instead of 3 MHz, which halves Gm's lag. A smaller vc2m
+       capacitor lets vc2m follow s1 in the common mode, which keeps the
+       in-phase margin above 80 degrees. The shunt trades MB1's headroom
+       at ff_hot against M3's at ss_cold.
+   * - MC5 and MC6 (nfet_01v8_lvt 10/0.5 with two fingers, gates on n1)
+       cascode the mirror, and M5 and M6 are 40/2 (were 20/1).
+     - Without the cascodes the mirror's ratio follows the output, and
+       CMRR at 0.35 V out was 35 dB at the cold corners on the
+       schematic, 50 to 55 dB with them. The longer mirror devices
+       bring the offset back under the limit (finding 58) and cost
+       about 3 degrees of Gm's lag at 2 MHz.
+
+The output range is what the gyrator and the ramp impose. The gyrator's
+nodes are the outputs of one cell and the inputs of the other, so it
+holds them at 0.60 V, the lowest common mode that the inputs accept,
+and its signal moves each node by at most 20 mV. The ramp runs from a
+reset level of 0.35 V to 0.60 V. The range is 0.35 to 0.62 V, written in
+the README's port table, and the vct bench holds the output at 0.35,
+0.485 and 0.62 V for CMRR and at 0.485 V for every other figure.
+
+The change was run on the project's RC-extracted netlist. The runs are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/vct_sky130.toml`` on commit b9a5a7d (four
+       cores)
+     - SIGNOFF OPEN with lock, drc, lvs, pex and faults passing
+       (no_startup caught). gm_trimmed from -1.60 to +1.61 %, window at
+       most 9.67 uS and at least 32.92 uS, supply current at most
+       11.43 uA (ff_hot), start-up 100 % at seven corners. cmrr_db
+       41.8 (tt), 56.4 (ss_cold), 24.7 (ff_hot), 36.7 (sf_hot), 50.2
+       (fs_cold), 23.9 (ss_hot) and 57.1 dB (ss_cold_rlow). cin_pf plus
+       cout_pf from 0.163 (fs_cold) to 0.190 pF (sf_hot).
+       gm_common_mode missed at tt (+3.26 %), ss_cold (+4.02 %) and
+       ss_cold_rlow (-5.19 %). gm_trimmed_mc: 21 of 280 samples miss,
+       14 at ss_cold_rlow and 3 at fs_cold on code 1, 3 at ss_cold on
+       code 14 and one at ff_hot.
+   * - Sizing report (make report) on commit b9a5a7d
+     - Antiphase margin 76.3 to 85.8 degrees and in-phase margin 82.1 to
+       100.0 degrees at seven corners, unity gain 5.9 to 7.9 MHz in
+       antiphase. Gm lags 9.7 to 12.3 degrees at 1 MHz and 19.3 to 24.4
+       degrees at 2 MHz (18 to 23 and 33 to 46 before). The 1 MHz sine
+       at tt reads 10.36 degrees against 10.35 from .ac. A 20 mV
+       differential step settles without overshoot at ss_cold and
+       ff_hot, rising in 52 and 43 ns. MC2 is out of saturation at
+       0.62 V out at tt, ff_hot, sf_hot and ss_hot, MB1 and MB2 keep 11
+       to 14 mV above VDSAT at ff_hot, and M2, M5 and M6 keep 48 to
+       50 mV at ss_hot.
+   * - 24 mismatch samples at tt on the schematic netlist (seeds 1 to
+       24, code 7, output 0.485 V), input offset from the output
+       current at zero input over Gm
+     - 3 sigma 21.6 mV with the 40/2 mirror, 34.3 mV with the 20/1
+       mirror, and 21.1 mV on commit 61dd446 with the same seeds.
+   * - ``make crossings JOBS=4`` on commit b9a5a7d
+     - All 34 crossings run and every one misses a row: gm_common_mode
+       at 26, cmrr at 17, gm_trimmed at 9 and window_high at 2 (19.3 and
+       19.5 uS at sf, -40 C, 1.71 V). cmrr reads 20.3 to 37.8 dB at the
+       85 C crossings and 2.2 to 4.8 dB at fs, 85 C, always at 0.62 V
+       out with the inputs at 0.60 V. At tt, -40 C, 1.89 V with slow
+       passives Gm read 0 at 0.70 V input (finding 65). Each miss is a
+       tonic:crossing row (doc/crossings_sky130.rst).
+   * - ``signoff sim signoff/vct_sky130.toml vct --corner tt --samples
+       300 --seed 27`` and ``--corner ss_cold,ss_cold_rlow --samples 60
+       --seed 27`` on commit b9a5a7d
+     - At tt one of 300 samples misses, +4.96 % on code 1 (the rest
+       -2.14 to +2.38 %). 29 of 120 miss at the cold corners, 11 at
+       ss_cold on code 14 (-3.12 to -10.98 %) and 18 at ss_cold_rlow on
+       code 1 (+3.16 to +25.12 %), against 21 of 120 with seed 26 on the
+       old cell. Each is a tonic:mc row.
+
+CMRR and the column's saturation stay open at the hot corners at the
+top of the output range. With the inputs at 0.60 V, s2 sits at 0.77 to
+0.84 V at the hot corners, and M2 and MC2 need about 0.2 V between them
+to keep 50 mV above VDSAT each with the output at 0.62 V. The height of
+s2 is the forward bias of M1 and M2, which falls by about 1 mV/K (s1 at
+0.93 V at -40 C and 0.79 V at 85 C at tt, inputs at 0.60 V). That fall
+raises gmb1/ID at the cold corners against the lower bias current there,
+which is what keeps the untrimmed Gm flat over temperature. Three
+attempts were run on the schematic before the change above was chosen.
+They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Attempt
+     - Result
+   * - A servo that held the replica's source at the sensed common mode
+       plus 0.30 V: an NMOS follower on the common mode and a second
+       NMOS whose gate sat on the replica's source and whose drain drove
+       g, with input devices of the low-threshold type.
+     - The forward bias stayed at 0.29 to 0.36 V at every corner and
+       the headroom at 0.62 V came within 22 to 40 mV of the limit at
+       ff_hot and sf_hot. But the untrimmed Gm at tt rose from 14.7 to
+       20.6 uS between -40 and 85 C, so the corner spread grew to about
+       1.9 and ss_cold stayed 15 % low on code 14, which would lose
+       gm_trimmed. CMRR at 0.62 V out was still 22 to 40 dB. Dropped.
+   * - The cascode bias taken from the replica's source, one
+       diode-connected cascode copy and a resistor drop below it, so
+       that the input devices' drains follow their sources over the
+       common mode.
+     - The drop came out at 0.09 V at ss_cold and 0.18 V at ff_hot,
+       so M1 kept 45 mV above VDSAT at ss_cold while MC2 kept 22 to
+       40 mV at ff_hot, and CMRR did not move. Dropped.
+   * - Longer cascodes MC1 and MC2 (1, 2 and 4 um) and a longer M3
+       (8 um), to cut the drain-induced shifts that give the two columns
+       unequal common-mode currents.
+     - CMRR at ff_hot fell to 30.6 and 19.2 dB at 2 and 4 um, and M3 at
+       8 um took the antiphase margin down to 6 degrees. Dropped. The
+       mirror cascodes, which are kept, raised CMRR at the cold corners
+       from 35 to 51 dB but left the hot corners where they were.
+
+The two wants meet in the replica, which sets both the forward bias and
+the column current. A replica that servos Gm to the bias resistor
+(finding 25) would leave the forward bias free to stay up at the hot
+corners, so the repair belongs with the spread (issue 17). Until then
+vct_sky130:spec:cmrr stays on the open list with its best figures, and
+the sizing report lists the devices out of saturation under that row.
+
+One reviewer who had no part in the change was given the specification
+and the change (commit 5ce1867, with M3 at 10/1 and the mirror at 20/1)
+and worked cases on the RC netlist at seven corners for about 40
+minutes. Cases that held were both loops broken together (antiphase
+margin 85.6 to 93.9 degrees, in-phase 86.7 to 100.2, no false
+operating point), a 20 mV differential step at ss_cold and ff_hot (no
+overshoot, settled to 1 % in 103 and 89 ns), start-up from a dead
+supply and an ibias_en pulse at ss_cold, fs_cold and ff_hot (100.0 %),
+the mirror cascodes' headroom at 0.35 V out (at least 133 mV), CMRR at
+0.35 and 0.485 V out (at least 41.9 dB), the trim, window and supply
+current, and Gm's lag (7.9 to 9.9 degrees at 1 MHz). The reviewer did
+not run the junction current, mismatch beyond 24 samples at tt, the
+loops at the common-mode ends, or a second method for the capacitance.
+Findings 40, 43 and 45 are those of the outside review of the
+regulated cell, in the project's words. Findings 56 to 61 come from
+the review and 62 to 65 from the designers' own runs. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 40
+     - high
+     - Gm lagged 18 to 23 degrees at 1 MHz. In a gyrator of two cells
+       with 5 pF, a lag phi at the port's resonance w0 gives the port a
+       negative conductance of about (g1 g2 / (w0 C)) sin 2 phi, which
+       an undamped gyrator with an open port cannot hold.
+     - Reduced. The loop now crosses over at 5.9 to 7.9 MHz and Gm lags
+       9.7 to 12.3 degrees at 1 MHz and 19.3 to 24.4 at 2 MHz. With
+       20 uS, 5 pF and w0 = 2 pi x 2 MHz that leaves 3.9 to 4.8 uS of
+       negative conductance (6.4 uS x sin 2 phi), against 5.8 to
+       6.4 uS before, which the gyrator's own damping must still exceed.
+     - Sizing report, section 5. The gyrator's kick at every corner
+       (tonic:cell:gyrator_sky130, open).
+   * - 43
+     - high
+     - Each bulk input took 0.45 pF at 10 kHz, which on the gyrator's
+       inner node beside the 5 pF MIM alone makes L read about 9 % high.
+     - Fixed at the nominal output. The vct bench prints cin_pf and
+       cout_pf, and their sum is 0.163 to 0.190 pF at seven corners
+       with the output at 0.485 V. At 0.62 V out the output
+       capacitance rises where MC2 leaves saturation (finding 57).
+     - cin_pf and cout_pf at seven corners in ``signoff run``.
+   * - 45
+     - medium
+     - The negative conductance must be taken with the lag at the
+       gyrator's resonance near 2 MHz, not at 1 MHz, and the damping
+       resistor loses 13 % of its conductance at the high resistor
+       corner, where ss_cold sits.
+     - Stated. The report prints Gm's lag at 2 MHz at every corner
+       (19.3 to 24.4 degrees), from which the gyrator's damping is to be
+       sized at the high resistor corner.
+     - Sizing report, section 5. The gyrator bench (not built).
+   * - 56
+     - high
+     - Review. At 0.62 V out and 0.60 V in, MC2 is in triode at ff_hot
+       (VDS 41 mV against VDSAT 107 mV) and sf_hot, and CMRR is 23.6
+       (ff_hot), 23.3 (ss_hot), 36.3 (sf_hot) and 41.6 dB (tt). The old
+       cell gave the same 23.6 dB. By hand s2 at ff_hot is 0.768 V, so
+       even an ideal cascode bias leaves the output at most 0.60 V.
+     - Not fixed after three attempts (above). cmrr stays open with its
+       best figures, and the sizing report lists the devices out of
+       saturation under that row.
+     - vct_sky130:spec:cmrr (open), sizing report section 1.
+   * - 57
+     - high
+     - Review. Judged away from the nominal output, the capacitance
+       budget fails: at 0.62 V out cout rises to 67 fF at ff_hot and
+       86 fF at sf_hot, where MC2 leaves saturation and d2's capacitance
+       reaches the output, and at 0.60 V in cin rises to 177 fF at
+       ss_cold. At the nominal output sf_hot came to 200.4 fF with the
+       input pair at 100 um.
+     - The input pair was cut to 90 um, which gives 0.190 pF at sf_hot
+       at the nominal output. The rise at the top of the range goes with
+       finding 56.
+     - cin_pf and cout_pf (nominal output only).
+   * - 58
+     - high
+     - Review. Input offset over 24 samples at tt on the schematic was
+       34.0 mV (3 sigma) against 20.1 mV on the old cell, over the
+       25 mV limit. M1 fell from 160 to 35 um2 and M3 from 160 to 10 um2.
+     - Fixed. M3, M4 and M3R went to 20/2, which alone did not move
+       the offset (34.3 mV), and M5 and M6 to 40/2, which brought it
+       to 21.6 mV. By hand the mirror contributes most, because its gm
+       is about five times Gm.
+     - Designers' 24-sample run (above). The offset row itself is not
+       printed yet (vct_sky130:spec:offset, issue 3).
+   * - 59
+     - high
+     - Review. Gm at the trimmed code moves with the input common mode
+       by +5.2 and -4.4 % at ss_cold and +3.3 and -6.3 % at
+       ss_cold_rlow, against +2.8 and -1.9 % at ss_cold on the old cell.
+     - Not fixed. The smaller input devices raise the forward bias at
+       the cold corners (0.34 V at ss_cold with the inputs at 0.60 V),
+       where the body effect is steeper. gm_common_mode misses at tt,
+       ss_cold and ss_cold_rlow, with the trim error added.
+     - vct_sky130:spec:gm_common_mode (open).
+   * - 60
+     - low
+     - Review. The gate reference's sink MNF is in triode with the
+       inputs at 0.60 V at five corners (-44 mV at ss_cold_rlow), as
+       on the old cell (finding 36).
+     - Not fixed. Raising g raises the forward bias at the cold
+       corners, the trade of finding 59.
+     - vct_sky130:spec:gm_common_mode (open).
+   * - 61
+     - low
+     - Review. Linearity over +-100 mV is 1.13 % of the peak current at
+       ss_cold (0.57 % of the peak-to-peak current), against 1.19 % on
+       the old cell.
+     - Stated. The linearity row, and which full scale it divides by,
+       belong to issue 3.
+     - vct_sky130:spec:linearity (open, not printed).
+   * - 62
+     - high
+     - M3's gate capacitance on s1 set the regulation loop's second
+       pole. With M3 at 40/4 the antiphase margin on the schematic was
+       52 to 57 degrees and at 40/8 it fell to 6 degrees at tt.
+     - Fixed. M3 at 20/2, MXC at 3/3 and MVC at 4/4 give 76.3 to 85.8
+       degrees in antiphase and 82.1 to 100.0 in phase on the RC
+       netlist.
+     - Sizing report, section 5, which fails under 60 degrees.
+   * - 63
+     - medium
+     - At these sizes the RC netlist's Gm at one code came out about
+       20 % under the schematic's, four codes of the law, where the old
+       cell's differed by one or two. Centred on the schematic, ss_cold
+       trimmed 8.5 % low on code 14 on the RC netlist.
+     - Fixed. M1R is sized on the RC netlist, and every corner trims
+       within 1.61 %.
+     - gm_trimmed at seven corners.
+   * - 64
+     - medium
+     - A mismatch sample's walk now takes about 10 s on one core, where
+       it took 3 s. More of its operating points need gmin stepping from
+       the schematic's seed, and the codes spread from 1 to 14, so a walk
+       from code 8 takes up to eight points.
+     - Stated. The sign-off's spec stage took 593 s on four cores.
+     - The stage times that .ci/run prints.
+   * - 65
+     - medium
+     - At the crossing tt, -40 C, 1.89 V with slow passives, the bench's
+       operating point with the inputs at 0.70 V, solved from the point
+       at 0.65 V, ended on a state with Gm of 0, and CMRR at 0.485 V out
+       and 0.70 V in read -15.1 dB on the same state. Every sign-off
+       corner solved both ends live.
+     - Not fixed. Whether the cell or only the solver holds that state
+       is not known. It stands as a tonic:crossing row.
+     - tonic:crossing:tt_m40c_1v89_rhigh (open).

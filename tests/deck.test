@@ -499,7 +499,7 @@ test deck-10.9 {a garbled margin fails} -body {
 # ------------------------------------------------------------------------
 
 test deck-11.1 {a row on the open list is found} -body {
-    deck::pending [file join $root tests cases deck_pending.txt] tonic:check:headroom
+    deck::pending [file join $root tests cases deck_pending.txt] vct_sky130:spec:cmrr
 } -result 1
 
 test deck-11.2 {a row named only inside a reason is not found} -body {
@@ -511,7 +511,7 @@ test deck-11.3 {a commented row is not found} -body {
 } -result 0
 
 test deck-11.4 {a missing open list fails} -body {
-    deck::pending [file join $root tests cases no_such_pending.txt] tonic:check:headroom
+    deck::pending [file join $root tests cases no_such_pending.txt] vct_sky130:spec:cmrr
 } -returnCodes error -match glob -result {open list * not found}
 
 cleanupTests

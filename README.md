@@ -64,8 +64,9 @@ The inputs must sit at a common mode of 0.60 to 0.70 V. Two chains of
 average, so the cell loads a driving source with 2.65 Mohm between the
 inputs.
 The gates of the input devices follow the same average one VGS below
-it, so Gm moves with the common mode by at most about 0.5 % per 10 mV
-(at the cold corners) and 0.2 % per 10 mV at tt. A block should still
+it, so Gm moves with the common mode by about 0.8 % per 10 mV at
+ss_cold and ss_cold_rlow and 0.3 % per 10 mV at tt (signoff run of
+commit b9a5a7d). A block should still
 drive both inputs in antiphase about a fixed common mode.
 
 A session in tclsh, xschem's console or Magic's console loads the package
@@ -148,7 +149,8 @@ differs between the two netlists by more than 0.5 %, where a
 cross-check disagrees (the loop gain by hand, Gm's lag from a 1 MHz
 sine in a transient, the step's final current against Gm, its rise time
 against a second-order loop), and where a column device is out of
-saturation while signoff/pending holds no `tonic:check:headroom` row. CI runs the same report after
+saturation while signoff/pending does not hold the cmrr row that its
+saturation serves. CI runs the same report after
 `signoff run`.
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
