@@ -267,6 +267,20 @@ proc deck::least {entries} {
     return $worst
 }
 
+# Values of NAMES in FIGURES, each of which must be there and a number.
+# LABEL starts every error.
+proc deck::require {figures label names} {
+    set values {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            return -code error "$label: $name is missing"
+        }
+        tonic::numbers "$label: $name" [dict get $figures $name]
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
 # ------------------------------------------------------------------------
 # Gm over frequency and in time
 # ------------------------------------------------------------------------
@@ -288,16 +302,7 @@ proc deck::phaseLines {} {
 proc deck::lag {figures tag} {
     set phases {}
     foreach at [list 1hz $tag] {
-        set parts {}
-        foreach name [list gm_re_$at gm_im_$at] {
-            if {![dict exists $figures $name]} {
-                return -code error "Gm phase: $name is missing"
-            }
-            set value [dict get $figures $name]
-            tonic::numbers "Gm phase: $name" $value
-            lappend parts $value
-        }
-        lassign $parts real imaginary
+        lassign [require $figures "Gm phase" [list gm_re_$at gm_im_$at]] real imaginary
         if {$real == 0 && $imaginary == 0} {
             return -code error "Gm phase: Gm is zero at $at"
         }
@@ -350,20 +355,12 @@ proc deck::stepLines {vdd} {
 # Overshoot in percent of the final value, 10-90 % rise time and final
 # output current of the step
 proc deck::stepFigures {figures} {
-    set values {}
-    foreach name {step_final step_peak step_t10 step_t90} {
-        if {![dict exists $figures $name]} {
-            return -code error "step: $name is missing"
-        }
-        tonic::numbers "step: $name" [dict get $figures $name]
-        dict set values $name [dict get $figures $name]
-    }
-    set rise [expr {[dict get $values step_t90] - [dict get $values step_t10]}]
+    lassign [require $figures step {step_final step_peak step_t10 step_t90}] final peak t10 t90
+    set rise [expr {$t90 - $t10}]
     if {$rise <= 0} {
         return -code error "step: 90 % reached before 10 %"
     }
-    dict create overshoot [expr {100.0 * ([dict get $values step_peak] - 1.0)}] \
-        rise $rise final [dict get $values step_final]
+    dict create overshoot [expr {100.0 * ($peak - 1.0)}] rise $rise final $final
 }
 
 proc deck::sineDrive {} {
@@ -398,16 +395,9 @@ proc deck::sineLines {vdd} {
 # drops out
 proc deck::sineLag {figures} {
     variable sineFrequency
-    set times {}
-    foreach name {sine_in_rise sine_in_fall sine_out_rise sine_out_fall} {
-        if {![dict exists $figures $name]} {
-            return -code error "sine: $name is missing"
-        }
-        tonic::numbers "sine: $name" [dict get $figures $name]
-        dict set times $name [dict get $figures $name]
-    }
-    set delay [expr {(([dict get $times sine_out_rise] - [dict get $times sine_in_rise])
-        + ([dict get $times sine_out_fall] - [dict get $times sine_in_fall])) / 2.0}]
+    lassign [require $figures sine {sine_in_rise sine_in_fall sine_out_rise sine_out_fall}] \
+        inRise inFall outRise outFall
+    set delay [expr {(($outRise - $inRise) + ($outFall - $inFall)) / 2.0}]
     wrap [expr {360.0 * $delay * $sineFrequency}]
 }
 
@@ -542,12 +532,7 @@ proc deck::loop {header netlist vcm sizes nodeset shunts1 shunts2 code vdd opmod
 # dm_pm and cm_pm
 proc deck::margins {figures} {
     foreach mode {dm cm} {
-        foreach name [list ${mode}_dc_db ${mode}_fu ${mode}_phase] {
-            if {![dict exists $figures $name]} {
-                return -code error "loop: $name is missing"
-            }
-            tonic::numbers "loop: $name" [dict get $figures $name]
-        }
+        require $figures loop [list ${mode}_dc_db ${mode}_fu ${mode}_phase]
         if {[dict get $figures ${mode}_fu] <= 0} {
             return -code error "loop: ${mode}_fu is [dict get $figures ${mode}_fu], not a frequency"
         }
@@ -570,16 +555,9 @@ proc deck::headroom {figures devices} {
         set k 0
         foreach point [rangePoints] {
             incr k
-            set values {}
-            foreach kind {vds vdsat} {
-                set name ${kind}_[string tolower $device]_trim$k
-                if {![dict exists $figures $name]} {
-                    return -code error "headroom: $name is missing"
-                }
-                tonic::numbers "headroom: $name" [dict get $figures $name]
-                lappend values [dict get $figures $name]
-            }
-            lappend entries [list [expr {[lindex $values 0] - [lindex $values 1]}] {*}$point]
+            set tag [string tolower $device]_trim$k
+            lassign [require $figures headroom [list vds_$tag vdsat_$tag]] vds vdsat
+            lappend entries [list [expr {$vds - $vdsat}] {*}$point]
         }
         dict set result $device [least $entries]
     }

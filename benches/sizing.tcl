@@ -627,7 +627,6 @@ proc judge {script} {
     }
 }
 
-# A factor of 2 is 6 dB, so 1.5 dB apart fails.
 # A device out of saturation is an open item of the project while
 # signoff/pending holds its row, and a miss otherwise.
 set unsaturated {}
@@ -637,6 +636,8 @@ dict for {name result} $results {
         lappend unsaturated {*}[split $message \n]
     }
     judge {deck::phaseMargins $loop $name $leastPhase}
+
+    # A factor of 2 is 6 dB, so 1.5 dB apart fails.
     if {abs([dict get $loop hand_db] - [dict get $loop dm_dc_db]) > 1.5} {
         lappend missed [format "loop gain at %s %.1f dB in antiphase, %.1f dB by hand" \
             $name [dict get $loop dm_dc_db] [dict get $loop hand_db]]
