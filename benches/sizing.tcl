@@ -478,6 +478,185 @@ proc compareTask {name which} {
 }
 
 # ------------------------------------------------------------------------
+# Spread budget
+# ------------------------------------------------------------------------
+
+# The untrimmed spread is read as Gm at one fixed code, because every
+# step is a ratio, so a ratio between two runs at one code is the ratio
+# of their untrimmed Gm.
+set budgetCode 8
+set budgetProcesses {tt ss ff sf fs}
+set budgetTemps {-40 27 85}
+set budgetSupplies {1.71 1.89}
+
+# Devices of the reference chain and the columns whose mismatch moves
+# the untrimmed Gm, each shifted alone on its gate by +-budgetShift
+set budgetDevices {M1 M2 M3 M4 M1R M3R MPR MPS MB1 MB2 MNT MP1 MP2 MN1 MN2 M5 M6}
+set budgetShift 1e-3
+set thresholdSamples 40
+set cellSamples 20
+set budgetAgree 2.0
+
+# The runs of the budget, each a corner of its own: the five processes
+# at three temperatures with typical passives and nominal supply, the
+# resistor and capacitor corners and the supply ends at tt and 27 C.
+proc budgetRuns {} {
+    set runs {}
+    set vdd [dict get $::nominal vdd]
+    foreach process $::budgetProcesses {
+        foreach temp $::budgetTemps {
+            dict set runs ${process}_$temp [dict create name ${process}_$temp process $process \
+                vdd $vdd temp $temp res typical cap typical]
+        }
+    }
+    foreach res {high low} {
+        dict set runs res_$res [dict create name res_$res process tt vdd $vdd temp 27 res $res cap $res]
+    }
+    foreach supply $::budgetSupplies {
+        dict set runs vdd_$supply [dict create name vdd_$supply process tt vdd $supply temp 27 \
+            res typical cap typical]
+    }
+    return $runs
+}
+
+# Gm table of one budget run
+proc spreadTask {name} {
+    set corner [dict get [budgetRuns] $name]
+    set dir [file join $::runs spread_$name]
+    set header [tonic::corners::write $corner $dir]
+    lassign [unitTable $corner $header $dir $::netlist $::sizes] gms resistance
+    dict create gms $gms resistance $resistance
+}
+
+# Gm at the budget code with each device's gate moved by +-budgetShift,
+# the devices' currents there, and each device's threshold spread from
+# thresholdSamples runs of the kit's mismatch model, the device alone,
+# diode-connected at that current with its bulk on its source
+proc sensitivityTask {} {
+    global budgetCode budgetShift budgetDevices
+    set corner $::nominal
+    set vdd [dict get $corner vdd]
+    set dir [file join $::runs sensitivity]
+    set header [tonic::corners::write $corner $dir]
+    set nodeset [seed $corner $header $dir]
+    set run [gmTable $corner $header $nodeset $dir]
+
+    set probes {}
+    foreach device $budgetDevices {
+        lappend probes mm_[string tolower $device] [fingers $device]
+    }
+    lassign [tonic::extracted::breakGates [deck::readFile $::netlist] vct $probes] text drivers
+    set shifted [file join $dir vct_shifted.spice]
+    set channel [open $shifted w]
+    puts $channel $text
+    close $channel
+
+    set lines [list .control {set num_threads=1} {option noacct} [deck::opmode $run $budgetCode] \
+        [deck::bits $budgetCode $vdd]]
+    set count [llength $budgetDevices]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines "alter @v.xdut.vloop$k\[acmag\] = 0"
+    }
+    lappend lines op [gmLines gm0]
+    set k 0
+    foreach device $budgetDevices {
+        incr k
+        set name [string tolower $device]
+        set sum {}
+        set f 0
+        foreach pair [dict get $::drawn $device] {
+            lappend sum "abs([probe [lindex $pair 0] $device]\[id\])"
+        }
+        lappend lines "let id_$name = [join $sum +]" "print id_$name"
+        foreach sign {plus minus} value [list $budgetShift -$budgetShift] {
+            lappend lines "alter @v.xdut.vloop$k\[dc\] = $value" op [gmLines gm_${sign}_$name]
+        }
+        lappend lines "alter @v.xdut.vloop$k\[dc\] = 0"
+    }
+    lappend lines .endc .end
+    set expect gm0
+    foreach device $budgetDevices {
+        set name [string tolower $device]
+        lappend expect id_$name gm_plus_$name gm_minus_$name
+    }
+    set figures [tonic::spice::run \
+        "[deck::circuit $header $shifted $::vcm $::sizes $nodeset]\n[join $lines \n]" \
+        -dir [file join $dir shifted] -expect $expect]
+
+    # one deck of every device alone a sample
+    set base [deck::readFile $header]
+    set volts {}
+    for {set sample 1} {$sample <= $::thresholdSamples} {incr sample} {
+        set deck [list [tonic::spread::mismatchHeader $base $sample]]
+        set prints {}
+        foreach device $budgetDevices {
+            set name [string tolower $device]
+            lassign [dict get $::table $device] - symbol
+            set size {}
+            foreach {key value} [tonic::emit::size $::sizes $device $symbol] {
+                append size " $key=$value"
+            }
+            set current [dict get $figures id_$name]
+            if {[string match pfet* $symbol]} {
+                lappend deck "Vs_$name s_$name 0 $vdd" "I_$name d_$name 0 $current" \
+                    "X$name d_$name d_$name s_$name s_$name sky130_fd_pr__$symbol$size"
+                lappend prints "let vgs_$name = $vdd - v(d_$name)"
+            } else {
+                lappend deck "I_$name 0 d_$name $current" \
+                    "X$name d_$name d_$name 0 0 sky130_fd_pr__$symbol$size"
+                lappend prints "let vgs_$name = v(d_$name)"
+            }
+            lappend prints "print vgs_$name"
+        }
+        lappend deck .control {set num_threads=1} {option noacct} op {*}$prints .endc .end
+        set result [tonic::spice::run [join $deck \n] \
+            -dir [file join $dir threshold $sample] \
+            -expect [lmap device $budgetDevices {string cat vgs_ [string tolower $device]}]]
+        foreach device $budgetDevices {
+            set name [string tolower $device]
+            dict lappend volts $name [dict get $result vgs_$name]
+        }
+    }
+    dict create figures $figures volts $volts gms [dict get $run gm]
+}
+
+# Gm at the budget code and its neighbours in cellSamples runs of the
+# whole cell at tt with the kit's mismatch on, a second reading of the
+# mismatch budget
+proc samplesTask {} {
+    global budgetCode
+    set corner $::nominal
+    set vdd [dict get $corner vdd]
+    set dir [file join $::runs samples]
+    set header [tonic::corners::write $corner $dir]
+    set nodeset [seed $corner $header $dir]
+    set base [deck::readFile $header]
+    set gms {}
+    for {set sample 1} {$sample <= $::cellSamples} {incr sample} {
+        set own [file join $dir $sample header.spice]
+        file mkdir [file dirname $own]
+        set channel [open $own w]
+        puts $channel [tonic::spread::mismatchHeader $base $sample]
+        close $channel
+        set lines [list .control {set num_threads=1} {option noacct}]
+        foreach code [list [expr {$budgetCode - 1}] $budgetCode [expr {$budgetCode + 1}]] {
+            lappend lines [deck::bits $code $vdd] op [gmLines gm_$code]
+        }
+        lappend lines .endc .end
+        set result [tonic::spice::run "[circuit $own $nodeset]\n[join $lines \n]" \
+            -dir [file join $dir $sample run] \
+            -expect [list gm_[expr {$budgetCode - 1}] gm_$budgetCode gm_[expr {$budgetCode + 1}]]]
+        lassign [list [dict get $result gm_[expr {$budgetCode - 1}]] \
+            [dict get $result gm_$budgetCode] [dict get $result gm_[expr {$budgetCode + 1}]]] below at above
+        if {!($below > 0 && $at > $below && $above > $at)} {
+            error "sample $sample: Gm $below, $at and $above at codes around $budgetCode do not rise"
+        }
+        lappend gms [dict get $result gm_$budgetCode]
+    }
+    dict create gms $gms
+}
+
+# ------------------------------------------------------------------------
 # One task, in a child
 # ------------------------------------------------------------------------
 
@@ -490,6 +669,9 @@ if {[llength $task] == 2} {
         check   {set command checkTask}
         own     -
         full    {set command [list compareTask $name $kind]}
+        spread  {set command [list spreadTask $name]}
+        sensitivity {set command sensitivityTask}
+        samples {set command samplesTask}
         default {fail "unknown task $kind"}
     }
     if {[catch $command figures]} {
@@ -525,8 +707,12 @@ foreach temp {-40 27 85} {
     lappend waiting [list steps $temp $netlist]
 }
 lappend waiting [list check window $netlist]
+lappend waiting [list sensitivity tt $netlist] [list samples tt $netlist]
 foreach name {tt ss_cold} {
     lappend waiting [list own $name $netlist]
+}
+foreach name [dict keys [budgetRuns]] {
+    lappend waiting [list spread $name $netlist]
 }
 
 set running 0
@@ -1085,6 +1271,171 @@ foreach name {tt ss_cold} {
         [format %.3f [expr {[dict get $outcome_full iout] * 1e9}]] ""]
     lappend text [report::table "30 14 14 14" [list Figure "Own netlist" "signoff extract" \
         "Difference (%)"] $rows] ""
+}
+
+# ------------------------------------------------------------------------
+# Spread budget
+# ------------------------------------------------------------------------
+
+set budgetRow vct_sky130:spec:gm_trimmed_mc
+set spreadGm {}
+foreach name [dict keys [budgetRuns]] {
+    dict set spreadGm $name [lindex [dict get $outcome(spread,$name) gms] $budgetCode]
+}
+set ttGms [dict get $results tt gms]
+# The tap below segment k is code 15 - (k + 1), so the fine codes are
+# counted down from the first fine segment's lower tap.
+set codeHigh [expr {15 - [lindex $fine 0]}]
+set codeLow [expr {15 - [lindex $fine end] - 1}]
+set meanStep [tonic::spread::meanStep $ttGms $codeLow $codeHigh]
+set fineSteps [expr {$codeHigh - $codeLow}]
+set capacity [tonic::spread::codes [expr {pow(1.05, $fineSteps)}] $meanStep]
+
+proc budgetPick {names} {
+    lmap name $names {dict get $::spreadGm $name}
+}
+proc extremes {names} {
+    set least [lindex $names 0]
+    set most $least
+    foreach name $names {
+        if {[dict get $::spreadGm $name] < [dict get $::spreadGm $least]} {set least $name}
+        if {[dict get $::spreadGm $name] > [dict get $::spreadGm $most]} {set most $name}
+    }
+    list $least $most
+}
+set causes {}
+proc cause {label names} {
+    set ratio [tonic::spread::ratio [budgetPick $names]]
+    lassign [extremes $names] least most
+    lappend ::causes [list $label $ratio [tonic::spread::codes $ratio $::meanStep] \
+        "$least [us [dict get $::spreadGm $least]], $most [us [dict get $::spreadGm $most]]"]
+    return $ratio
+}
+set rResistor [cause "Resistor corner (tt, 27 C)" {res_low tt_27 res_high}]
+
+# Gm goes as one over the bias resistor, so the resistor corner's ratio
+# must follow the unit's resistance, with the high resistor low in Gm.
+set unitHigh [dict get $outcome(spread,res_high) resistance]
+set unitLow [dict get $outcome(spread,res_low) resistance]
+set unitRatio [expr {$unitHigh / $unitLow}]
+set gmRatio [expr {[dict get $spreadGm res_low] / [dict get $spreadGm res_high]}]
+if {$gmRatio < 1 || abs($gmRatio / $unitRatio - 1.0) > 0.1} {
+    lappend missed [format "resistor corner: Gm ratio %.3f, the unit's resistance %.3f" $gmRatio $unitRatio]
+}
+set handRatio [tonic::spread::coefficientRatio -1.47e-3 -40 85 27]
+lappend causes [list "Resistor coefficient -1.47e-3/K by hand, -40 to 85 C" $handRatio \
+    [tonic::spread::codes $handRatio $meanStep] "hand"]
+set cardRatio [expr {[cardFactor -40] / [cardFactor 85]}]
+lappend causes [list "Card coefficient [dict get $card tc1]/K by hand, -40 to 85 C" $cardRatio \
+    [tonic::spread::codes $cardRatio $meanStep] "hand"]
+set rTemp [cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]]
+foreach temp $budgetTemps {
+    cause "Process at $temp C" [lmap p $budgetProcesses {string cat ${p}_ $temp}]
+}
+set together {}
+foreach process $budgetProcesses {
+    foreach temp $budgetTemps {
+        lappend together ${process}_$temp
+    }
+}
+set rTogether [cause "Process and temperature together" $together]
+set rSupply [cause "Supply (tt, 27 C)" [list vdd_[lindex $budgetSupplies 0] tt_27 vdd_[lindex $budgetSupplies 1]]]
+
+# mismatch, one device at a time
+set sens $outcome(sensitivity,tt)
+set sensFigures [dict get $sens figures]
+set gm0 [dict get $sensFigures gm0]
+if {abs($gm0 / [lindex [dict get $sens gms] $budgetCode] - 1.0) > 1e-3} {
+    fail "sensitivity run: Gm $gm0 at code $budgetCode, the table gives [lindex [dict get $sens gms] $budgetCode]"
+}
+set mismatchRows {}
+set sigmas {}
+foreach device $budgetDevices {
+    set name [string tolower $device]
+    set perVolt [tonic::spread::sensitivity [dict get $sensFigures gm_plus_$name] \
+        [dict get $sensFigures gm_minus_$name] $gm0 $budgetShift]
+    set volts [dict get $sens volts $name]
+    set mean [expr {[tcl::mathop::+ {*}$volts] / double([llength $volts])}]
+    set sigmaVt [expr {[tonic::spread::relativeSigma $volts] * abs($mean)}]
+    set sigma [expr {abs($perVolt) * $sigmaVt}]
+    lappend sigmas $sigma
+    lassign [tonic::sizes::device $sizes $device] width length nf
+    lappend mismatchRows [list $device "$width/$length" [format %.3f [expr {[dict get $sensFigures id_$name] * 1e6}]] \
+        [format %.2f [expr {$sigmaVt * 1e3}]] [format %+.3f [expr {$perVolt / 1e3 * 100}]] \
+        [format %.2f [expr {$sigma * 100}]] [format %.2f [tonic::spread::codes [expr {1 + $sigma}] $meanStep]]]
+}
+set sigmaRss [tonic::spread::rss $sigmas]
+set sigmaCell [tonic::spread::relativeSigma [dict get $outcome(samples,tt) gms]]
+set apartBy [expr {max($sigmaRss, $sigmaCell) / min($sigmaRss, $sigmaCell)}]
+if {$apartBy > $budgetAgree} {
+    lappend missed [format "mismatch budget: %.2f %% by device, %.2f %% from whole-cell samples" \
+        [expr {$sigmaRss * 100}] [expr {$sigmaCell * 100}]]
+}
+set sigmaCodes [tonic::spread::codes [expr {1 + $sigmaCell}] $meanStep]
+set cornerCodes [expr {[tonic::spread::codes $rResistor $meanStep] + [tonic::spread::codes $handRatio $meanStep] \
+    + [tonic::spread::codes $rTogether $meanStep] + [tonic::spread::codes $rSupply $meanStep]}]
+set totalCodes [expr {$cornerCodes + 6.0 * $sigmaCodes}]
+set fits [expr {$totalCodes <= $capacity}]
+if {!$fits && ![deck::pending [file join [tonic::root] signoff pending] $budgetRow]} {
+    lappend missed [format "spread budget %.1f codes against %.1f, and %s is not on signoff/pending" \
+        $totalCodes $capacity $budgetRow]
+}
+
+lappend text "9 Spread budget" "===============" ""
+lappend text "The untrimmed Gm spreads with the resistor corner, the resistor's" \
+    "temperature coefficient, the process at each temperature, the supply" \
+    "and mismatch. Each cause is read as the ratio of the largest to the" \
+    "smallest Gm at code $budgetCode over runs that move that cause alone," \
+    "because every trim step is a ratio. Each ratio is counted in fine" \
+    "steps of [format %.2f [expr {($meanStep - 1) * 100}]] %, the mean fine step of the tt table" \
+    "(codes $codeLow to $codeHigh). Each run is a Gm table on the netlist that" \
+    "sign-off simulates, in build/sizing/spread_NAME. The coefficients are" \
+    "applied by hand, because the library that sign-off loads leaves the" \
+    "body's coefficient out (section 7). The causes are given in the" \
+    "following table." ""
+set rows {}
+foreach cause $causes {
+    lassign $cause label ratio codes runs
+    lappend rows [list $label [format %.3f $ratio] [format %.1f $codes] $runs]
+}
+lappend text [report::table "34 10 10 30" [list Cause Ratio "Fine steps" \
+    "Lowest and highest run (uS)"] $rows] ""
+lappend text "The resistor corner is checked by hand against the unit, which reads" \
+    "[format %.2f [expr {$unitLow / 1e3}]] and [format %.2f [expr {$unitHigh / 1e3}]] kohm at the low and high corner, a" \
+    "ratio of [format %.3f $unitRatio]. Gm falls from the low to the high corner by" \
+    "[format %.3f $gmRatio], and the run fails where the two differ by more than 10 %." ""
+
+lappend text "Mismatch is budgeted one device at a time. Each device's gate is moved" \
+    "by +-[expr {$budgetShift * 1e3}] mV in the cell at tt and code $budgetCode (build/sizing/sensitivity/shifted)," \
+    "and its threshold spread is the spread of its gate-source voltage over" \
+    "$thresholdSamples runs of the kit's mismatch model with the device alone," \
+    "diode-connected at its current in the cell and its bulk on its source" \
+    "(build/sizing/sensitivity/threshold, seeds 1 to $thresholdSamples). The resistor" \
+    "units are not in the table. The devices are given in the following table." ""
+lappend text [report::table "10 12 12 12 14 12 12" [list Device "W/L (um)" "Current (uA)" \
+    "Threshold sigma (mV)" "Gm for 1 mV (%)" "Gm sigma (%)" "Fine steps"] $mismatchRows] ""
+lappend text "The devices add up to [format %.2f [expr {$sigmaRss * 100}]] % of Gm (one sigma, root" \
+    "sum of squares). As a second reading, $cellSamples runs of the whole cell at tt" \
+    "with the kit's mismatch on every device (build/sizing/samples, seeds 1" \
+    "to $cellSamples) give [format %.2f [expr {$sigmaCell * 100}]] % at code $budgetCode, and the run fails where the" \
+    "two are more than a factor of $budgetAgree apart. The budget takes the second" \
+    "reading, which holds the resistors as well." ""
+
+lappend text "The budget adds the corner causes as if they all fell the same way:" \
+    "the resistor corner, the coefficient of -1.47e-3/K, process and" \
+    "temperature together, and the supply. Three sigma of mismatch is added" \
+    "on each side. The following table compares the sum with the fine" \
+    "region of [format %d $fineSteps] steps of at most 5 %." ""
+lappend text [report::table "40 14" [list Item "Fine steps"] [list \
+    [list "Corner causes" [format %.1f $cornerCodes]] \
+    [list "Mismatch, +-3 sigma" [format %.1f [expr {6.0 * $sigmaCodes}]]] \
+    [list "Sum" [format %.1f $totalCodes]] \
+    [list "Fine region, [format %d $fineSteps] steps of 5 % in steps of [format %.2f [expr {($meanStep - 1) * 100}]] %" [format %.1f $capacity]]]] ""
+if {$fits} {
+    lappend text "The spread fits the fine region." ""
+} else {
+    lappend text "The spread does not fit the fine region, so $budgetRow stays on" \
+        "the open list." ""
 }
 
 set channel [open $report w]

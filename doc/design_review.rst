@@ -16,7 +16,8 @@ the review of the first drawn cell, section 9 the review of the
 change of the trim string and bias resistor to res_xhigh_po, section 10
 the review of the regulated source nodes, section 11 the review of
 the netlist that sign-off simulates, made to bring CI back inside its
-budget, and section 12 the review of the signal path. The SG13G2 cell, the gyrator and the ramp are not built in this
+budget, section 12 the review of the signal path and section 13 the
+budget of the untrimmed spread. The SG13G2 cell, the gyrator and the ramp are not built in this
 release.
 
 2 Findings of the plan review
@@ -1765,3 +1766,143 @@ listed in the following table.
      - Not fixed. Whether the cell or only the solver holds that state
        is not known. It stands as a tonic:crossing row.
      - tonic:crossing:tt_m40c_1v89_rhigh (open).
+
+13 Budget of the untrimmed spread
+=================================
+
+The trim holds the untrimmed Gm only where the spread over the ranges,
+the resistor's coefficient and mismatch together fit the 13 fine steps.
+They do not on the present cell (commit 49c3461). The sizing report's
+section 9 now budgets the spread by cause on the netlist that sign-off
+simulates, each cause read as a ratio of Gm at code 8 and counted in
+fine steps of 4.06 %. The budget is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12
+
+   * - Cause
+     - Ratio
+     - Fine steps
+   * - Resistor corner (tt, 27 C)
+     - 1.382
+     - 8.1
+   * - Resistor coefficient of -1.47e-3/K by hand, -40 to 85 C
+     - 1.201
+     - 4.6
+   * - Process and temperature at typical passives
+     - 1.755
+     - 14.1
+   * - Supply, 1.71 to 1.89 V
+     - 1.053
+     - 1.3
+   * - Mismatch, +-3 sigma (8.94 % one sigma over 20 samples at tt)
+     - 
+     - 12.9
+   * - Sum against the fine region
+     - 
+     - 41.1 against 15.9
+
+Process is the largest cause, and within it the string's sink MNT. At
+0.47/4 it sits at the narrow-width edge of the nfet_01v8 model, whose
+corners move its current against the 2/4 reference MN1, so the offset
+to code 8 (19 units) moves with the process (sf at -40 C is 13.84 uS
+and fs at 27 C 24.29 uS). MNT and M1R are also the largest mismatch
+terms (7.8 and 5.9 % of Gm, one sigma), because MNT is the smallest
+device in the chain and M1R (7.6/0.35) carries the replica current at
+the density of code 15.
+
+Three attempts were run on the schematic netlist of commit 49c3461 with
+a script outside the repository. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Attempt
+     - Result
+   * - A replica that servos gmb to the bias resistor: two input-type
+       devices (9 and 18 um at 0.35 um) at one source with bulks
+       pulled apart by the replica current in xhigh units about the
+       sensed common mode, the source moved until both carry one
+       current. The resistor currents were ideal copies in this trial.
+     - Over five processes, three temperatures and three resistor
+       corners, gmb of a 90 um input device at the servoed source
+       spread by 1.55 against 1.74 for the present replica, and by
+       1.15 against 1.23 at typical passives. The servo divides the
+       pair's mismatch by ln 2, and a 9/0.35 pfet's current spreads by
+       7.3 % (one sigma, 55 runs of the kit's mismatch model), so the
+       pair alone would add about 13 %. Dropped.
+   * - MNT at 1.88/19 (and 0.8/6.8, 1.2/10.2) in place of 0.47/4.
+     - Over 90 runs (five processes, three temperatures, both supply
+       ends, three resistor corners) Gm at code 8 spread by 1.89
+       against 2.43, but over the seven sign-off corners by 1.82
+       against 1.36. The narrow sink's process dependence had offset
+       the resistor and temperature trend at the locked corners, which
+       pair cold with slow passives, and not at the crossings. Alone
+       it would move the sign-off corners off the fine region. Dropped.
+   * - The replica's reference at the middle of the string (tap 7,
+       code 8), with a source MPT (pfet 3.2/8) at the string's top,
+       MNT at 1.88/19, a string of 6, 13 x 1 and 6 units, and M1R at
+       30/0.35, which brings the replica's density to code 8's.
+     - The seven corners spread by 1.72 at code 8 (13.1 uS at ss_cold,
+       22.5 uS at ff_hot). At that density the replica's own Gm rises
+       by 1.2 from -40 to 85 C at ss with slow passives, and the
+       resistor corner alone gives 1.41. Not better than the present
+       cell. Dropped.
+
+The resistor corner and the hand coefficient take 12.7 of the 15.9 fine
+steps by themselves, so no replica can close the budget while the bias
+resistor is res_xhigh_po. In the kit's library a 0.42 x 20 um n+
+diffusion unit (res_generic_nd) reads 4.98, 5.49 and 5.96 kohm at -40,
+27 and 85 C and moves by +-10 % over the resistor corners, against
++-15 % for res_xhigh_po, whose 0.35 x 20 um unit reads 147.3 kohm at
+every temperature in the runs. A bias resistor of about one third n+
+diffusion and two thirds res_xhigh_po would move by about +-3 % over
+temperature both in the runs and with the hand coefficient, and by
+about +-13 % over the corners. That, a wider MNT and a larger replica
+device are the next change. The string stays res_xhigh_po, so its steps
+then follow the ratio of the string to the composite resistor.
+
+The findings of the outside review that this section answers are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 38
+     - high
+     - Mismatch with a seed beyond the sign-off's moved samples off the
+       fine region, 16 of 60 at ss_cold_rlow on code 1 and 9 of 60 at
+       ss_cold on code 14, because the untrimmed Gm spreads by about
+       11 % (one sigma) while the corners already span codes 1 to 14.
+     - Not fixed. The spread is budgeted by cause (above). The same
+       runs on commit 49c3461 with seed 2025 miss 17 of 120, 12 at
+       ss_cold_rlow on code 1 (+3.99 to +21.59 %) and 5 at ss_cold on
+       code 14 (-6.12 to -16.71 %). Each is a tonic:mc row.
+     - vct_sky130:spec:gm_trimmed_mc (open), the sizing report's
+       section 9.
+   * - 41
+     - medium
+     - The library that sign-off loads gives a res_xhigh_po unit one
+       resistance at every temperature (147.3 kohm for 0.35 x 20 um at
+       -40, 27 and 85 C), so no sign-off run sees its coefficient.
+     - Stated. Both coefficients are applied by hand in the budget
+       (1.201 and 1.360 over -40 to 85 C) and in the window of section
+       7, whose hand scaling a run with lengthened units checks.
+     - Sizing report, sections 7 and 9.
+   * - 44
+     - high
+     - The bias resistor alone spreads Gm by 1.35 over the resistor
+       corners, and by 1.63 with the hand coefficient, which leaves
+       little of the fine region for process and mismatch.
+     - Not fixed. The runs give 1.382 at tt against the unit's 1.353,
+       and 1.66 with the hand coefficient. A bias resistor of lower
+       spread is the next change (above).
+     - Sizing report, section 9.
