@@ -1803,17 +1803,20 @@ fine steps of 4.06 %. The budget is given in the following table.
      - 
      - 41.1 against 15.9
 
-Process is the largest cause, and within it the string's sink MNT. At
-0.47/4 it sits at the narrow-width edge of the nfet_01v8 model, whose
-corners move its current against the 2/4 reference MN1, so the offset
-to code 8 (19 units) moves with the process (sf at -40 C is 13.84 uS
-and fs at 27 C 24.29 uS). MNT and M1R are also the largest mismatch
+Process is the largest cause (sf at -40 C gives 13.84 uS and fs at
+27 C 24.29 uS), and within it the string's sink MNT, a narrow 0.47/4
+device copying the 2/4 reference MN1 into the 19 units between the
+reference and code 8. On the schematic netlist with typical passives,
+MNT at 1.88/16 cut the spread over the five processes from 1.68 to 1.07
+at -40 C, from 1.44 to 1.08 at 27 C and from 1.34 to 1.26 at 85 C
+(second attempt below). MNT and M1R are also the largest mismatch
 terms (7.8 and 5.9 % of Gm, one sigma), because MNT is the smallest
 device in the chain and M1R (7.6/0.35) carries the replica current at
 the density of code 15.
 
-Three attempts were run on the schematic netlist of commit 49c3461 with
-a script outside the repository. They are given in the following table.
+Three attempts at the replica and the string were run on the schematic
+netlist of commit 49c3461 with a script outside the repository. They
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1857,12 +1860,66 @@ resistor is res_xhigh_po. In the kit's library a 0.42 x 20 um n+
 diffusion unit (res_generic_nd) reads 4.98, 5.49 and 5.96 kohm at -40,
 27 and 85 C and moves by +-10 % over the resistor corners, against
 +-15 % for res_xhigh_po, whose 0.35 x 20 um unit reads 147.3 kohm at
-every temperature in the runs. A bias resistor of about one third n+
-diffusion and two thirds res_xhigh_po would move by about +-3 % over
-temperature both in the runs and with the hand coefficient, and by
-about +-13 % over the corners. That, a wider MNT and a larger replica
-device are the next change. The string stays res_xhigh_po, so its steps
-then follow the ratio of the string to the composite resistor.
+every temperature in the runs. Bias resistors of that type were tried
+with the same script on the schematic netlist, each case in two views:
+as simulated, and with every res_xhigh_po unit lengthened by the hand
+coefficient at -40 and 85 C. Each case ran the seven sign-off corners
+and 90 crossings (five processes, three temperatures, both supply ends
+and three resistor corners). The results for Gm at code 8, over both
+views, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Case
+     - Ratio over the seven corners
+     - Ratio over the crossings
+     - Largest fine step (%)
+   * - Present cell
+     - 1.495
+     - 2.78
+     - 5.9
+   * - Bias resistor of six 97 um n+ diffusion units, MNT 1.88/19
+     - 2.00
+     - 2.10
+     - 7.0
+   * - Reference in the middle of the string (the third attempt above)
+       with the same diffusion bias resistor
+     - 1.31
+     - 1.93
+     - 7.0
+   * - The same with 64 % and with 35 % of the bias resistor in
+       diffusion, the rest res_xhigh_po
+     - 1.39 and 1.66
+     - 1.82 and 1.90
+     - 6.0 and 5.5
+   * - The same with all diffusion, and the string current from a copy
+       of MN2 over 11 res_xhigh_po units
+     - 1.32
+     - 1.98
+     - 7.7
+   * - The same with all diffusion, and the string current from a
+       second constant-gm loop on 11 res_xhigh_po units
+     - 1.35
+     - 1.93
+     - 5.4 (3.4 at tt)
+
+With the reference in the middle of the string and a diffusion bias
+resistor the seven corners spread by about 1.31, about 7 fine steps,
+which with three sigma of a mismatch near 5 % would fit 13 steps of
+5 %. Two faults remain. The steps follow the ratio of the string to the
+bias resistor, so they grow to 6 to 7.7 % at -40 C with fast passives,
+past the 5 % allowed. A second loop on res_xhigh_po for the string's
+current cuts that, but the steps still vary by 1.6 over the crossings,
+about as much as on the present cell (1.4). The crossings still spread by about 1.9,
+because the process moves the forward bias (fast PMOS low, slow PMOS
+high by 1.25 to 1.33 at each temperature). No law of 13 steps of at most
+5 % holds the present cell's spread, so the law stays as it is. The
+next change is the reference in the middle of the string, a diffusion
+bias resistor, a second constant-gm loop on res_xhigh_po for the
+string, and a larger M1R and MNT, with the law set from the steps'
+spread over the crossings.
 
 The findings of the outside review that this section answers are
 listed in the following table.
