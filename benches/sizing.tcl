@@ -403,13 +403,16 @@ proc fingers {name} {
     lmap pair [dict get $::drawn $name] {lindex $pair 0}
 }
 
-# Gm table and unit resistance at tt and TEMP, from the table alone
-proc stepsTask {temp} {
-    set corner [dict replace $::nominal name tt_$temp temp $temp]
-    set dir [file join $::runs steps_$temp]
+# Gm table and unit resistance at CORNER, in DIR
+proc unitRun {corner dir} {
     set header [tonic::corners::write $corner $dir]
     lassign [unitTable $corner $header $dir $::netlist $::sizes] gms resistance
     dict create gms $gms resistance $resistance
+}
+
+# the same at tt and TEMP
+proc stepsTask {temp} {
+    unitRun [dict replace $::nominal name tt_$temp temp $temp] [file join $::runs steps_$temp]
 }
 
 # The same table with every unit of the bias resistor and the string
@@ -519,13 +522,9 @@ proc budgetRuns {} {
     return $runs
 }
 
-# Gm table of one budget run
+# one budget run
 proc spreadTask {name} {
-    set corner [dict get [budgetRuns] $name]
-    set dir [file join $::runs spread_$name]
-    set header [tonic::corners::write $corner $dir]
-    lassign [unitTable $corner $header $dir $::netlist $::sizes] gms resistance
-    dict create gms $gms resistance $resistance
+    unitRun [dict get [budgetRuns] $name] [file join $::runs spread_$name]
 }
 
 # Gm at the budget code with each device's gate moved by +-budgetShift,
