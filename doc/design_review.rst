@@ -1912,7 +1912,12 @@ which with three sigma of a mismatch near 5 % would fit 13 steps of
 bias resistor, so they grow to 6 to 7.7 % at -40 C with fast passives,
 past the 5 % allowed. A second loop on res_xhigh_po for the string's
 current cuts that, but the steps still vary by 1.6 over the crossings,
-about as much as on the present cell (1.4). The crossings still spread by about 1.9,
+about as much as on the present cell (1.4). On the schematic netlist the seven
+corners of the case with 64 % diffusion trimmed to codes 7 to 14, where
+the present cell trims to codes 1 to 8, and at ss_hot that case lost
+CMRR (8.9 dB) and moved by -9.4 % with the common mode. The change
+must therefore be judged on the extracted netlist, where the present
+cell's corners span codes 1 to 14, and the column's bias checked again. The crossings still spread by about 1.9,
 because the process moves the forward bias (fast PMOS low, slow PMOS
 high by 1.25 to 1.33 at each temperature). No law of 13 steps of at most
 5 % holds the present cell's spread, so the law stays as it is. The
