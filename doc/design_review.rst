@@ -1926,8 +1926,14 @@ bias resistor, a second constant-gm loop on res_xhigh_po for the
 string, and a larger M1R and MNT, with the law set from the steps'
 spread over the crossings.
 
-The findings of the outside review that this section answers are
-listed in the following table.
+The trials above ran on the schematic netlist, and finding 66 below
+shows that it does not bin its multi-finger devices as the extracted
+netlist does, so their ratios are indications only, and the next change
+must be judged on the extracted netlist.
+
+Findings 38, 41 and 44 are those of the outside review of the
+regulated cell, in the project's words, and finding 66 comes from the
+designers' own runs. The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1968,3 +1974,21 @@ listed in the following table.
        and 1.66 with the hand coefficient. A bias resistor of lower
        spread is the next change (above).
      - Sizing report, section 9.
+   * - 66
+     - high
+     - The schematic netlist and the extracted one run a multi-finger
+       device on different model parameters. At a fixed bias, eight
+       nfet_01v8 2/4 devices carry 0.81 (ss_cold), 0.87 (tt) and 0.92
+       (ff_hot) times the current of one 16/4 device with nf = 8, and
+       four pfet_01v8 2/4 devices 1.76, 1.46 and 1.31 times that of one
+       8/4 device with nf = 4. The kit's subcircuit passes the whole W to
+       the model and to its threshold term, while Magic extracts each
+       finger as a device of its own. This accounts for at least part
+       of the difference of finding 63: at ss_cold and code 8 the
+       constant-gm cell's resistor voltage reads 73.2 mV on the
+       schematic and 66.1 mV on the extracted netlist.
+     - Stated. Sign-off and the sizing report run the extracted
+       netlist. The schematic still seeds each extracted run's
+       operating point, and the trials of this section ran on it.
+     - Runs of single devices at ss_cold, tt and ff_hot (script outside
+       the repository). Not covered by a test.
