@@ -1843,7 +1843,9 @@ are given in the following table.
        against 1.36. The narrow sink's process dependence had offset
        the resistor and temperature trend at the locked corners, which
        pair cold with slow passives, and not at the crossings. Alone
-       it would move the sign-off corners off the fine region. Dropped.
+       it would move the sign-off corners off the fine region. On the
+       extracted netlist, with MNT's line changed, the seven corners
+       went from 1.38 to 1.96 at code 8 the same way. Dropped.
    * - The replica's reference at the middle of the string (tap 7,
        code 8), with a source MPT (pfet 3.2/8) at the string's top,
        MNT at 1.88/19, a string of 6, 13 x 1 and 6 units, and M1R at
