@@ -562,7 +562,6 @@ proc sensitivityTask {} {
         incr k
         set name [string tolower $device]
         set sum {}
-        set f 0
         foreach pair [dict get $::drawn $device] {
             lappend sum "abs([probe [lindex $pair 0] $device]\[id\])"
         }
@@ -630,6 +629,12 @@ proc samplesTask {} {
     set header [tonic::corners::write $corner $dir]
     set nodeset [seed $corner $header $dir]
     set base [deck::readFile $header]
+    set codes [list [expr {$budgetCode - 1}] $budgetCode [expr {$budgetCode + 1}]]
+    set lines [list .control {set num_threads=1} {option noacct}]
+    foreach code $codes {
+        lappend lines [deck::bits $code $vdd] op [gmLines gm_$code]
+    }
+    lappend lines .endc .end
     set gms {}
     for {set sample 1} {$sample <= $::cellSamples} {incr sample} {
         set own [file join $dir $sample header.spice]
@@ -637,20 +642,13 @@ proc samplesTask {} {
         set channel [open $own w]
         puts $channel [tonic::spread::mismatchHeader $base $sample]
         close $channel
-        set lines [list .control {set num_threads=1} {option noacct}]
-        foreach code [list [expr {$budgetCode - 1}] $budgetCode [expr {$budgetCode + 1}]] {
-            lappend lines [deck::bits $code $vdd] op [gmLines gm_$code]
-        }
-        lappend lines .endc .end
         set result [tonic::spice::run "[circuit $own $nodeset]\n[join $lines \n]" \
-            -dir [file join $dir $sample run] \
-            -expect [list gm_[expr {$budgetCode - 1}] gm_$budgetCode gm_[expr {$budgetCode + 1}]]]
-        lassign [list [dict get $result gm_[expr {$budgetCode - 1}]] \
-            [dict get $result gm_$budgetCode] [dict get $result gm_[expr {$budgetCode + 1}]]] below at above
+            -dir [file join $dir $sample run] -expect [lmap code $codes {string cat gm_ $code}]]
+        lassign [lmap code $codes {dict get $result gm_$code}] below at above
         if {!($below > 0 && $at > $below && $above > $at)} {
             error "sample $sample: Gm $below, $at and $above at codes around $budgetCode do not rise"
         }
-        lappend gms [dict get $result gm_$budgetCode]
+        lappend gms $at
     }
     dict create gms $gms
 }
@@ -1321,13 +1319,14 @@ set gmRatio [expr {[dict get $spreadGm res_low] / [dict get $spreadGm res_high]}
 if {$gmRatio < 1 || abs($gmRatio / $unitRatio - 1.0) > 0.1} {
     lappend missed [format "resistor corner: Gm ratio %.3f, the unit's resistance %.3f" $gmRatio $unitRatio]
 }
-set handRatio [tonic::spread::coefficientRatio -1.47e-3 -40 85 27]
+set handRatio [tonic::spread::coefficientRatio -1.47e-3 0 27 -40 85]
 lappend causes [list "Resistor coefficient -1.47e-3/K by hand, -40 to 85 C" $handRatio \
     [tonic::spread::codes $handRatio $meanStep] "hand"]
-set cardRatio [expr {[cardFactor -40] / [cardFactor 85]}]
+set cardRatio [tonic::spread::coefficientRatio [dict get $card tc1] [dict get $card tc2] \
+    [dict get $card tnom] -40 85]
 lappend causes [list "Card coefficient [dict get $card tc1]/K by hand, -40 to 85 C" $cardRatio \
     [tonic::spread::codes $cardRatio $meanStep] "hand"]
-set rTemp [cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]]
+cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]]
 foreach temp $budgetTemps {
     cause "Process at $temp C" [lmap p $budgetProcesses {string cat ${p}_ $temp}]
 }
@@ -1353,9 +1352,7 @@ foreach device $budgetDevices {
     set name [string tolower $device]
     set perVolt [tonic::spread::sensitivity [dict get $sensFigures gm_plus_$name] \
         [dict get $sensFigures gm_minus_$name] $gm0 $budgetShift]
-    set volts [dict get $sens volts $name]
-    set mean [expr {[tcl::mathop::+ {*}$volts] / double([llength $volts])}]
-    set sigmaVt [expr {[tonic::spread::relativeSigma $volts] * abs($mean)}]
+    set sigmaVt [tonic::spread::sigma [dict get $sens volts $name]]
     set sigma [expr {abs($perVolt) * $sigmaVt}]
     lappend sigmas $sigma
     lassign [tonic::sizes::device $sizes $device] width length nf

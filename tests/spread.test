@@ -98,6 +98,15 @@ test spread-5.2 {relative sigma of one sample fails} -body {
     tonic::spread::relativeSigma {20}
 } -returnCodes error -match glob -result {*one value has no spread}
 
+# the same samples: sigma 2, in either order
+test spread-5.4 {sigma of three samples} -body {
+    list [tonic::spread::sigma {18 20 22}] [tonic::spread::sigma {22 18 20}]
+} -result {2.0 2.0}
+
+test spread-5.5 {relative sigma about a zero mean fails} -body {
+    tonic::spread::relativeSigma {-1 1}
+} -returnCodes error -match glob -result {*mean is 0}
+
 test spread-5.3 {relative sigma of a garbled sample fails} -body {
     tonic::spread::relativeSigma {18 2O 22}
 } -returnCodes error -match glob -result {*is not a number}
@@ -133,15 +142,22 @@ test spread-6.5 {a nominal Gm of zero fails} -body {
 # tc1 = -1.47e-3 from 27 C: at -40 C 1 + 0.09849 = 1.09849, at 85 C
 # 1 - 0.08526 = 0.91474, ratio 1.200877
 test spread-7.1 {ratio of the resistor over -40 to 85 C} -body {
-    tonic::spread::coefficientRatio -1.47e-3 -40 85 27
+    tonic::spread::coefficientRatio -1.47e-3 0 27 -40 85
 } -match near -result [expr {1.09849 / 0.91474}]
 
 test spread-7.2 {the ends given the other way round} -body {
-    tonic::spread::coefficientRatio -1.47e-3 85 -40 27
+    tonic::spread::coefficientRatio -1.47e-3 0 27 85 -40
 } -match near -result [expr {1.09849 / 0.91474}]
 
+# the card: tc1 = -2.47e-3, tc2 = 2.7e-6 from 25 C. At -40 C
+# 1 + 0.16055 + 0.0114075 = 1.1719575, at 85 C 1 - 0.1482 + 0.00972 =
+# 0.86152, ratio 1.360337
+test spread-7.4 {ratio with a second-order term} -body {
+    tonic::spread::coefficientRatio -2.47e-3 2.7e-6 25 -40 85
+} -match near -result [expr {1.1719575 / 0.86152}]
+
 test spread-7.3 {a garbled coefficient fails} -body {
-    tonic::spread::coefficientRatio -1.47e-3x -40 85 27
+    tonic::spread::coefficientRatio -1.47e-3x 0 27 -40 85
 } -returnCodes error -match glob -result {*is not a number}
 
 # ------------------------------------------------------------------------

@@ -71,23 +71,30 @@ proc ::tonic::spread::rss {values} {
     expr {sqrt($sum)}
 }
 
-# Sample standard deviation of VALUES, relative to their mean
-proc ::tonic::spread::relativeSigma {values} {
-    Values "tonic::spread::relativeSigma" $values
+# Sample standard deviation of VALUES
+proc ::tonic::spread::sigma {values} {
+    Values "tonic::spread::sigma" $values
     set count [llength $values]
     if {$count < 2} {
         return -code error -errorcode {TONIC SPREAD} \
-            "tonic::spread::relativeSigma: one value has no spread"
+            "tonic::spread::sigma: one value has no spread"
     }
     set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    if {$mean == 0} {
-        return -code error -errorcode {TONIC SPREAD} "tonic::spread::relativeSigma: mean is 0"
-    }
     set sum 0.0
     foreach value $values {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
-    expr {sqrt($sum / ($count - 1)) / abs($mean)}
+    expr {sqrt($sum / ($count - 1))}
+}
+
+# The same, relative to the mean
+proc ::tonic::spread::relativeSigma {values} {
+    set spread [sigma $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean == 0} {
+        return -code error -errorcode {TONIC SPREAD} "tonic::spread::relativeSigma: mean is 0"
+    }
+    expr {$spread / abs($mean)}
 }
 
 # Relative change of Gm for one volt on a device's gate, from runs with
@@ -110,14 +117,11 @@ proc ::tonic::spread::sensitivity {plus minus nominal dv} {
     expr {($plus - $minus) / (2.0 * $dv * $nominal)}
 }
 
-# Resistance at TLOW over that at THIGH with a linear coefficient TC1
-proc ::tonic::spread::coefficientRatio {tc1 tlow thigh tnom} {
-    set low [::tonic::hand::resistorFactor $tc1 0 $tnom $tlow]
-    set high [::tonic::hand::resistorFactor $tc1 0 $tnom $thigh]
-    if {$low <= 0 || $high <= 0} {
-        return -code error -errorcode {TONIC SPREAD} \
-            "tonic::spread::coefficientRatio: factor $low or $high is not positive"
-    }
+# Resistance at the colder of TLOW and THIGH over that at the hotter,
+# or the other way round, whichever is over 1
+proc ::tonic::spread::coefficientRatio {tc1 tc2 tnom tlow thigh} {
+    set low [::tonic::hand::resistorFactor $tc1 $tc2 $tnom $tlow]
+    set high [::tonic::hand::resistorFactor $tc1 $tc2 $tnom $thigh]
     expr {max($low, $high) / min($low, $high)}
 }
 
