@@ -1326,7 +1326,7 @@ set cardRatio [tonic::spread::coefficientRatio [dict get $card tc1] [dict get $c
     [dict get $card tnom] -40 85]
 lappend causes [list "Card coefficient [dict get $card tc1]/K by hand, -40 to 85 C" $cardRatio \
     [tonic::spread::codes $cardRatio $meanStep] "hand"]
-cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]]
+cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]
 foreach temp $budgetTemps {
     cause "Process at $temp C" [lmap p $budgetProcesses {string cat ${p}_ $temp}]
 }
