@@ -12,6 +12,14 @@ namespace eval deck {
     # code of the operating point that seeds the extracted runs
     variable seedcode 8
 
+    # Operating points behind Gm are solved to a tighter tolerance than
+    # ngspice's reltol of 1e-3, at which Gm moved by 2e-4 with the path
+    # that Newton took from the nodeset, enough to swap the trimmed code
+    # at a near tie. It costs about one iteration. Transients keep the
+    # default.
+    variable newton {option reltol=1e-5}
+    variable transient {option reltol=1e-3}
+
     # ends of the input common-mode range
     variable vcmrange {0.60 0.70}
 
@@ -40,9 +48,12 @@ namespace eval deck {
     variable slowstep 5u
 }
 
+# A control script or circuit of this folder, with its Newton lines
 proc deck::read {name} {
     variable here
-    readFile [file join $here $name]
+    variable newton
+    variable transient
+    string map [list @NEWTON@ $newton @TRANSIENT@ $transient] [readFile [file join $here $name]]
 }
 
 proc deck::readFile {path} {
@@ -148,9 +159,13 @@ proc deck::inside {nets vdd times} {
     join $lines \n
 }
 
-# inner nets of a .nodeset written by seed
+# inner nets of a .nodeset written by seed, the free ones last
 proc deck::nets {nodeset} {
-    dict keys [values $nodeset]
+    set nets [dict keys [values $nodeset]]
+    if {[regexp -line {^\* left free, set by the trim code: (.*)$} $nodeset -> free]} {
+        lappend nets {*}$free
+    }
+    return $nets
 }
 
 # Start-up in percent of the operating point's bias, judged by the case
@@ -341,7 +356,9 @@ proc deck::stepDrive {} {
 # which is printed as step_final in A.
 proc deck::stepLines {vdd} {
     variable stepStop
-    join [list [steady $vdd] \
+    variable newton
+    variable transient
+    join [list $transient [steady $vdd] \
         "tran 1n [format %g $stepStop] 0 2n" \
         "let rise = i(vo) - i(vo)\[0\]" \
         "let step_final = rise\[length(rise) - 1\]" \
@@ -349,7 +366,7 @@ proc deck::stepLines {vdd} {
         "print step_final" \
         "meas tran step_peak max ratio" \
         "meas tran step_t10 when ratio=0.1 cross=1" \
-        "meas tran step_t90 when ratio=0.9 cross=1"] \n
+        "meas tran step_t90 when ratio=0.9 cross=1" $newton] \n
 }
 
 # Overshoot in percent of the final value, 10-90 % rise time and final
@@ -377,17 +394,19 @@ proc deck::sineDrive {} {
 proc deck::sineLines {vdd} {
     variable sineFrequency
     variable sineSettle
+    variable newton
+    variable transient
     set period [expr {1.0 / $sineFrequency}]
     set fall [expr {($sineSettle - 0.5) * $period}]
     set rise [expr {$sineSettle * $period}]
     set step [format %.6g [expr {$period / 125}]]
-    join [list [steady $vdd] \
+    join [list $transient [steady $vdd] \
         "tran $step [format %.6g [expr {($sineSettle + 0.8) * $period}]] 0 $step" \
         "let output = i(vo) - i(vo)\[0\]" \
         "meas tran sine_in_fall when v(id)=0 fall=1 td=[format %.6g [expr {$fall - 0.05 * $period}]]" \
         "meas tran sine_in_rise when v(id)=0 rise=1 td=[format %.6g [expr {$rise - 0.05 * $period}]]" \
         "meas tran sine_out_fall when output=0 fall=1 td=[format %.6g $fall]" \
-        "meas tran sine_out_rise when output=0 rise=1 td=[format %.6g $rise]"] \n
+        "meas tran sine_out_rise when output=0 rise=1 td=[format %.6g $rise]" $newton] \n
 }
 
 # Lag of the output current behind the sine in degrees, from the mean of
@@ -448,26 +467,41 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
 
     # Direct Newton from the live guess first, so that a cell without its
     # start-up device is still seeded live and judged by its ramps. Source
-    # stepping second, for a false point outside the supply.
+    # stepping second, for a false point outside the supply. The same run
+    # solves the code with every bit flipped, to find the trim logic.
+    set flipped [expr {$seedcode ^ 15}]
     set guess [nodeset [tonic::extracted::spread $sheet vct [values $live]]]
     foreach {attempt mode} {1 {} 2 {option noopiter gminsteps=0}} {
         set lines [list .control {set num_threads=1} {option noacct} $mode [bits $seedcode $vdd] op]
         foreach net $nets {
             lappend lines "print v(xdut.$net)"
         }
+        lappend lines [bits $flipped $vdd] op
+        set k 0
+        foreach net $nets {
+            incr k
+            lappend lines "let flipped$k = v(xdut.$net)" "print flipped$k"
+        }
         lappend lines .endc .end
         set deck "[circuit $header $schematic $vcm $sizes $guess]\n[join $lines \n]"
-        set figures [tonic::spice::run $deck -dir [file join $dir $attempt] \
-            -expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]]
+        set expect [lmap net $nets {string cat v(xdut. [string tolower $net] )}]
+        for {set k 1} {$k <= [llength $nets]} {incr k} {
+            lappend expect flipped$k
+        }
+        set figures [tonic::spice::run $deck -dir [file join $dir $attempt] -expect $expect]
 
         set seeds {}
+        set others {}
         set outside {}
+        set k 0
         foreach net $nets {
+            incr k
             set value [dict get $figures v(xdut.[string tolower $net])]
             if {$value < -0.1 || $value > $vdd + 0.1} {
                 set outside "$net at $value V"
             }
             dict set seeds $net $value
+            dict set others $net [dict get $figures flipped$k]
         }
         if {$outside eq ""} {
             break
@@ -477,7 +511,30 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
         return -code error "seed operating point has $outside, outside the supply, both ways"
     }
 
-    return [nodeset $seeds]
+    set logic [logic $seeds $others $vdd]
+    nodeset [dict remove $seeds {*}$logic] $logic
+}
+
+# Nets of the trim logic: those that move by more than half the supply
+# between two codes whose every bit differs. A .nodeset that holds them
+# at the seed code's levels makes each later code of a run fight its own
+# logic, and the extracted netlist then took 250 to 780 Newton
+# iterations a code with gmin stepping, against about 12 without them.
+proc deck::logic {seeds others vdd} {
+    tonic::numbers "supply" $vdd
+    if {[lsort [dict keys $seeds]] ne [lsort [dict keys $others]]} {
+        return -code error "the two codes' operating points hold different nets:\
+            [lsort [dict keys $seeds]] and [lsort [dict keys $others]]"
+    }
+    set nets {}
+    dict for {net value} $seeds {
+        set other [dict get $others $net]
+        tonic::numbers "voltage of $net" $value $other
+        if {abs($value - $other) > $vdd / 2.0} {
+            lappend nets $net
+        }
+    }
+    return $nets
 }
 
 # The schematic's guess is spread along its resistor chains, because an
@@ -491,7 +548,9 @@ proc deck::values {nodeset} {
     return $values
 }
 
-proc deck::nodeset {values} {
+# .nodeset of VALUES. The nets of FREE are named in a comment line, so
+# that the checks of every inner net still find them.
+proc deck::nodeset {values {free {}}} {
     set words {}
     dict for {net value} $values {
         lappend words "v(xdut.$net)=$value"
@@ -499,6 +558,9 @@ proc deck::nodeset {values} {
     set text ".nodeset"
     for {set k 0} {$k < [llength $words]} {incr k 6} {
         append text "\n+ [join [lrange $words $k $k+5]]"
+    }
+    if {[llength $free]} {
+        append text "\n* left free, set by the trim code: [join $free]"
     }
     return $text
 }

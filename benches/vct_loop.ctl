@@ -3,6 +3,7 @@
 .control
 set num_threads=1
 option noacct
+@NEWTON@
 @OPMODE@
 @BITS@
 

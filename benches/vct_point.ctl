@@ -2,6 +2,7 @@
 .control
 set num_threads=1
 option noacct
+@NEWTON@
 
 * by source stepping where the table solved the code again
 @OPMODE@
@@ -52,6 +53,7 @@ alter Vcm dc = @VCM@
 * with steps ten times shorter, and the count of such runs is printed.
 set fastretry = 0
 set slowretry = 0
+@TRANSIENT@
 option method=gear
 tran @FASTSTEP@ 100u uic
 @FASTCHECK@

@@ -2,6 +2,7 @@
 .control
 set num_threads=1
 option noacct
+@NEWTON@
 
 * Direct Newton can end on a false operating point with tens of volts
 * across one short res_xhigh_po unit. A code whose Gm does not rise, or

@@ -4,6 +4,7 @@
 .control
 set num_threads=1
 option noacct
+@NEWTON@
 
 * a point off the walk's direction, or outside 0 to 1 mS, is solved again
 * by source stepping, as in vct_table.ctl

@@ -81,6 +81,73 @@ test deck-2.5 {nets of a nodeset} -body {
     deck::nets ".nodeset v(xdut.vc2r)=1.4 v(xdut.p1)=0.9\n+ v(xdut.sbot)=1.2"
 } -result {vc2r p1 sbot}
 
+test deck-2.9 {nets left free are named after the nodeset and counted as nets} -body {
+    set text [deck::nodeset {vc2r 1.4 p1 0.9} {trimb0 trimb3}]
+    list $text [deck::nets $text]
+} -result [list ".nodeset\n+ v(xdut.vc2r)=1.4 v(xdut.p1)=0.9\n* left free, set by the trim code: trimb0 trimb3" \
+    {vc2r p1 trimb0 trimb3}]
+
+test deck-2.10 {a nodeset without free nets has no comment} -body {
+    deck::nodeset {vc2r 1.4}
+} -result ".nodeset\n+ v(xdut.vc2r)=1.4"
+
+# At 1.8 V a net that moves by more than 0.9 V between the two codes is
+# trim logic.
+test deck-2.11 {a net just over half the supply apart is logic, rising} -body {
+    deck::logic {a 0.0 b 0.5 c 1.2} {a 0.901 b 0.52 c 1.19} 1.8
+} -result a
+
+test deck-2.12 {a net just over half the supply apart is logic, falling} -body {
+    deck::logic {a 0.901 b 0.52 c 1.19} {a 0.0 b 0.5 c 1.2} 1.8
+} -result a
+
+test deck-2.13 {a net just under half the supply apart is not} -body {
+    deck::logic {a 0.0 b 1.8} {a 0.899 b 0.901} 1.8
+} -result {}
+
+test deck-2.14 {every flipped net is named} -body {
+    deck::logic {t0 1.8 t1 0.0 g 0.3} {t0 0.0 t1 1.8 g 0.31} 1.8
+} -result {t0 t1}
+
+test deck-2.15 {operating points of different nets fail} -body {
+    deck::logic {a 0.0 b 1.8} {a 1.8 c 0.0} 1.8
+} -returnCodes error -result {the two codes' operating points hold different nets: a b and a c}
+
+test deck-2.16 {a garbled voltage fails} -body {
+    deck::logic {a 0.0 b 1.8} {a 1.8 b 1.8v} 1.8
+} -returnCodes error -result {voltage of b: "1.8v" is not a number}
+
+test deck-2.17 {a missing supply fails} -body {
+    deck::logic {a 0.0} {a 1.8} {}
+} -returnCodes error -result {supply: "" is not a number}
+
+# Line number of the first line of TEXT that matches PATTERN, or -1
+proc firstLine {text pattern} {
+    set k 0
+    foreach line [split $text \n] {
+        if {[regexp $pattern [string trim $line]]} {
+            return $k
+        }
+        incr k
+    }
+    return -1
+}
+
+test deck-2.18 {every control script tightens Newton before its first analysis} -body {
+    lmap name {vct_table.ctl vct_walk.ctl vct_point.ctl vct_loop.ctl} {
+        set text [deck::read $name]
+        set tight [firstLine $text {^option reltol=1e-5$}]
+        expr {$tight >= 0 && $tight < [firstLine $text {^(op|ac|dc|tran)( |$)}]}
+    }
+} -result {1 1 1 1}
+
+test deck-2.19 {the point deck's ramps run at ngspice's default tolerance} -body {
+    set text [deck::read vct_point.ctl]
+    set default [firstLine $text {^option reltol=1e-3$}]
+    list [expr {$default > [firstLine $text {^op$}]}] [expr {$default < [firstLine $text {^tran }]}] \
+        [regexp {@NEWTON@|@TRANSIENT@} $text]
+} -result {1 1 0}
+
 # The node reads half of the source, so a source of 3.86 V leaves 1.911 V
 # at 99 us and 3.82 V leaves 1.891 V. At -0.3 V the node is at -0.06 V at
 # 40 us and -0.149 V at 99 us.
@@ -338,8 +405,8 @@ test deck-7.10 {a garbled Gm fails} -body {
 
 test deck-7.11 {the step starts from the operating point with steady supplies} -body {
     set lines [split [deck::stepLines 1.71] \n]
-    list [deck::stepDrive] [lrange $lines 0 2]
-} -result {{pwl(0 0 1e-07 0 1.01e-07 0.02)} {{alter @vdd[pwl] = [ 0 1.71 1 1.71 ]} {alter @ven[pwl] = [ 0 1.71 1 1.71 ]} {tran 1n 8e-07 0 2n}}}
+    list [deck::stepDrive] [lrange $lines 0 3] [lindex $lines end]
+} -result {{pwl(0 0 1e-07 0 1.01e-07 0.02)} {{option reltol=1e-3} {alter @vdd[pwl] = [ 0 1.71 1 1.71 ]} {alter @ven[pwl] = [ 0 1.71 1 1.71 ]} {tran 1n 8e-07 0 2n}} {option reltol=1e-5}}
 
 # One pole of 50 ns: no overshoot and a rise time of ln 9 x 50 ns.
 test deck-7.12 {step lines in ngspice, one pole} -body {
