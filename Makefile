@@ -5,11 +5,11 @@
 TONIC   = tclsh tcl/run.tcl
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff run
-JOBS    = 2
+JOBS    = $(shell nproc)
 
 KIT_SKY130 = designs/sky130A/vct.sizes xschem/sky130A/vct.net.tcl
 
-.PHONY: all build test signoff report crossings clean
+.PHONY: all build test signoff check report crossings clean
 
 all: signoff
 
@@ -44,12 +44,16 @@ test:
 signoff: build
 	$(SIGNOFF) signoff/vct_sky130.toml
 
-# headroom, current budget and loop of the drawn cell, and the own
-# extraction against signoff's full one
+# headroom, current budget and loop of the drawn cell, which CI runs
+check: build
+	tclsh benches/sizing.tcl -jobs $(JOBS) check build/pex/vct.spice build/sizing_check.rst
+
+# the same with the study: trim steps over temperature, the hand window,
+# the own extraction against signoff's full one and the spread budget
 report: build
 	rm -rf build/extracted_full
 	signoff extract signoff/vct_sky130.toml vct -D extracted= --to build/extracted_full
-	tclsh benches/sizing.tcl -jobs $(JOBS) build/pex/vct.spice build/extracted_full/vct.spice doc/sizing_sky130.rst
+	tclsh benches/sizing.tcl -jobs $(JOBS) study build/pex/vct.spice build/extracted_full/vct.spice doc/sizing_sky130.rst
 
 # extremes of the ranges outside the sign-off corners, one signoff sim a crossing
 # CROSSINGS="NAME ..." runs only those, CROSSINGS_REPORT=build/FILE writes elsewhere

@@ -2,13 +2,17 @@
 # sizing.tcl    SKY130 VCT headroom and current budget report
 # ------------------------------------------------------------------------
 
-# tclsh benches/sizing.tcl ?-jobs N? NETLIST FULL REPORT
+# tclsh benches/sizing.tcl ?-jobs N? check NETLIST REPORT
+# tclsh benches/sizing.tcl ?-jobs N? study NETLIST FULL REPORT
 #
 # NETLIST is the cell as sign-off simulates it (build/pex/vct.spice), and
 # FULL is signoff's own extraction of the same layout with the supply
 # meshes, which section 8 compares with it. REPORT is the .rst written.
-# Every corner of the locked limits file is run. The runs are split into
-# tasks, each a child tclsh given -task, N at a time.
+# The check runs every corner of the locked limits file and writes
+# sections 1 to 5, whose limits fail CI. The study adds the trim steps
+# over temperature, the hand window, the comparison with FULL and the
+# spread budget. The runs are split into tasks, each a child tclsh given
+# -task, N at a time.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -23,7 +27,8 @@ proc fail {message} {
     exit 1
 }
 
-set usage "usage: tclsh benches/sizing.tcl ?-jobs N? NETLIST FULL REPORT"
+set usage "usage: tclsh benches/sizing.tcl ?-jobs N? check NETLIST REPORT\n\
+       tclsh benches/sizing.tcl ?-jobs N? study NETLIST FULL REPORT"
 set jobs 2
 set task {}
 set words {}
@@ -48,8 +53,13 @@ if {[llength $task] == 2} {
         fail "usage: tclsh benches/sizing.tcl -task KIND NAME NETLIST RESULT"
     }
     lassign $words netlist result
-} elseif {[llength $task] == 0 && [llength $words] == 3} {
-    lassign $words netlist full report
+} elseif {[llength $task] == 0 && [lindex $words 0] eq "check" && [llength $words] == 3} {
+    set study 0
+    lassign $words - netlist report
+    set report [file normalize $report]
+} elseif {[llength $task] == 0 && [lindex $words 0] eq "study" && [llength $words] == 4} {
+    set study 1
+    lassign $words - netlist full report
     set full [file normalize $full]
     set report [file normalize $report]
 } else {
@@ -188,7 +198,7 @@ proc headroomLines {tag} {
 # there over the output and input ranges, the step or sine of corner
 # NAME, then the top code at each output voltage.
 proc pointControl {name code vdd opmode} {
-    set lines [list .control {set num_threads=1} {option noacct} $opmode \
+    set lines [list .control {set num_threads=1} {option noacct} $deck::newton $opmode \
         [deck::bits $code $vdd] op]
     lappend lines "let idd = -i(vdd)"
     lappend lines "let runit = 0.1 / -i(vru)"
@@ -470,7 +480,7 @@ proc compareTask {name which} {
 
     # output current with no input, where an IR drop on the supplies
     # would show as offset
-    set control [list .control {set num_threads=1} {option noacct} $opmode [deck::bits $code $vdd] \
+    set control [list .control {set num_threads=1} {option noacct} $deck::newton $opmode [deck::bits $code $vdd] \
         op {let iout = i(vo)} {print iout} .endc .end]
     set rest [tonic::spice::run "$circuit\n[join $control \n]" -dir [file join $dir offset] -expect iout]
 
@@ -550,7 +560,7 @@ proc sensitivityTask {} {
     puts $channel $text
     close $channel
 
-    set lines [list .control {set num_threads=1} {option noacct} [deck::opmode $run $budgetCode] \
+    set lines [list .control {set num_threads=1} {option noacct} $deck::newton [deck::opmode $run $budgetCode] \
         [deck::bits $budgetCode $vdd]]
     set count [llength $budgetDevices]
     for {set k 1} {$k <= $count} {incr k} {
@@ -606,7 +616,7 @@ proc sensitivityTask {} {
             }
             lappend prints "print vgs_$name"
         }
-        lappend deck .control {set num_threads=1} {option noacct} op {*}$prints .endc .end
+        lappend deck .control {set num_threads=1} {option noacct} $deck::newton op {*}$prints .endc .end
         set result [tonic::spice::run [join $deck \n] \
             -dir [file join $dir threshold $sample] \
             -expect [lmap device $budgetDevices {string cat vgs_ [string tolower $device]}]]
@@ -630,7 +640,7 @@ proc samplesTask {} {
     set nodeset [seed $corner $header $dir]
     set base [deck::readFile $header]
     set codes [list [expr {$budgetCode - 1}] $budgetCode [expr {$budgetCode + 1}]]
-    set lines [list .control {set num_threads=1} {option noacct}]
+    set lines [list .control {set num_threads=1} {option noacct} $deck::newton]
     foreach code $codes {
         lappend lines [deck::bits $code $vdd] op [gmLines gm_$code]
     }
@@ -689,27 +699,33 @@ if {[llength $task] == 2} {
 # Both netlists must match the net table before any run starts.
 file delete -force $runs
 file mkdir $runs
-cell $full
+if {$study} {
+    cell $full
+}
 cell $netlist
 
 # longest first: signoff's full netlist is the slowest to solve
 set waiting {}
-foreach name {tt ss_cold} {
-    lappend waiting [list full $name $full]
+if {$study} {
+    foreach name {tt ss_cold} {
+        lappend waiting [list full $name $full]
+    }
 }
 foreach corner $corners {
     lappend waiting [list corner [dict get $corner name] $netlist]
 }
-foreach temp {-40 27 85} {
-    lappend waiting [list steps $temp $netlist]
-}
-lappend waiting [list check window $netlist]
-lappend waiting [list sensitivity tt $netlist] [list samples tt $netlist]
-foreach name {tt ss_cold} {
-    lappend waiting [list own $name $netlist]
-}
-foreach name [dict keys [budgetRuns]] {
-    lappend waiting [list spread $name $netlist]
+if {$study} {
+    foreach temp {-40 27 85} {
+        lappend waiting [list steps $temp $netlist]
+    }
+    lappend waiting [list check window $netlist]
+    lappend waiting [list sensitivity tt $netlist] [list samples tt $netlist]
+    foreach name {tt ss_cold} {
+        lappend waiting [list own $name $netlist]
+    }
+    foreach name [dict keys [budgetRuns]] {
+        lappend waiting [list spread $name $netlist]
+    }
 }
 
 set running 0
@@ -774,26 +790,28 @@ foreach corner $corners {
     set name [dict get $corner name]
     dict set results $name $outcome(corner,$name)
 }
-set steps {}
-set unit {}
-foreach temp {-40 27 85} {
-    dict set steps $temp [dict get $outcome(steps,$temp) gms]
-    dict set unit $temp [dict get $outcome(steps,$temp) resistance]
-}
-
-# The hand coefficient below is added to runs that leave the body's
-# coefficient out, so the unit must read the same at every temperature.
-dict for {temp resistance} $unit {
-    if {abs($resistance / [dict get $unit 27] - 1.0) > 0.01} {
-        fail "string unit reads $resistance ohm at $temp C against [dict get $unit 27] at 27 C,\
-            the runs apply a temperature coefficient and the hand window would count it twice"
+if {$study} {
+    set steps {}
+    set unit {}
+    foreach temp {-40 27 85} {
+        dict set steps $temp [dict get $outcome(steps,$temp) gms]
+        dict set unit $temp [dict get $outcome(steps,$temp) resistance]
     }
-}
 
-# The 27 C run repeats the tt corner, so its table must agree.
-foreach first [dict get $results tt gms] second [dict get $steps 27] {
-    if {abs($first - $second) > 1e-3 * abs($first)} {
-        fail "tt table differs between runs: $first and $second"
+    # The hand coefficient below is added to runs that leave the body's
+    # coefficient out, so the unit must read the same at every temperature.
+    dict for {temp resistance} $unit {
+        if {abs($resistance / [dict get $unit 27] - 1.0) > 0.01} {
+            fail "string unit reads $resistance ohm at $temp C against [dict get $unit 27] at 27 C,\
+                the runs apply a temperature coefficient and the hand window would count it twice"
+        }
+    }
+
+    # The 27 C run repeats the tt corner, so its table must agree.
+    foreach first [dict get $results tt gms] second [dict get $steps 27] {
+        if {abs($first - $second) > 1e-3 * abs($first)} {
+            fail "tt table differs between runs: $first and $second"
+        }
     }
 }
 
@@ -851,65 +869,170 @@ judge {
         [dict get $results $sineCorner transient lag] $sineCorner $lagAgree
 }
 
-# ------------------------------------------------------------------------
-# Window with the model card's coefficient
-# ------------------------------------------------------------------------
+# The study: the hand window, the own extraction against signoff's and
+# the spread budget
+if {$study} {
+    # Window with the model card's coefficient
 
-# The window with longer units must follow one over the resistance that
-# the unit then reads.
-set longGms [dict get $outcome(check,window) gms]
-set ratio [expr {[dict get $outcome(check,window) resistance] / [dict get $unit $checkTemp]}]
-lassign [tonic::trim::window [dict get $steps $checkTemp]] baseLow baseHigh
-lassign [tonic::trim::window $longGms] longLow longHigh
-foreach {base long} [list $baseLow $longLow $baseHigh $longHigh] {
-    set hand [expr {$base / $ratio}]
-    if {abs($long / $hand - 1.0) > 0.05} {
-        fail "hand check: Gm $long with longer units, [format %.4g $hand] by hand"
-    }
-}
-
-# ------------------------------------------------------------------------
-# Own extraction against signoff's
-# ------------------------------------------------------------------------
-
-# Relative difference in percent, and whether it is over the limit
-set agree 0.5
-proc apart {own full} {
-    expr {100.0 * ($own - $full) / $full}
-}
-set compared {}
-set misses {}
-foreach name {tt ss_cold} {
-    set own $outcome(own,$name)
-    set other $outcome(full,$name)
-    set rows {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend rows [list "Gm at code $code (uS)" [lindex [dict get $own gms] $code] \
-            [lindex [dict get $other gms] $code] 1e6]
-    }
-    lappend rows [list "Supply current (uA)" [dict get $own idd] [dict get $other idd] 1e6]
-    lappend rows [list "Start-up (%)" [dict get $own startup] [dict get $other startup] 1]
-    lappend rows [list "Phase margin in antiphase (deg)" [dict get $own loop dm_pm] [dict get $other loop dm_pm] 1]
-    lappend rows [list "Phase margin in phase (deg)" [dict get $own loop cm_pm] [dict get $other loop cm_pm] 1]
-    foreach row $rows {
-        lassign $row label one two scale
-        if {abs([apart $one $two]) > $agree} {
-            lappend misses "$name, $label: [format %.4g [apart $one $two]] %"
+    # The window with longer units must follow one over the resistance that
+    # the unit then reads.
+    set longGms [dict get $outcome(check,window) gms]
+    set ratio [expr {[dict get $outcome(check,window) resistance] / [dict get $unit $checkTemp]}]
+    lassign [tonic::trim::window [dict get $steps $checkTemp]] baseLow baseHigh
+    lassign [tonic::trim::window $longGms] longLow longHigh
+    foreach {base long} [list $baseLow $longLow $baseHigh $longHigh] {
+        set hand [expr {$base / $ratio}]
+        if {abs($long / $hand - 1.0) > 0.05} {
+            fail "hand check: Gm $long with longer units, [format %.4g $hand] by hand"
         }
     }
-    dict set compared $name $rows
-}
-if {[llength $misses]} {
-    fail "own extraction differs from signoff's by more than $agree %:\n  [join $misses "\n  "]"
-}
 
-# fine and coarse segments
-set fine {}
-set coarse {}
-set k 0
-foreach count [sizes string] {
-    if {$count == 1} {lappend fine $k} else {lappend coarse $k}
-    incr k
+    # Own extraction against signoff's
+
+    # Relative difference in percent, and whether it is over the limit
+    set agree 0.5
+    proc apart {own full} {
+        expr {100.0 * ($own - $full) / $full}
+    }
+    set compared {}
+    set misses {}
+    foreach name {tt ss_cold} {
+        set own $outcome(own,$name)
+        set other $outcome(full,$name)
+        set rows {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend rows [list "Gm at code $code (uS)" [lindex [dict get $own gms] $code] \
+                [lindex [dict get $other gms] $code] 1e6]
+        }
+        lappend rows [list "Supply current (uA)" [dict get $own idd] [dict get $other idd] 1e6]
+        lappend rows [list "Start-up (%)" [dict get $own startup] [dict get $other startup] 1]
+        lappend rows [list "Phase margin in antiphase (deg)" [dict get $own loop dm_pm] [dict get $other loop dm_pm] 1]
+        lappend rows [list "Phase margin in phase (deg)" [dict get $own loop cm_pm] [dict get $other loop cm_pm] 1]
+        foreach row $rows {
+            lassign $row label one two scale
+            if {abs([apart $one $two]) > $agree} {
+                lappend misses "$name, $label: [format %.4g [apart $one $two]] %"
+            }
+        }
+        dict set compared $name $rows
+    }
+    if {[llength $misses]} {
+        fail "own extraction differs from signoff's by more than $agree %:\n  [join $misses "\n  "]"
+    }
+
+    # fine and coarse segments
+    set fine {}
+    set coarse {}
+    set k 0
+    foreach count [sizes string] {
+        if {$count == 1} {lappend fine $k} else {lappend coarse $k}
+        incr k
+    }
+
+    # Spread budget
+
+    set budgetRow vct_sky130:spec:gm_trimmed_mc
+    set spreadGm {}
+    foreach name [dict keys [budgetRuns]] {
+        dict set spreadGm $name [lindex [dict get $outcome(spread,$name) gms] $budgetCode]
+    }
+    set ttGms [dict get $results tt gms]
+    # The tap below segment k is code 15 - (k + 1), so the fine codes are
+    # counted down from the first fine segment's lower tap.
+    set codeHigh [expr {15 - [lindex $fine 0]}]
+    set codeLow [expr {15 - [lindex $fine end] - 1}]
+    set meanStep [tonic::spread::meanStep $ttGms $codeLow $codeHigh]
+    set fineSteps [expr {$codeHigh - $codeLow}]
+    set capacity [tonic::spread::codes [expr {pow(1.05, $fineSteps)}] $meanStep]
+
+    proc budgetPick {names} {
+        lmap name $names {dict get $::spreadGm $name}
+    }
+    proc extremes {names} {
+        set least [lindex $names 0]
+        set most $least
+        foreach name $names {
+            if {[dict get $::spreadGm $name] < [dict get $::spreadGm $least]} {set least $name}
+            if {[dict get $::spreadGm $name] > [dict get $::spreadGm $most]} {set most $name}
+        }
+        list $least $most
+    }
+    set causes {}
+    proc cause {label names} {
+        set ratio [tonic::spread::ratio [budgetPick $names]]
+        lassign [extremes $names] least most
+        lappend ::causes [list $label $ratio [tonic::spread::codes $ratio $::meanStep] \
+            "$least [us [dict get $::spreadGm $least]], $most [us [dict get $::spreadGm $most]]"]
+        return $ratio
+    }
+    set rResistor [cause "Resistor corner (tt, 27 C)" {res_low tt_27 res_high}]
+
+    # Gm goes as one over the bias resistor, so the resistor corner's ratio
+    # must follow the unit's resistance, with the high resistor low in Gm.
+    set unitHigh [dict get $outcome(spread,res_high) resistance]
+    set unitLow [dict get $outcome(spread,res_low) resistance]
+    set unitRatio [expr {$unitHigh / $unitLow}]
+    set gmRatio [expr {[dict get $spreadGm res_low] / [dict get $spreadGm res_high]}]
+    if {$gmRatio < 1 || abs($gmRatio / $unitRatio - 1.0) > 0.1} {
+        lappend missed [format "resistor corner: Gm ratio %.3f, the unit's resistance %.3f" $gmRatio $unitRatio]
+    }
+    set handRatio [tonic::spread::coefficientRatio -1.47e-3 0 27 -40 85]
+    lappend causes [list "Resistor coefficient -1.47e-3/K by hand, -40 to 85 C" $handRatio \
+        [tonic::spread::codes $handRatio $meanStep] "hand"]
+    set cardRatio [tonic::spread::coefficientRatio [dict get $card tc1] [dict get $card tc2] \
+        [dict get $card tnom] -40 85]
+    lappend causes [list "Card coefficient [dict get $card tc1]/K by hand, -40 to 85 C" $cardRatio \
+        [tonic::spread::codes $cardRatio $meanStep] "hand"]
+    cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]
+    foreach temp $budgetTemps {
+        cause "Process at $temp C" [lmap p $budgetProcesses {string cat ${p}_ $temp}]
+    }
+    set together {}
+    foreach process $budgetProcesses {
+        foreach temp $budgetTemps {
+            lappend together ${process}_$temp
+        }
+    }
+    set rTogether [cause "Process and temperature together" $together]
+    set rSupply [cause "Supply (tt, 27 C)" [list vdd_[lindex $budgetSupplies 0] tt_27 vdd_[lindex $budgetSupplies 1]]]
+
+    # mismatch, one device at a time
+    set sens $outcome(sensitivity,tt)
+    set sensFigures [dict get $sens figures]
+    set gm0 [dict get $sensFigures gm0]
+    if {abs($gm0 / [lindex [dict get $sens gms] $budgetCode] - 1.0) > 1e-3} {
+        fail "sensitivity run: Gm $gm0 at code $budgetCode, the table gives [lindex [dict get $sens gms] $budgetCode]"
+    }
+    set mismatchRows {}
+    set sigmas {}
+    foreach device $budgetDevices {
+        set name [string tolower $device]
+        set perVolt [tonic::spread::sensitivity [dict get $sensFigures gm_plus_$name] \
+            [dict get $sensFigures gm_minus_$name] $gm0 $budgetShift]
+        set sigmaVt [tonic::spread::sigma [dict get $sens volts $name]]
+        set sigma [expr {abs($perVolt) * $sigmaVt}]
+        lappend sigmas $sigma
+        lassign [tonic::sizes::device $sizes $device] width length nf
+        lappend mismatchRows [list $device "$width/$length" [format %.3f [expr {[dict get $sensFigures id_$name] * 1e6}]] \
+            [format %.2f [expr {$sigmaVt * 1e3}]] [format %+.3f [expr {$perVolt / 1e3 * 100}]] \
+            [format %.2f [expr {$sigma * 100}]] [format %.2f [tonic::spread::codes [expr {1 + $sigma}] $meanStep]]]
+    }
+    set sigmaRss [tonic::spread::rss $sigmas]
+    set sigmaCell [tonic::spread::relativeSigma [dict get $outcome(samples,tt) gms]]
+    set apartBy [expr {max($sigmaRss, $sigmaCell) / min($sigmaRss, $sigmaCell)}]
+    if {$apartBy > $budgetAgree} {
+        lappend missed [format "mismatch budget: %.2f %% by device, %.2f %% from whole-cell samples" \
+            [expr {$sigmaRss * 100}] [expr {$sigmaCell * 100}]]
+    }
+    set sigmaCodes [tonic::spread::codes [expr {1 + $sigmaCell}] $meanStep]
+    set cornerCodes [expr {[tonic::spread::codes $rResistor $meanStep] + [tonic::spread::codes $handRatio $meanStep] \
+        + [tonic::spread::codes $rTogether $meanStep] + [tonic::spread::codes $rSupply $meanStep]}]
+    set totalCodes [expr {$cornerCodes + 6.0 * $sigmaCodes}]
+    set fits [expr {$totalCodes <= $capacity}]
+    if {!$fits && ![deck::pending [file join [tonic::root] signoff pending] $budgetRow]} {
+        lappend missed [format "spread budget %.1f codes against %.1f, and %s is not on signoff/pending" \
+            $totalCodes $capacity $budgetRow]
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -923,9 +1046,19 @@ proc mv {value} {format %.0f [expr {$value * 1e3}]}
 set commit [report::commit $root]
 
 set text {}
-lappend text "==========================" "SKY130 VCT sizing report" "==========================" ""
-lappend text "This file is generated by benches/sizing.tcl (make report) and is not" \
-    "edited by hand." ""
+if {$study} {
+    lappend text "==========================" "SKY130 VCT sizing report" "==========================" ""
+    lappend text "This file is generated by benches/sizing.tcl (make report) and is not" \
+        "edited by hand." ""
+} else {
+    lappend text "=========================" "SKY130 VCT sizing check" "=========================" ""
+    lappend text "This file is generated by benches/sizing.tcl in CI. It holds sections" \
+        "1 to 5 of the sizing report, whose limits fail CI. The study of" \
+        "sections 6 to 9 (the trim steps over temperature, the window with the" \
+        "model card's coefficient, the comparison with signoff's full" \
+        "extraction and the spread budget) is run by make report and committed" \
+        "in doc/sizing_sky130.rst." ""
+}
 
 proc relative {path} {
     string map [list $::root/ ""] $path
@@ -934,20 +1067,26 @@ proc relative {path} {
 lappend text "1 Run" "=====" ""
 lappend text "The figures below come from one run of benches/sizing.tcl on the" \
     "netlist that sign-off simulates, the project's own RC extraction of the" \
-    "drawn layout with vdd and vss lumped (make build). Section 8 compares" \
-    "it with the netlist that ``signoff extract`` writes with the supply" \
-    "meshes. Each corner has its own model header, written from the sections" \
+    "drawn layout with vdd and vss lumped (make build)."
+if {$study} {
+    lappend text "Section 8 compares it with the netlist that ``signoff extract``" \
+        "writes with the supply meshes."
+}
+lappend text "Each corner has its own model header, written from the sections" \
     "of the kit's combined library named by the corner's process, resistor" \
     "and capacitor corner. The run is identified in the following table." ""
-lappend text [report::table "20 60" {Item Value} [list \
-    [list Commit $commit] \
-    [list "Extracted netlist" "[relative $netlist], sha1 [report::digest $netlist]"] \
-    [list "Full extraction" "[relative $full], sha1 [report::digest $full]"] \
+set items [list [list Commit $commit] \
+    [list "Extracted netlist" "[relative $netlist], sha1 [report::digest $netlist]"]]
+if {$study} {
+    lappend items [list "Full extraction" "[relative $full], sha1 [report::digest $full]"]
+}
+lappend items \
     [list Sizes "designs/sky130A/vct.sizes, sha1 [report::digest [tonic::sizes::path vct]]"] \
     [list "Run folders" "build/sizing/CORNER/seed, table, point and loop"] \
     [list Tasks "[llength [array names outcome]], $jobs at a time, [format %.0f $wall] s"] \
     [list Result [expr {[llength $missed] ? "failed, [llength $missed] limits or cross-checks missed" : "passed"}]] \
-    [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]]] ""
+    [list Date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+lappend text [report::table "20 60" {Item Value} $items] ""
 if {[llength $missed]} {
     lappend text "The run failed on the limits and cross-checks listed below, and" \
         "its figures are given as they were read." ""
@@ -1176,262 +1315,157 @@ lappend text [report::table "12 6 10 10 12 12 10 10 12 12" [list Corner Code "Ov
     "Antiphase unity gain (MHz)" "Antiphase margin (deg)" \
     "Second-order overshoot (%)" "Second-order rise time (ns)"] $rows] ""
 
-lappend text "6 Trim steps over temperature" "=============================" ""
-lappend text "The bias resistor and the trim string are made of one resistor unit," \
-    "so each step, which follows the ratio of the string's resistance to the" \
-    "bias resistor's, should hold over temperature. The following table gives" \
-    "the largest fine and coarse step and the window at the tt process and" \
-    "[dict get $nominal vdd] V. The run at 27 C repeats the tt table of" \
-    "section 2 and fails where the two differ by more than 0.1 %." ""
-set rows {}
-dict for {temp gms} $steps {
-    lassign [tonic::trim::window $gms] low high
-    lappend rows [list "$temp C" [format %.2f [tonic::trim::largestStep $gms $fine]] \
-        [format %.2f [tonic::trim::largestStep $gms $coarse]] [us $low] [us $high]]
-}
-lappend text [report::table "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
-    "Largest coarse step (%)" "Lowest (uS)" "Highest (uS)"] $rows] ""
-
-lappend text "The unit reads [format %.2f [expr {[dict get $unit -40] / 1e3}]]," \
-    "[format %.2f [expr {[dict get $unit 27] / 1e3}]] and" \
-    "[format %.2f [expr {[dict get $unit 85] / 1e3}]] kohm at -40, 27 and 85 C in these" \
-    "runs, so the body's temperature coefficient is not applied (section 7)." ""
-
-lappend text "7 Window with the model card's coefficient" "==========================================" ""
-lappend text "The kit's combined library gives the body of res_xhigh_po a card with" \
-    "tc1 = [dict get $card tc1]/K and tc2 = [dict get $card tc2]/K2 at [dict get $card tnom] C," \
-    "which ngspice does not apply. Because the untrimmed Gm goes as one over" \
-    "the bias resistor and every step keeps its ratio, the window with the" \
-    "card applied by hand is the simulated window divided by" \
-    "1 + tc1 (T - [dict get $card tnom]) + tc2 (T - [dict get $card tnom])^2. The heads, about 1.5 % of" \
-    "a unit, are scaled with the body. The following table gives both" \
-    "windows at every corner." ""
-set rows {}
-dict for {name result} $results {
-    set temp [dict get $result corner temp]
-    set factor [cardFactor $temp]
-    lassign [tonic::trim::window [dict get $result gms]] low high
-    lassign [tonic::hand::scaleGm [list $low $high] $factor] handLow handHigh
-    lappend rows [list $name $temp [format %.4f $factor] [us $low] [us $high] [us $handLow] [us $handHigh]]
-}
-lappend text [report::table "14 10 10 12 12 12 12" [list Corner "Temperature (C)" \
-    "Resistance factor" "Lowest (uS)" "Highest (uS)" "Lowest by hand (uS)" \
-    "Highest by hand (uS)"] $rows] ""
-lappend text "The hand scaling is checked by a second simulation at tt and $checkTemp C," \
-    "in which every unit of the bias resistor and the string is lengthened" \
-    "from $length to $longer um. The unit then reads [format %.4f $ratio] times its" \
-    "resistance, and the run fails where the window differs from the one" \
-    "scaled by hand by more than 5 %. The results are given in the" \
-    "following table." ""
-lappend text [report::table "20 14 14 14" [list Window "Simulated (uS)" "Longer units (uS)" \
-    "By hand (uS)"] [list \
-    [list Lowest [us $baseLow] [us $longLow] [us [expr {$baseLow / $ratio}]]] \
-    [list Highest [us $baseHigh] [us $longHigh] [us [expr {$baseHigh / $ratio}]]]]] ""
-
-lappend text "8 Own extraction against signoff's" "==================================" ""
-lappend text "Sign-off simulates the project's own RC extraction (layout/extract.tcl" \
-    "and tonic::pex). It keeps Magic's wire networks on every signal net," \
-    "reduced exactly where that does not fill in the matrix, and all of" \
-    "Magic's capacitance, but lumps vdd and vss, whose meshes made most of" \
-    "the solver's fill-in. The figures that sign-off reads are run again on" \
-    "the netlist that ``signoff extract`` writes with the supply meshes, at" \
-    "tt and ss_cold with the code trimmed on each netlist, and the run fails" \
-    "where any of them differs by more than $agree %. CMRR and the port" \
-    "capacitances are left out, because their 14 operating points take" \
-    "about two minutes on the full extraction. The output current with" \
-    "no input is given as well, because an IR drop on the supplies would" \
-    "show there first, and it is not judged. The two runs are identified in" \
-    "the following table." ""
-lappend text [report::table "20 60" {Netlist Runs} [list \
-    [list "[relative $netlist]" "build/sizing/compare_CORNER_own"] \
-    [list "[relative $full]" "build/sizing/compare_CORNER_full"]]] ""
-foreach name {tt ss_cold} {
-    lappend text "The figures at $name are given in the following table." ""
+if {$study} {
+    lappend text "6 Trim steps over temperature" "=============================" ""
+    lappend text "The bias resistor and the trim string are made of one resistor unit," \
+        "so each step, which follows the ratio of the string's resistance to the" \
+        "bias resistor's, should hold over temperature. The following table gives" \
+        "the largest fine and coarse step and the window at the tt process and" \
+        "[dict get $nominal vdd] V. The run at 27 C repeats the tt table of" \
+        "section 2 and fails where the two differ by more than 0.1 %." ""
     set rows {}
-    foreach row [dict get $compared $name] {
-        lassign $row label one two scale
-        lappend rows [list $label [format %.4f [expr {$one * $scale}]] \
-            [format %.4f [expr {$two * $scale}]] [format %+.3f [apart $one $two]]]
+    dict for {temp gms} $steps {
+        lassign [tonic::trim::window $gms] low high
+        lappend rows [list "$temp C" [format %.2f [tonic::trim::largestStep $gms $fine]] \
+            [format %.2f [tonic::trim::largestStep $gms $coarse]] [us $low] [us $high]]
     }
-    foreach which {own full} {
-        set outcome_$which $outcome($which,$name)
+    lappend text [report::table "14 16 16 14 14" [list Temperature "Largest fine step (%)" \
+        "Largest coarse step (%)" "Lowest (uS)" "Highest (uS)"] $rows] ""
+
+    lappend text "The unit reads [format %.2f [expr {[dict get $unit -40] / 1e3}]]," \
+        "[format %.2f [expr {[dict get $unit 27] / 1e3}]] and" \
+        "[format %.2f [expr {[dict get $unit 85] / 1e3}]] kohm at -40, 27 and 85 C in these" \
+        "runs, so the body's temperature coefficient is not applied (section 7)." ""
+
+    lappend text "7 Window with the model card's coefficient" "==========================================" ""
+    lappend text "The kit's combined library gives the body of res_xhigh_po a card with" \
+        "tc1 = [dict get $card tc1]/K and tc2 = [dict get $card tc2]/K2 at [dict get $card tnom] C," \
+        "which ngspice does not apply. Because the untrimmed Gm goes as one over" \
+        "the bias resistor and every step keeps its ratio, the window with the" \
+        "card applied by hand is the simulated window divided by" \
+        "1 + tc1 (T - [dict get $card tnom]) + tc2 (T - [dict get $card tnom])^2. The heads, about 1.5 % of" \
+        "a unit, are scaled with the body. The following table gives both" \
+        "windows at every corner." ""
+    set rows {}
+    dict for {name result} $results {
+        set temp [dict get $result corner temp]
+        set factor [cardFactor $temp]
+        lassign [tonic::trim::window [dict get $result gms]] low high
+        lassign [tonic::hand::scaleGm [list $low $high] $factor] handLow handHigh
+        lappend rows [list $name $temp [format %.4f $factor] [us $low] [us $high] [us $handLow] [us $handHigh]]
     }
-    lappend rows [list "Trimmed code" [dict get $outcome_own code] [dict get $outcome_full code] ""]
-    foreach mode {dm cm} label {antiphase "in phase"} {
-        set own [dict get $outcome_own loop ${mode}_fu]
-        set other [dict get $outcome_full loop ${mode}_fu]
-        lappend rows [list "Unity gain of the loop $label (MHz)" [format %.3f [expr {$own / 1e6}]] \
-            [format %.3f [expr {$other / 1e6}]] [format %+.3f [apart $own $other]]]
+    lappend text [report::table "14 10 10 12 12 12 12" [list Corner "Temperature (C)" \
+        "Resistance factor" "Lowest (uS)" "Highest (uS)" "Lowest by hand (uS)" \
+        "Highest by hand (uS)"] $rows] ""
+    lappend text "The hand scaling is checked by a second simulation at tt and $checkTemp C," \
+        "in which every unit of the bias resistor and the string is lengthened" \
+        "from $length to $longer um. The unit then reads [format %.4f $ratio] times its" \
+        "resistance, and the run fails where the window differs from the one" \
+        "scaled by hand by more than 5 %. The results are given in the" \
+        "following table." ""
+    lappend text [report::table "20 14 14 14" [list Window "Simulated (uS)" "Longer units (uS)" \
+        "By hand (uS)"] [list \
+        [list Lowest [us $baseLow] [us $longLow] [us [expr {$baseLow / $ratio}]]] \
+        [list Highest [us $baseHigh] [us $longHigh] [us [expr {$baseHigh / $ratio}]]]]] ""
+
+    lappend text "8 Own extraction against signoff's" "==================================" ""
+    lappend text "Sign-off simulates the project's own RC extraction (layout/extract.tcl" \
+        "and tonic::pex). It keeps Magic's wire networks on every signal net," \
+        "reduced exactly where that does not fill in the matrix, and all of" \
+        "Magic's capacitance, but lumps vdd and vss, whose meshes made most of" \
+        "the solver's fill-in. The figures that sign-off reads are run again on" \
+        "the netlist that ``signoff extract`` writes with the supply meshes, at" \
+        "tt and ss_cold with the code trimmed on each netlist, and the run fails" \
+        "where any of them differs by more than $agree %. CMRR and the port" \
+        "capacitances are left out, because their 14 operating points take" \
+        "about two minutes on the full extraction. The output current with" \
+        "no input is given as well, because an IR drop on the supplies would" \
+        "show there first, and it is not judged. The two runs are identified in" \
+        "the following table." ""
+    lappend text [report::table "20 60" {Netlist Runs} [list \
+        [list "[relative $netlist]" "build/sizing/compare_CORNER_own"] \
+        [list "[relative $full]" "build/sizing/compare_CORNER_full"]]] ""
+    foreach name {tt ss_cold} {
+        lappend text "The figures at $name are given in the following table." ""
+        set rows {}
+        foreach row [dict get $compared $name] {
+            lassign $row label one two scale
+            lappend rows [list $label [format %.4f [expr {$one * $scale}]] \
+                [format %.4f [expr {$two * $scale}]] [format %+.3f [apart $one $two]]]
+        }
+        foreach which {own full} {
+            set outcome_$which $outcome($which,$name)
+        }
+        lappend rows [list "Trimmed code" [dict get $outcome_own code] [dict get $outcome_full code] ""]
+        foreach mode {dm cm} label {antiphase "in phase"} {
+            set own [dict get $outcome_own loop ${mode}_fu]
+            set other [dict get $outcome_full loop ${mode}_fu]
+            lappend rows [list "Unity gain of the loop $label (MHz)" [format %.3f [expr {$own / 1e6}]] \
+                [format %.3f [expr {$other / 1e6}]] [format %+.3f [apart $own $other]]]
+        }
+        lappend rows [list "Output current with no input (nA)" \
+            [format %.3f [expr {[dict get $outcome_own iout] * 1e9}]] \
+            [format %.3f [expr {[dict get $outcome_full iout] * 1e9}]] ""]
+        lappend text [report::table "30 14 14 14" [list Figure "Own netlist" "signoff extract" \
+            "Difference (%)"] $rows] ""
     }
-    lappend rows [list "Output current with no input (nA)" \
-        [format %.3f [expr {[dict get $outcome_own iout] * 1e9}]] \
-        [format %.3f [expr {[dict get $outcome_full iout] * 1e9}]] ""]
-    lappend text [report::table "30 14 14 14" [list Figure "Own netlist" "signoff extract" \
-        "Difference (%)"] $rows] ""
-}
 
-# ------------------------------------------------------------------------
-# Spread budget
-# ------------------------------------------------------------------------
-
-set budgetRow vct_sky130:spec:gm_trimmed_mc
-set spreadGm {}
-foreach name [dict keys [budgetRuns]] {
-    dict set spreadGm $name [lindex [dict get $outcome(spread,$name) gms] $budgetCode]
-}
-set ttGms [dict get $results tt gms]
-# The tap below segment k is code 15 - (k + 1), so the fine codes are
-# counted down from the first fine segment's lower tap.
-set codeHigh [expr {15 - [lindex $fine 0]}]
-set codeLow [expr {15 - [lindex $fine end] - 1}]
-set meanStep [tonic::spread::meanStep $ttGms $codeLow $codeHigh]
-set fineSteps [expr {$codeHigh - $codeLow}]
-set capacity [tonic::spread::codes [expr {pow(1.05, $fineSteps)}] $meanStep]
-
-proc budgetPick {names} {
-    lmap name $names {dict get $::spreadGm $name}
-}
-proc extremes {names} {
-    set least [lindex $names 0]
-    set most $least
-    foreach name $names {
-        if {[dict get $::spreadGm $name] < [dict get $::spreadGm $least]} {set least $name}
-        if {[dict get $::spreadGm $name] > [dict get $::spreadGm $most]} {set most $name}
+    lappend text "9 Spread budget" "===============" ""
+    lappend text "The untrimmed Gm spreads with the resistor corner, the resistor's" \
+        "temperature coefficient, the process at each temperature, the supply" \
+        "and mismatch. Each cause is read as the ratio of the largest to the" \
+        "smallest Gm at code $budgetCode over runs that move that cause alone," \
+        "because every trim step is a ratio. Each ratio is counted in fine" \
+        "steps of [format %.2f [expr {($meanStep - 1) * 100}]] %, the mean fine step of the tt table" \
+        "(codes $codeLow to $codeHigh). Each run is a Gm table on the netlist that" \
+        "sign-off simulates, in build/sizing/spread_NAME. The coefficients are" \
+        "applied by hand, because the library that sign-off loads leaves the" \
+        "body's coefficient out (section 7). The causes are given in the" \
+        "following table." ""
+    set rows {}
+    foreach cause $causes {
+        lassign $cause label ratio codes runs
+        lappend rows [list $label [format %.3f $ratio] [format %.1f $codes] $runs]
     }
-    list $least $most
-}
-set causes {}
-proc cause {label names} {
-    set ratio [tonic::spread::ratio [budgetPick $names]]
-    lassign [extremes $names] least most
-    lappend ::causes [list $label $ratio [tonic::spread::codes $ratio $::meanStep] \
-        "$least [us [dict get $::spreadGm $least]], $most [us [dict get $::spreadGm $most]]"]
-    return $ratio
-}
-set rResistor [cause "Resistor corner (tt, 27 C)" {res_low tt_27 res_high}]
+    lappend text [report::table "34 10 10 30" [list Cause Ratio "Fine steps" \
+        "Lowest and highest run (uS)"] $rows] ""
+    lappend text "The resistor corner is checked by hand against the unit, which reads" \
+        "[format %.2f [expr {$unitLow / 1e3}]] and [format %.2f [expr {$unitHigh / 1e3}]] kohm at the low and high corner, a" \
+        "ratio of [format %.3f $unitRatio]. Gm falls from the low to the high corner by" \
+        "[format %.3f $gmRatio], and the run fails where the two differ by more than 10 %." ""
 
-# Gm goes as one over the bias resistor, so the resistor corner's ratio
-# must follow the unit's resistance, with the high resistor low in Gm.
-set unitHigh [dict get $outcome(spread,res_high) resistance]
-set unitLow [dict get $outcome(spread,res_low) resistance]
-set unitRatio [expr {$unitHigh / $unitLow}]
-set gmRatio [expr {[dict get $spreadGm res_low] / [dict get $spreadGm res_high]}]
-if {$gmRatio < 1 || abs($gmRatio / $unitRatio - 1.0) > 0.1} {
-    lappend missed [format "resistor corner: Gm ratio %.3f, the unit's resistance %.3f" $gmRatio $unitRatio]
-}
-set handRatio [tonic::spread::coefficientRatio -1.47e-3 0 27 -40 85]
-lappend causes [list "Resistor coefficient -1.47e-3/K by hand, -40 to 85 C" $handRatio \
-    [tonic::spread::codes $handRatio $meanStep] "hand"]
-set cardRatio [tonic::spread::coefficientRatio [dict get $card tc1] [dict get $card tc2] \
-    [dict get $card tnom] -40 85]
-lappend causes [list "Card coefficient [dict get $card tc1]/K by hand, -40 to 85 C" $cardRatio \
-    [tonic::spread::codes $cardRatio $meanStep] "hand"]
-cause "Temperature (tt)" [lmap t $budgetTemps {string cat tt_ $t}]
-foreach temp $budgetTemps {
-    cause "Process at $temp C" [lmap p $budgetProcesses {string cat ${p}_ $temp}]
-}
-set together {}
-foreach process $budgetProcesses {
-    foreach temp $budgetTemps {
-        lappend together ${process}_$temp
+    lappend text "Mismatch is budgeted one device at a time. Each device's gate is moved" \
+        "by +-[expr {$budgetShift * 1e3}] mV in the cell at tt and code $budgetCode (build/sizing/sensitivity/shifted)," \
+        "and its threshold spread is the spread of its gate-source voltage over" \
+        "$thresholdSamples runs of the kit's mismatch model with the device alone," \
+        "diode-connected at its current in the cell and its bulk on its source" \
+        "(build/sizing/sensitivity/threshold, seeds 1 to $thresholdSamples). The resistor" \
+        "units are not in the table. The devices are given in the following table." ""
+    lappend text [report::table "10 12 12 12 14 12 12" [list Device "W/L (um)" "Current (uA)" \
+        "Threshold sigma (mV)" "Gm for 1 mV (%)" "Gm sigma (%)" "Fine steps"] $mismatchRows] ""
+    lappend text "The devices add up to [format %.2f [expr {$sigmaRss * 100}]] % of Gm (one sigma, root" \
+        "sum of squares). As a second reading, $cellSamples runs of the whole cell at tt" \
+        "with the kit's mismatch on every device (build/sizing/samples, seeds 1" \
+        "to $cellSamples) give [format %.2f [expr {$sigmaCell * 100}]] % at code $budgetCode, and the run fails where the" \
+        "two are more than a factor of $budgetAgree apart. The budget takes the second" \
+        "reading, which holds the resistors as well." ""
+
+    lappend text "The budget adds the corner causes as if they all fell the same way:" \
+        "the resistor corner, the coefficient of -1.47e-3/K, process and" \
+        "temperature together, and the supply. Three sigma of mismatch is added" \
+        "on each side. The following table compares the sum with the fine" \
+        "region of [format %d $fineSteps] steps of at most 5 %." ""
+    lappend text [report::table "40 14" [list Item "Fine steps"] [list \
+        [list "Corner causes" [format %.1f $cornerCodes]] \
+        [list "Mismatch, +-3 sigma" [format %.1f [expr {6.0 * $sigmaCodes}]]] \
+        [list "Sum" [format %.1f $totalCodes]] \
+        [list "Fine region, [format %d $fineSteps] steps of 5 % in steps of [format %.2f [expr {($meanStep - 1) * 100}]] %" [format %.1f $capacity]]]] ""
+    if {$fits} {
+        lappend text "The spread fits the fine region." ""
+    } else {
+        lappend text "The spread does not fit the fine region, so $budgetRow stays on" \
+            "the open list." ""
     }
-}
-set rTogether [cause "Process and temperature together" $together]
-set rSupply [cause "Supply (tt, 27 C)" [list vdd_[lindex $budgetSupplies 0] tt_27 vdd_[lindex $budgetSupplies 1]]]
-
-# mismatch, one device at a time
-set sens $outcome(sensitivity,tt)
-set sensFigures [dict get $sens figures]
-set gm0 [dict get $sensFigures gm0]
-if {abs($gm0 / [lindex [dict get $sens gms] $budgetCode] - 1.0) > 1e-3} {
-    fail "sensitivity run: Gm $gm0 at code $budgetCode, the table gives [lindex [dict get $sens gms] $budgetCode]"
-}
-set mismatchRows {}
-set sigmas {}
-foreach device $budgetDevices {
-    set name [string tolower $device]
-    set perVolt [tonic::spread::sensitivity [dict get $sensFigures gm_plus_$name] \
-        [dict get $sensFigures gm_minus_$name] $gm0 $budgetShift]
-    set sigmaVt [tonic::spread::sigma [dict get $sens volts $name]]
-    set sigma [expr {abs($perVolt) * $sigmaVt}]
-    lappend sigmas $sigma
-    lassign [tonic::sizes::device $sizes $device] width length nf
-    lappend mismatchRows [list $device "$width/$length" [format %.3f [expr {[dict get $sensFigures id_$name] * 1e6}]] \
-        [format %.2f [expr {$sigmaVt * 1e3}]] [format %+.3f [expr {$perVolt / 1e3 * 100}]] \
-        [format %.2f [expr {$sigma * 100}]] [format %.2f [tonic::spread::codes [expr {1 + $sigma}] $meanStep]]]
-}
-set sigmaRss [tonic::spread::rss $sigmas]
-set sigmaCell [tonic::spread::relativeSigma [dict get $outcome(samples,tt) gms]]
-set apartBy [expr {max($sigmaRss, $sigmaCell) / min($sigmaRss, $sigmaCell)}]
-if {$apartBy > $budgetAgree} {
-    lappend missed [format "mismatch budget: %.2f %% by device, %.2f %% from whole-cell samples" \
-        [expr {$sigmaRss * 100}] [expr {$sigmaCell * 100}]]
-}
-set sigmaCodes [tonic::spread::codes [expr {1 + $sigmaCell}] $meanStep]
-set cornerCodes [expr {[tonic::spread::codes $rResistor $meanStep] + [tonic::spread::codes $handRatio $meanStep] \
-    + [tonic::spread::codes $rTogether $meanStep] + [tonic::spread::codes $rSupply $meanStep]}]
-set totalCodes [expr {$cornerCodes + 6.0 * $sigmaCodes}]
-set fits [expr {$totalCodes <= $capacity}]
-if {!$fits && ![deck::pending [file join [tonic::root] signoff pending] $budgetRow]} {
-    lappend missed [format "spread budget %.1f codes against %.1f, and %s is not on signoff/pending" \
-        $totalCodes $capacity $budgetRow]
-}
-
-lappend text "9 Spread budget" "===============" ""
-lappend text "The untrimmed Gm spreads with the resistor corner, the resistor's" \
-    "temperature coefficient, the process at each temperature, the supply" \
-    "and mismatch. Each cause is read as the ratio of the largest to the" \
-    "smallest Gm at code $budgetCode over runs that move that cause alone," \
-    "because every trim step is a ratio. Each ratio is counted in fine" \
-    "steps of [format %.2f [expr {($meanStep - 1) * 100}]] %, the mean fine step of the tt table" \
-    "(codes $codeLow to $codeHigh). Each run is a Gm table on the netlist that" \
-    "sign-off simulates, in build/sizing/spread_NAME. The coefficients are" \
-    "applied by hand, because the library that sign-off loads leaves the" \
-    "body's coefficient out (section 7). The causes are given in the" \
-    "following table." ""
-set rows {}
-foreach cause $causes {
-    lassign $cause label ratio codes runs
-    lappend rows [list $label [format %.3f $ratio] [format %.1f $codes] $runs]
-}
-lappend text [report::table "34 10 10 30" [list Cause Ratio "Fine steps" \
-    "Lowest and highest run (uS)"] $rows] ""
-lappend text "The resistor corner is checked by hand against the unit, which reads" \
-    "[format %.2f [expr {$unitLow / 1e3}]] and [format %.2f [expr {$unitHigh / 1e3}]] kohm at the low and high corner, a" \
-    "ratio of [format %.3f $unitRatio]. Gm falls from the low to the high corner by" \
-    "[format %.3f $gmRatio], and the run fails where the two differ by more than 10 %." ""
-
-lappend text "Mismatch is budgeted one device at a time. Each device's gate is moved" \
-    "by +-[expr {$budgetShift * 1e3}] mV in the cell at tt and code $budgetCode (build/sizing/sensitivity/shifted)," \
-    "and its threshold spread is the spread of its gate-source voltage over" \
-    "$thresholdSamples runs of the kit's mismatch model with the device alone," \
-    "diode-connected at its current in the cell and its bulk on its source" \
-    "(build/sizing/sensitivity/threshold, seeds 1 to $thresholdSamples). The resistor" \
-    "units are not in the table. The devices are given in the following table." ""
-lappend text [report::table "10 12 12 12 14 12 12" [list Device "W/L (um)" "Current (uA)" \
-    "Threshold sigma (mV)" "Gm for 1 mV (%)" "Gm sigma (%)" "Fine steps"] $mismatchRows] ""
-lappend text "The devices add up to [format %.2f [expr {$sigmaRss * 100}]] % of Gm (one sigma, root" \
-    "sum of squares). As a second reading, $cellSamples runs of the whole cell at tt" \
-    "with the kit's mismatch on every device (build/sizing/samples, seeds 1" \
-    "to $cellSamples) give [format %.2f [expr {$sigmaCell * 100}]] % at code $budgetCode, and the run fails where the" \
-    "two are more than a factor of $budgetAgree apart. The budget takes the second" \
-    "reading, which holds the resistors as well." ""
-
-lappend text "The budget adds the corner causes as if they all fell the same way:" \
-    "the resistor corner, the coefficient of -1.47e-3/K, process and" \
-    "temperature together, and the supply. Three sigma of mismatch is added" \
-    "on each side. The following table compares the sum with the fine" \
-    "region of [format %d $fineSteps] steps of at most 5 %." ""
-lappend text [report::table "40 14" [list Item "Fine steps"] [list \
-    [list "Corner causes" [format %.1f $cornerCodes]] \
-    [list "Mismatch, +-3 sigma" [format %.1f [expr {6.0 * $sigmaCodes}]]] \
-    [list "Sum" [format %.1f $totalCodes]] \
-    [list "Fine region, [format %d $fineSteps] steps of 5 % in steps of [format %.2f [expr {($meanStep - 1) * 100}]] %" [format %.1f $capacity]]]] ""
-if {$fits} {
-    lappend text "The spread fits the fine region." ""
-} else {
-    lappend text "The spread does not fit the fine region, so $budgetRow stays on" \
-        "the open list." ""
 }
 
 set channel [open $report w]

@@ -129,29 +129,43 @@ every run of the report.
 
 Each bench run first takes the operating point of the schematic netlist
 at the same corner and seeds the extracted netlist with it through
-`.nodeset`. Gm is read from `.ac` at 1 Hz. A supply ramp that ends with
+`.nodeset`. The same run solves the code with every bit flipped, and the
+nets that move by more than half the supply between the two codes (the
+trim inverters' outputs) are left out of the nodeset, because held at
+the seed code's levels they made every other code of a run take 250 to
+780 Newton iterations with gmin stepping, against about 12 without them
+(doc/design_review.rst, finding 71). The operating points behind Gm are
+solved with `reltol=1e-5` and the supply ramps with ngspice's default
+of 1e-3 (finding 72). Gm is read from `.ac` at 1 Hz. A supply ramp that ends with
 an inner net more than 0.1 V outside the supply where the bias is read
 has jumped to a false solution, and runs once more with steps ten times
 shorter (doc/design_review.rst, finding 49).
 
-`make report` runs benches/sizing.tcl on the same netlist at the seven
-sign-off corners, in parallel tasks (`JOBS`, 2 by default). It writes
-doc/sizing_sky130.rst, which gives the trimmed Gm with a hand check,
-every column device's headroom at the trimmed code over the output range
-and both input common-mode ends and at the top code, the current budget,
-the two source loops broken together in antiphase and in phase with
-their gain and phase margin, Gm's phase lag at 1 and 2 MHz, a 20 mV
-differential step at ss_cold and ff_hot, the trim steps over
-temperature, and the comparison with the netlist that `signoff extract`
-writes with the supply meshes (`-D extracted=`). The report fails where
-a phase margin is under 60 degrees, where a figure that sign-off reads
-differs between the two netlists by more than 0.5 %, where a
-cross-check disagrees (the loop gain by hand, Gm's lag from a 1 MHz
-sine in a transient, the step's final current against Gm, its rise time
-against a second-order loop), and where a column device is out of
-saturation while signoff/pending does not hold the cmrr row that its
-saturation serves. CI runs the same report after
-`signoff run`.
+`make check` runs benches/sizing.tcl on the same netlist at the seven
+sign-off corners, in parallel tasks (`JOBS`, the core count by default),
+and writes build/sizing_check.rst. It gives the trimmed Gm with a hand
+check, every column device's headroom at the trimmed code over the
+output range and both input common-mode ends and at the top code, the
+current budget, the two source loops broken together in antiphase and
+in phase with their gain and phase margin, Gm's phase lag at 1 and
+2 MHz, and a 20 mV differential step at ss_cold and ff_hot. It fails
+where a phase margin is under 60 degrees, where a cross-check disagrees
+(the loop gain by hand, Gm's lag from a 1 MHz sine in a transient, the
+step's final current against Gm, its rise time against a second-order
+loop), and where a column device is out of saturation while
+signoff/pending does not hold the cmrr row that its saturation serves.
+CI runs it after `signoff run`.
+
+`make report` runs the same sections with the study and writes
+doc/sizing_sky130.rst, which is committed with the run that made it and
+written again at each change of the design. The study adds the trim
+steps over temperature, the window with the res_xhigh_po card's
+coefficient by hand and its check by a second simulation, the
+comparison with the netlist that `signoff extract` writes with the
+supply meshes (`-D extracted=`), which fails where a figure that
+sign-off reads differs by more than 0.5 %, and the spread budget. It
+stays out of CI because its runs on the full extraction and its 24
+budget runs take about 15 minutes on two cores.
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
 project's own, gm_common_mode, which judges Gm at the trimmed code at
