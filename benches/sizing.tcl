@@ -27,6 +27,11 @@ proc fail {message} {
     exit 1
 }
 
+# figures in the report's units
+proc us {value} {format %.2f [expr {$value * 1e6}]}
+proc ua {value} {format %.2f [expr {$value * 1e6}]}
+proc mv {value} {format %.0f [expr {$value * 1e3}]}
+
 set usage "usage: tclsh benches/sizing.tcl ?-jobs N? check NETLIST REPORT\n\
        tclsh benches/sizing.tcl ?-jobs N? study NETLIST FULL REPORT"
 set jobs 2
@@ -1038,10 +1043,6 @@ if {$study} {
 # ------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------
-
-proc us {value} {format %.2f [expr {$value * 1e6}]}
-proc ua {value} {format %.2f [expr {$value * 1e6}]}
-proc mv {value} {format %.0f [expr {$value * 1e3}]}
 
 set commit [report::commit $root]
 
