@@ -16,9 +16,10 @@ the review of the first drawn cell, section 9 the review of the
 change of the trim string and bias resistor to res_xhigh_po, section 10
 the review of the regulated source nodes, section 11 the review of
 the netlist that sign-off simulates, made to bring CI back inside its
-budget, section 12 the review of the signal path and section 13 the
-budget of the untrimmed spread. The SG13G2 cell, the gyrator and the ramp are not built in this
-release.
+budget, section 12 the review of the signal path, section 13 the
+budget of the untrimmed spread, and section 14 the review of the
+spread plan with the second repair of the CI time. The SG13G2 cell,
+the gyrator and the ramp are not built in this release.
 
 2 Findings of the plan review
 =============================
@@ -1994,3 +1995,211 @@ designers' own runs. The findings are listed in the following table.
        operating point, and the trials of this section ran on it.
      - Runs of single devices at ss_cold, tt and ff_hot (script outside
        the repository). Not covered by a test.
+
+14 Review of the spread plan and the CI time
+============================================
+
+The plan's sections 2.2 and 2.3 were changed after the spread budget of
+commit 614c067. The bias resistor becomes n+ diffusion, the string
+takes its current from a second constant-gm loop on res_xhigh_po, the
+forward bias of the input devices is held by a loop at a designed drop
+rather than set by two thresholds, and the replica is sized for
+matching. One fresh reviewer, given the statement of work and the
+changed plan only, worked cases through the change by hand. Its
+findings 67 to 70 are given below in the project's words. The circuit
+change is not built yet, so findings 67 to 69 stand as the plan's
+fixes, and the rows that cover them stay open. Finding 70 is answered
+by the repair of the CI time in this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 67
+     - high
+     - A drop made of a constant-gm current in a resistor rises with
+       absolute temperature, by 1.54 from -40 to 85 C. Set to 0.35 V at
+       -40 C it reaches 0.45 to 0.54 V at 85 C, where silicon's junction
+       current is 24 to 440 times that at 0.35 V, while the model shows
+       about 9 nA, so sign-off would pass it. Set to 0.35 V at 85 C it
+       is 0.23 to 0.27 V at -40 C, and n1 - 1 then moves by 1.25 to 1.29
+       over temperature.
+     - Plan changed, not built. The drop adds a falling copy (VGS/R) to
+       the constant-gm copy in one resistor and is held near 0.35 V at
+       every temperature. The loop's output must reach the lowest gate
+       voltage, at ss_cold.
+     - vct_sky130:spec:junction and cmrr at seven corners (open), and
+       the sizing report's hand diode estimate at 85 C (tonic:tool:junction,
+       open).
+   * - 68
+     - high
+     - With the forward bias held, n1 - 1 still rises with temperature,
+       because 2 phiF falls by about 1.2 mV/K (1.17 from -40 to 85 C by
+       hand; one 9/0.35 finger with a current that follows UT over a
+       diffusion resistor gave gmb rising by 1.10, with process moving
+       it by 1.1 % at most at each temperature). A composite resistor of
+       zero coefficient leaves that rise whole, and its corner term is
+       1.28, because the locked corners move every resistor type
+       together. With 5 % of mismatch, s exp(6 sigma) is then at least
+       1.28 x 1.17 x 1.35 = 2.03 against the 1.89 that 13 fine steps of
+       5 % hold.
+     - Plan changed, not built. The bias resistor is n+ diffusion
+       (res_generic_nd, 1.19 over -40 to 85 C), whose rise offsets most
+       of that of n1 - 1. The rest is taken up by the resistor's type
+       and share or by a drop that falls slightly with temperature,
+       chosen from the measured trend. The corner term is then 1.22.
+     - vct_sky130:spec:gm_trimmed_mc (open), the spread budget of the
+       sizing report's section 9, and a fresh-seed run at each review.
+   * - 69
+     - high
+     - Mismatch of 5 % one sigma is out of reach with a 1/8 replica.
+       M1R against M1 enters as dVT/(n UT) and M3R against M3 as dVT/UT,
+       5 % a millivolt at -40 C. M1R alone gave 5.9 % on commit 614c067,
+       and M1 cannot grow, because its well is most of the input
+       capacitance. At 8 % the law holds a corner spread of only 1.17.
+     - Plan changed, not built. The replica grows toward half a column
+       with its current booked in the supply budget, or a loop holds the
+       main columns' summed current. Each term is derived from the
+       kit's mismatch model one device at a time before the law is
+       fixed.
+     - The mismatch terms of the spread budget (sizing report, section
+       9), vct_sky130:spec:gm_trimmed_mc (open) and supply_current.
+   * - 70
+     - medium
+     - The CI budget was called met on one block of six, and commit
+       614c067 took 121 minutes on two cores. The SKY130 VCT took 17.5
+       of the 60 minutes, 7 of them in its sizing report, so two kits'
+       reports leave about 21 minutes of sign-off a kit, of which the
+       VCT uses 10. The gyrator, the ramp (at least 400 clock periods of
+       latch transient) and three faults must fit in the rest.
+     - Fixed for the SKY130 VCT (findings 71 and 72 below). CI runs the
+       sizing check, and the study runs in make report. Each block has
+       a line in the README's CI time budget before it is added.
+     - The CI time of each landing, against the README's budget.
+
+CI took 121 minutes on two cores on commit 614c067, 68 of them in
+``signoff run`` and 53 in the sizing report. A mismatch sample at
+ss_cold_rlow took 40 s on average, against about 3.5 s on commit
+61dd446. ngspice's ``rusage all`` after each analysis of one sample's
+walk (ss_cold_rlow, sample 2, nine codes, alone on one core) gave the
+causes. The first code solved in 9 Newton iterations and 0.12 s. Every
+later code took 59 to 778 iterations, most with dynamic gmin stepping,
+and the walk took 20.1 s. The nominal run's 16-code table took 25.6 s
+and its point deck 58.6 s at the same corner, each operating point
+taking 238 to 791 iterations. One iteration costs 3 to 17 ms on the
+extracted netlist, so the time lay in the count of iterations and not
+in loading or in the solver.
+
+The count came from the nodeset. It is the schematic's operating point
+at code 8, and it holds the outputs of the four trim inverters
+(trimb0 to trimb3) at code 8's levels. At any other code the held
+inverter outputs fight the inverters during the nodeset's iterations,
+direct Newton then fails from the released point, and gmin stepping
+takes over. With those four nets left out, every code of the same walk
+solved in 9 to 12 iterations, and the walk took 2.8 s. The nominal
+run's table took 4.8 s and its point deck 13.2 s, 8.6 s of it in the
+two supply ramps, which start from a dead cell and take no nodeset.
+The digital nets are now found by the seed run itself, which also
+solves the code with every bit flipped. The changes are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Change
+     - Reason
+   * - The seed run solves the schematic at code 8 and at code 7, whose
+       every bit differs, and leaves out of the nodeset each net that
+       moves by more than half the supply between them. The nets left
+       free are named in a comment line of the nodeset, and the ramps'
+       check of the inner nets still covers them.
+     - Finding 71. The flipped code costs one more operating point on
+       the schematic, about 0.4 s a run.
+   * - The operating points behind Gm are solved with ``reltol=1e-5``
+       (ngspice's default is 1e-3). The supply ramps and the sizing
+       report's step and sine keep the default.
+     - Finding 72. It costs about one Newton iteration a code.
+   * - The sizing report is split. ``make check`` runs sections 1 to 5
+       (trimmed Gm, headroom, current budget, loop, step and sine) at
+       the seven corners, and CI runs it. ``make report`` runs the study
+       as well (trim steps over temperature, the hand window, the
+       comparison with the full extraction and the spread budget) and
+       writes doc/sizing_sky130.rst, which is committed.
+     - Finding 70. The study's runs on the full extraction alone take
+       about 200 s each.
+   * - ``make check``, ``make report`` and CI's sizing check start as
+       many tasks as there are cores (``nproc``).
+     - The report ran two tasks at a time whatever the core count.
+
+The designers' own findings of this repair are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 32 20
+
+   * - No.
+     - Severity
+     - Case
+     - Action
+     - Covered by
+   * - 71
+     - high
+     - The nodeset of every extracted run held the trim inverters'
+       outputs at code 8's levels, so each other code's operating point
+       took 250 to 780 Newton iterations with gmin stepping, against 9
+       to 12 without them. A mismatch sample's walk at ss_cold_rlow took
+       20 s alone on one core, and about 40 s in CI on a busy machine.
+     - Fixed. The nets that move by more than half the supply between
+       code 8 and code 7 are left out of the nodeset.
+     - deck.test 2.9 to 2.17, and the CI time below.
+   * - 72
+     - medium
+     - At ngspice's reltol of 1e-3 Gm moved by about 2e-4 of itself with
+       the path that Newton took from the nodeset. With the new nodeset,
+       ss_cold sample 8 trimmed to code 11 (-1.365 %) where the old walk
+       chose code 12 (+1.350 %), a near tie. At reltol 1e-6 the two codes
+       read -1.385 and +1.349 %, so the old walk was right.
+     - Fixed. The operating points behind Gm are solved with
+       reltol 1e-5, which on that sample gives the values of the 1e-6
+       run to the seven digits that ngspice prints.
+     - deck.test 2.18 and 2.19, and the comparison of the 280 sign-off
+       samples below.
+
+The runs of the repair are given in the following table. Commit
+c965cd8 holds the two bench changes and the split of the sizing report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Run
+     - Result
+   * - ``.ci/run`` on a fresh clone of commit c965cd8, CI=true, an empty
+       HOME, ``taskset -c 2,3``, with no other simulation on the machine
+     - Exit 0 in 613 s and 1043 s of user CPU: views 8 s, tests 6 s
+       (449 passed, 0 failed), ``signoff run`` 550 s (spec 445 s, faults
+       104 s, no_startup caught), sizing check 49 s. SIGNOFF OPEN with
+       lock, drc, lvs, pex and faults passing. On commit 614c067 the same
+       command took 7287 s, with other runs on the machine's six other
+       cores.
+   * - The vct bench of ss_cold_rlow sample 5 (nine codes walked) on the
+       netlist and header of that run, alone on one core
+     - 14.6 s with the bench code of commit 614c067, 3.9 s with that of
+       c965cd8. Samples 9 and 40, also nine codes, took 3.6 and 3.9 s.
+   * - ``signoff sim signoff/vct_sky130.toml vct --samples 40`` on commit
+       614c067 against the ``signoff run`` of c965cd8, 287 runs of the
+       vct bench at the seven corners
+     - Every one of the 280 samples trims to the same code. gm_err_pct
+       differs by at most 0.016 (ff_hot sample 36, 1.651 % before and
+       1.667 % after, where a run at reltol 1e-7 gives the new Gm to
+       seven digits). The nominal figures differ by at most 0.0004 in
+       gm_cm_err_pct and gm_err_pct, 0.0002 uS in Gm and 0.0002 uA in
+       idd_ua, and every other figure is the same to the digit printed.
+       gm_trimmed_mc misses on the same 21 samples.

@@ -223,3 +223,29 @@ The folders are listed below.
 | `doc/`          | the sizing report and the design review table            |
 
 Build output goes to `build/`, which is not committed.
+
+## 4 CI time budget
+
+CI must end within 60 minutes on two cores. Each kit's `signoff run`
+holds at most 15 minutes with all of its blocks, samples and faults, and
+each block gets a line in the following table before its bench or its
+sizing check is added to CI. The measured times come from `.ci/run` on
+a fresh clone of commit c965cd8 with CI=true, an empty HOME and
+`taskset -c 2,3`, with no other simulation on the machine.
+
+| stage                                                         | budget (min) | measured (min) |
+|---------------------------------------------------------------|--------------|----------------|
+| views and tests                                               | 5            | 0.2            |
+| SKY130 `signoff run`: drc, lvs, pex, the vct bench at seven corners with 280 samples, fault no_startup | 10 | 9.2 |
+| SKY130 gyrator and ramp benches, faults half_width_input, bulk_source_short, open_trim_tap and trim_minmax_swap | 5 | not built |
+| SKY130 sizing check                                           | 3            | 0.8            |
+| SG13G2 `signoff run`: the VCT, gyrator and ramp with five faults | 15        | not built      |
+| SG13G2 sizing check                                           | 3            | not built      |
+| total                                                         | 41           | 10.2           |
+
+In that run the vct bench took 445 s of `signoff run` and the fault
+104 s. On one core a mismatch sample takes 2.6 s at tt, where the walk
+solves three codes, and 3.6 to 3.9 s at ss_cold_rlow, where it solves
+nine. A nominal corner takes 17 s at tt and 23 s at ss_cold_rlow, of
+which the two supply ramps take about 9 s. The study of `make report`
+stays out of CI.
