@@ -164,8 +164,10 @@ coefficient by hand and its check by a second simulation, the
 comparison with the netlist that `signoff extract` writes with the
 supply meshes (`-D extracted=`), which fails where a figure that
 sign-off reads differs by more than 0.5 %, and the spread budget. It
-stays out of CI because its runs on the full extraction and its 24
-budget runs take about 15 minutes on two cores.
+stays out of CI because it takes about 6 minutes on two cores, more
+than half of its CPU time on the full extraction (369 s for its 36
+tasks on commit ab2214b, of which the two runs on the full extraction
+took 202 and 224 s).
 
 Besides the locked rows, signoff/vct_sky130.toml holds one row of the
 project's own, gm_common_mode, which judges Gm at the trimmed code at
