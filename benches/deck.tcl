@@ -518,8 +518,9 @@ proc deck::seed {header netlist vcm sizes vdd dir} {
 # Nets of the trim logic: those that move by more than half the supply
 # between two codes whose every bit differs. A .nodeset that holds them
 # at the seed code's levels makes each later code of a run fight its own
-# logic, and the extracted netlist then took 250 to 780 Newton
-# iterations a code with gmin stepping, against about 12 without them.
+# logic, and the extracted netlist then took up to 790 Newton
+# iterations a code, most with gmin stepping, against about 12 without
+# them.
 proc deck::logic {seeds others vdd} {
     tonic::numbers "supply" $vdd
     if {[lsort [dict keys $seeds]] ne [lsort [dict keys $others]]} {

@@ -2153,8 +2153,8 @@ table.
      - high
      - The nodeset of every extracted run held the trim inverters'
        outputs at code 8's levels, so each other code's operating point
-       took 250 to 780 Newton iterations with gmin stepping, against 9
-       to 12 without them. A mismatch sample's walk at ss_cold_rlow took
+       took 59 to 791 Newton iterations, most with gmin stepping,
+       against 9 to 12 without them. A mismatch sample's walk at ss_cold_rlow took
        20 s alone on one core, and about 40 s in CI on a busy machine.
      - Fixed. The nets that move by more than half the supply between
        code 8 and code 7 are left out of the nodeset.

@@ -132,8 +132,9 @@ at the same corner and seeds the extracted netlist with it through
 `.nodeset`. The same run solves the code with every bit flipped, and the
 nets that move by more than half the supply between the two codes (the
 trim inverters' outputs) are left out of the nodeset, because held at
-the seed code's levels they made every other code of a run take 250 to
-780 Newton iterations with gmin stepping, against about 12 without them
+the seed code's levels they made every other code of a run take up to
+790 Newton iterations, most with gmin stepping, against about 12 without
+them
 (doc/design_review.rst, finding 71). The operating points behind Gm are
 solved with `reltol=1e-5` and the supply ramps with ngspice's default
 of 1e-3 (finding 72). Gm is read from `.ac` at 1 Hz. A supply ramp that ends with
