@@ -1497,8 +1497,8 @@ table.
      - Without the cascodes the mirror's ratio follows the output, and
        CMRR at 0.35 V out was 35 dB at the cold corners on the
        schematic, 50 to 55 dB with them. The longer mirror devices
-       bring the offset back under the limit (finding 58) and cost
-       about 3 degrees of Gm's lag at 2 MHz.
+       lower the offset (finding 58) and cost about 3 degrees of Gm's
+       lag at 2 MHz.
 
 The output range is what the gyrator and the ramp impose. The gyrator's
 nodes are the outputs of one cell and the inputs of the other, so it
@@ -1569,10 +1569,9 @@ top of the output range. With the inputs at 0.60 V, s2 sits at 0.77 to
 to keep 50 mV above VDSAT each with the output at 0.62 V. The height of
 s2 is the forward bias of M1 and M2, which falls by about 1 mV/K (s1 at
 0.93 V at -40 C and 0.79 V at 85 C at tt, inputs at 0.60 V). That fall
-raises gmb1/ID at the cold corners against the lower bias current there,
-which is what keeps the untrimmed Gm flat over temperature. Three
-attempts were run on the schematic before the change above was chosen.
-They are given in the following table.
+raises gmb1/ID at the cold corners against the lower bias current there.
+Three attempts were run on the schematic before the change above was
+chosen. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1699,12 +1698,12 @@ listed in the following table.
      - Review. Input offset over 24 samples at tt on the schematic was
        34.0 mV (3 sigma) against 20.1 mV on the old cell, over the
        25 mV limit. M1 fell from 160 to 35 um2 and M3 from 160 to 10 um2.
-     - Fixed. M3, M4 and M3R went to 20/2, which alone did not move
-       the offset (34.3 mV), and M5 and M6 to 40/2, which brought it
-       to 21.6 mV. By hand the mirror contributes most, because its gm
-       is about five times Gm.
-     - Designers' 24-sample run (above). The offset row itself is not
-       printed yet (vct_sky130:spec:offset, issue 3).
+     - Open. On the schematic, M3, M4 and M3R at 20/2 alone did not
+       move the offset (34.3 mV), and M5 and M6 at 40/2 brought it to
+       21.6 mV. By hand the mirror contributes most, because its gm is
+       about five times Gm.
+     - On the extracted netlist the offset misses the limit over 40
+       samples (vct_sky130:spec:offset).
    * - 59
      - high
      - Review. Gm at the trimmed code moves with the input common mode

@@ -95,6 +95,12 @@ The commands of this release are listed below.
 | `tonic::pex::canonical` | Magic's resistance pass and `vct_flat.res.ext` | the pass with every piece named from its terminals or position |
 | `tonic::pex::check`     | a merged netlist and Magic's two passes | its figures, or the fault found |
 
+A trim code holds Gm within +-3 % of 20 uS only at the process,
+temperature and supply at which it was picked. At a fixed code Gm moves
+by a ratio of 1.148 from -40 to 85 C and 1.053 from 1.71 to 1.89 V at tt
+(sizing report, section 9), so the code is picked again for each
+temperature and supply.
+
 Every row is judged on the project's own Magic RC extraction, which
 signoff/vct_sky130.toml names as the cell's `extracted` netlist. `make
 build` writes it. layout/extract.tcl reads the layout's GDS into Magic
