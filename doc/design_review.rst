@@ -1763,9 +1763,11 @@ listed in the following table.
        at 0.65 V, ended on a state with Gm of 0, and CMRR at 0.485 V out
        and 0.70 V in read -15.1 dB on the same state. Every sign-off
        corner solved both ends live.
-     - Not fixed. Whether the cell or only the solver holds that state
-       is not known. It stands as a tonic:crossing row.
-     - tonic:crossing:tt_m40c_1v89_rhigh (open).
+     - Fixed. On commit ee88f5e, whose nodeset leaves the trim logic
+       free (finding 71), the same cell solved that point live (CMRR
+       55.34 dB), so the old nodeset had led the solver to the state.
+       The crossing still misses gm_common_mode (+4.25 %).
+     - tonic:crossing:tt_m40c_1v89_rhigh (open, gm_common_mode).
 
 13 Budget of the untrimmed spread
 =================================
